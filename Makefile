@@ -1,0 +1,55 @@
+# TIA front end: sequencer build, benches and sign-off
+
+RTL      := rtl/tia_seq.sv
+COSIM_SV := rtl/tia_seq_cosim.sv $(RTL)
+COSIM_SO := build/cosim/tia_seq_cosim.so
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl-check logic cosim demo signoff unit test clean
+all: rtl-check logic cosim
+
+rtl-check:
+	mkdir -p build/rtl-check
+	iverilog -g2012 -Wall -o build/rtl-check/tia_seq.vvp $(RTL)
+	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall --top-module tia_seq_cosim $(COSIM_SV)
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tia_seq_tb.vvp rtl/tia_seq_tb.sv $(RTL)
+	vvp -n build/logic/tia_seq_tb.vvp
+
+# vlnggen names its output after the first *.v argument, so with only *.sv
+# sources it writes build/cosim/.so, renamed here. The grep fails the build
+# if its compile line ever carries -march=native.
+cosim: $(COSIM_SO)
+$(COSIM_SO): $(COSIM_SV)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module tia_seq_cosim \
+	    $(addprefix ../../,$(COSIM_SV)) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	! grep -n 'march=native' build/cosim/vlnggen.log
+	mv build/cosim/.so $@
+
+# whole front end at tt, with the sequencer in the loop
+demo: $(COSIM_SO)
+	signoff sim signoff/tia.toml top --corner tt | tee build/demo.log
+	@grep -E 'pass=|dark level' build/signoff/tia.sim.top/spec/top/tt/run.log || true
+
+signoff: $(COSIM_SO)
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+unit:
+	tclsh tests/run.tcl
+
+# the Tcl tests run even when sign-off fails, and close the log
+test: rtl-check logic $(COSIM_SO)
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	    tclsh tests/run.tcl || status=1; exit $$status
+
+clean:
+	rm -rf build

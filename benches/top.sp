@@ -1,0 +1,82 @@
+TIA whole front end with the sequencer in the loop
+.options num_threads=1
+.param cf0=0 cf1=0 cf2=0 cf3=1
+.csparam supply = {vdd}
+.include benches/fixture.spice
+.include spice/tia_ip.spice
+
+* bench clock from 50 Ohm, 0.5 ns edges
+vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
+rclk clksrc clk 50
+
+* test enable through 1 kOhm: idle, self-test, then normal operation
+vtest testsrc 0 pwl(0 0 1200n 0 1200.5n {vdd} 2400n {vdd} 2400.5n 0)
+rtest testsrc test_en 1k
+
+* photocurrent: a 2 uA step, then a 16-bit window of PRBS7 (x^7 + x^6 + 1, seed all ones, from bit 18) at 10 uA
+iph photo 0 pwl(0n 0u 2700n 0u 2701n 2u 3200n 2u 3201n 0u 3410n 0u 3411n 10u 3430n 10u 3431n 0u 3470n 0u 3471n 10u 3480n 10u 3481n 0u 3490n 0u 3491n 10u 3500n 10u 3501n 0u 3530n 0u 3531n 10u 3560n 10u 3561n 0u)
+
+xip vdd 0 in out clk irefpin thrcom thrlo thrhi test_en cf0 cf1 cf2 cf3 pass tia_ip
+cpass pass 0 5f
+
+.control
+save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xcore.xb.x) v(xip.xafe.xcore.b) i(vdd)
+tran 0.1n 3.6u 0 0.5n
+
+* idle supply current with the clock running
+meas tran idle avg i(vdd) from=200n to=1200n
+let idd_ma = -idle * 1000
+
+* self-test step, dark level just before inject and settled level at the end of its window
+meas tran injectrise when v(xip.inject)=0.9 rise=1
+let before = injectrise - 5n
+let settled = injectrise + 395n
+meas tran dark find v(out) at=$&before
+meas tran lifted find v(out) at=$&settled
+let step = lifted - dark
+let step_mv = step * 1000
+let bleedvsd = v(vdd) - v(xip.xafe.xcore.xb.x)
+let loadheadroom = v(vdd) - v(xip.xafe.xcore.b)
+meas tran bleedleast min bleedvsd from=$&before to=$&settled
+meas tran loadleast min loadheadroom from=$&before to=$&settled
+let bleed_vsd_min_mv = bleedleast * 1000
+let rl_headroom_min_mv = loadleast * 1000
+
+* pass bit once the sequence is done
+meas tran passlevel find v(pass) at=2300n
+let halfsupply = supply / 2
+let pass = (passlevel gt halfsupply)
+
+* photodiode-path transimpedance from the 2 uA step
+meas tran base find v(out) at=2650n
+meas tran top find v(out) at=3150n
+let zt = (top - base) / 2u
+let match_pct = 100 * abs(step / 30u / zt - 1)
+
+* pattern recovered at each bit centre against the half level, after the response's delay
+meas tran floor find v(out) at=3390n
+let half = floor + 5u * zt
+meas tran arrival when v(out)=$&half rise=1 from=3400n
+let delay = arrival - 3410n
+compose bits values 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1
+let errors = 0
+let index = 0
+while index < 16
+  let centre = 3400n + (index + 0.5) * 10n + delay
+  meas tran sample find v(out) at=$&centre
+  let decided = (sample gt half)
+  let errors = errors + abs(decided - bits[index])
+  let index = index + 1
+end
+let job = pass * (errors eq 0)
+
+echo "dark level $&dark V, test step $&step V, 2 uA response $&zt Ohm, pattern delay $&delay s, bit errors $&errors"
+echo "idd_ma = $&idd_ma"
+echo "step_mv = $&step_mv"
+echo "match_pct = $&match_pct"
+echo "pass = $&pass"
+echo "job = $&job"
+echo "bleed_vsd_min_mv = $&bleed_vsd_min_mv"
+echo "rl_headroom_min_mv = $&rl_headroom_min_mv"
+.endc
+.end

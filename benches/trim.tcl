@@ -1,0 +1,227 @@
+# Cf trim search and the noise at the chosen code
+
+set root [pwd]
+set here [file dirname [file normalize [info script]]]
+foreach source [lsort [glob -directory [file join [file dirname $here] meas] *.tcl]] {
+    source $source
+}
+
+proc fail {message} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+proc need {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; run this bench through signoff"
+    }
+    return $env($name)
+}
+
+proc write_deck {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set folder [file normalize [need SIGNOFF_DIR]]
+set header [file normalize [need SIGNOFF_HEADER]]
+set netlist [file normalize [need SIGNOFF_NETLIST]]
+set corner [need SIGNOFF_CORNER]
+foreach path [list $header $netlist [file join $root benches fixture.spice] \
+        [file join $root benches frontend.spice]] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+
+# The trim pins are driven at the supply the header sets.
+set channel [open $header r]
+set header_text [read $channel]
+close $channel
+if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $header_text -> vdd]
+        || ![string is double -strict $vdd]} {
+    fail "no .param vdd in $header"
+}
+
+set midband_freq 1e6
+set noise_start 1e3
+set noise_stop 35e6
+set sweep_stop 40e6
+
+# circuit as benches/ac.sp places it
+proc circuit {code} {
+    global root header netlist
+    set params {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend params "cf$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return [string cat \
+        ".include $header\n" \
+        ".include $netlist\n" \
+        ".param [join $params]\n" \
+        ".include [file join $root benches fixture.spice]\n" \
+        ".include [file join $root benches frontend.spice]\n" \
+        "iph photo 0 dc 0 ac 1\n"]
+}
+
+# AC sweep of every code
+set ac_deck [file join $folder trim_ac.sp]
+set ac_raw [file join $folder trim_ac.raw]
+
+# appendwrite adds to whatever file is there, so an old one goes first.
+file delete -force $ac_raw
+write_deck $ac_deck [string cat \
+    "Cf trim sweep over codes 0 to 15 at $corner\n" \
+    ".options num_threads=1\n" \
+    [circuit 0] \
+    "\n" \
+    ".control\n" \
+    "set filetype=ascii\n" \
+    "set appendwrite\n" \
+    "let code = 0\n" \
+    "while code < 16\n" \
+    "  let level0 = (code - 2 * floor(code / 2)) * $vdd\n" \
+    "  let level1 = (floor(code / 2) - 2 * floor(code / 4)) * $vdd\n" \
+    "  let level2 = (floor(code / 4) - 2 * floor(code / 8)) * $vdd\n" \
+    "  let level3 = floor(code / 8) * $vdd\n" \
+    "  alter vcf0 dc = \$&level0\n" \
+    "  alter vcf1 dc = \$&level1\n" \
+    "  alter vcf2 dc = \$&level2\n" \
+    "  alter vcf3 dc = \$&level3\n" \
+    "  ac dec 40 1e5 1e9\n" \
+    "  write [file tail $ac_raw] v(out)\n" \
+    "  echo \"trim code \$&code plot \$curplot\"\n" \
+    "  let code = code + 1\n" \
+    "end\n" \
+    ".endc\n" \
+    ".end\n"]
+if {[catch {ngspice::run $ac_deck $folder} log]} {
+    fail $log
+}
+
+# Every code must have run its own analysis, or a failed one could leave the
+# previous code's plot to be written again.
+set seen {}
+foreach {line number name} [regexp -all -line -inline {^trim code (\d+) plot (\S+)$} $log] {
+    lappend seen $name
+}
+if {[llength $seen] != 16 || [llength [lsort -unique $seen]] != 16} {
+    fail "the sweep ran [llength [lsort -unique $seen]] distinct analyses, not 16; see [file rootname $ac_deck].log"
+}
+
+if {[catch {raw::read $ac_raw} plots]} {
+    fail $plots
+}
+if {[llength $plots] != 16} {
+    fail "$ac_raw holds [llength $plots] plots, not 16"
+}
+
+# figures per code
+set rows {}
+set code 0
+foreach plot $plots {
+    if {[catch {
+        set freqs [raw::scale $plot]
+        set mags [raw::magnitude $plot v(out)]
+        set midband [meas::value_at $freqs $mags $midband_freq]
+        set bandwidth [meas::bandwidth $freqs $mags $midband]
+        set peaking [meas::peaking_db $freqs $mags $midband]
+    } message]} {
+        fail "code $code: $message"
+    }
+    lappend rows [dict create code $code zt $midband bw $bandwidth peaking $peaking]
+    set top [lindex [lsort -real -decreasing -indices $mags] 0]
+    puts [format "code %2d: zt %6.3f kOhm, bw %7.2f MHz, peaking %5.2f dB (largest at %.3g MHz)" \
+        $code [expr {$midband / 1e3}] [expr {$bandwidth / 1e6}] $peaking \
+        [expr {[lindex $freqs $top] / 1e6}]]
+    incr code
+}
+
+# A sweep in which the code changes nothing means the trim pins never moved.
+if {[llength [lsort -unique [lmap row $rows {format %.6g [dict get $row bw]}]]] == 1} {
+    fail "every code gave the same bandwidth; the Cf trim pins had no effect"
+}
+
+# trim rule
+set choice [meas::trim_code $rows]
+set chosen [dict get $choice code]
+set row [lindex $rows $chosen]
+switch -- [dict get $choice rule] {
+    primary {
+        puts "chosen code $chosen: lowest code with at least 40 MHz and at most 1.0 dB peaking"
+    }
+    fallback {
+        puts "chosen code $chosen: no code reaches 40 MHz at 1.0 dB peaking, widest code at 1.5 dB or less"
+    }
+    least_peaking {
+        puts "chosen code $chosen: NO code peaks 1.5 dB or less, so this is the code of least peaking and it fails"
+    }
+}
+
+# noise at the chosen code
+set noise_deck [file join $folder trim_noise.sp]
+set noise_raw [file join $folder trim_noise.raw]
+set total_raw [file join $folder trim_noise_total.raw]
+file delete -force $noise_raw $total_raw
+write_deck $noise_deck [string cat \
+    "Input-referred noise at Cf code $chosen at $corner\n" \
+    ".options num_threads=1 klu=0\n" \
+    [circuit $chosen] \
+    "\n" \
+    ".control\n" \
+    "set filetype=ascii\n" \
+    "noise v(out) iph dec 100 $noise_start $sweep_stop 1\n" \
+    "setplot noise1\n" \
+    "write [file tail $noise_raw] inoise_spectrum onoise_spectrum\n" \
+    "setplot noise2\n" \
+    "write [file tail $total_raw] all\n" \
+    ".endc\n" \
+    ".end\n"]
+if {[catch {ngspice::run $noise_deck $folder} log]} {
+    fail $log
+}
+if {[catch {
+    set spectrum [lindex [raw::read $noise_raw] 0]
+    set totals [lindex [raw::read $total_raw] 0]
+    set freqs [raw::scale $spectrum]
+    set density [raw::real $spectrum inoise_spectrum]
+    set inoise [meas::integrate_density $freqs $density $noise_start $noise_stop]
+    set whole [meas::integrate_density $freqs $density [lindex $freqs 0] [lindex $freqs end]]
+    set ngspice_total [lindex [raw::real $totals i(inoise_total)] 0]
+    set devices [meas::noise_devices $totals]
+} message]} {
+    fail $message
+}
+
+# The sweep runs on to 40 MHz because ngspice ends on the last grid point
+# below its stop frequency. Its inoise_total covers the whole sweep, so the
+# cross-check does too. That total reads slightly high where the gain moves
+# (ngspice uses each step's upper gain for the whole step), but by well under 5%.
+set gap [expr {abs($whole - $ngspice_total) / $whole}]
+puts [format "noise check to %.1f MHz: trapezoid %.3f nA, ngspice inoise_total %.3f nA, %.2f%% apart" \
+    [expr {[lindex $freqs end] / 1e6}] [expr {$whole * 1e9}] [expr {$ngspice_total * 1e9}] \
+    [expr {$gap * 100}]]
+if {$gap > 0.05} {
+    fail "integrated noise and ngspice's inoise_total disagree by [format %.1f [expr {$gap * 100}]]%"
+}
+
+set sum 0.0
+foreach device $devices {
+    set sum [expr {$sum + [lindex $device 2]}]
+}
+puts [format "noise devices to %.1f MHz: %d, their shares add to %.1f%%" \
+    [expr {[lindex $freqs end] / 1e6}] [llength $devices] [expr {$sum * 100}]]
+set rank 0
+foreach device [lrange $devices 0 4] {
+    lassign $device name value share
+    puts [format "noise %d: %s, %.3f nA, %.1f%% of the noise power" \
+        [incr rank] $name [expr {$value * 1e9}] [expr {$share * 100}]]
+}
+
+# figures
+puts "cf_code = $chosen"
+puts [format "bw_mhz = %.3f" [expr {[dict get $row bw] / 1e6}]]
+puts [format "peaking_db = %.3f" [dict get $row peaking]]
+puts [format "inoise_na = %.3f" [expr {$inoise * 1e9}]]

@@ -1,0 +1,22 @@
+* The TIA front end with its self-test sequencer
+.include tia_afe.spice
+* The sequencer runs as Verilator code through d_cosim, so this level is
+* XSPICE and only the analog top below it is transistors.
+.subckt tia_ip vdd vss in out clk iref thr_com thr_lo thr_hi test_en cf0 cf1 cf2 cf3 pass
+XAFE vdd vss in out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
+
+* logic inputs
+ABRIDGEIN [comp test_en clk] [comp_d test_en_d clk_d] seq_adc
+CPINCLK clk vss 5f
+CPINTEST test_en vss 5f
+
+* sequencer, din = {comp, test_en, clk}, dout = {pass, strobe, sel_hi, sel_lo, inject, sample}
+ASEQ [comp_d test_en_d clk_d] [pass_d strobe_d sel_hi_d sel_lo_d inject_d sample_d] seq_model
+
+* logic outputs into the analog blocks' own inverters
+ABRIDGEOUT [pass_d strobe_d sel_hi_d sel_lo_d inject_d sample_d] [pass strobe sel_hi sel_lo inject sample] seq_dac
+.ends tia_ip
+
+.model seq_model d_cosim simulation="$ROOT/build/cosim/tia_seq_cosim.so" delay=100p
+.model seq_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+.model seq_dac dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p

@@ -1,0 +1,33 @@
+# Design failures
+
+Each entry is a failure met while building the circuit, with its cause and the fix.
+
+## Stage B lost a third of its gain by 10 MHz
+
+Seen at tt on the first core bench, with ideal-current stand-ins for the bias lines: B fell from 16.5 at 1 MHz to 10.4 at 30 MHz, and the bandwidth at the top code was 26 MHz.
+Cause: the cascode's gate line had about 17 kOhm of source impedance and nothing else on it, so the cascode's own Cgs tied the gate to its source above 10 MHz and the cascode stopped working.
+Fix: every gate line is RC-filtered with a few pF of MIM in the bias block, which holds the cascode's gate at AC ground. The same holds for the bleed's gate.
+
+## The buffer would not simulate at 1200 um
+
+ngspice stopped with "could not find a valid modelname" for the buffer at W = 1200 um.
+Cause: the kit's nfet_01v8_lvt bins end at W = 1010 um, counted over all fingers.
+Fix: the buffer is two devices of 600 um.
+
+## The bank could not reach 40 MHz at tt
+
+With 11 fixed units and B near 14, the top code gave 26 MHz at tt and barely any peaking.
+Cause: L0 was near 15 and Ga near 20, so the relief at the top code was about 0.3.
+Fix: the load resistor was raised to about 700 Ohm with a 1 mA bleed (B near 21 at tt), and stage A was put in an isolated p-well (Ga near 30).
+
+## Node b had no room for the test step at ss_cold
+
+The review's budget put b(dark) at 1.15 V or less at ss_cold. Vgs of stage B plus Vgs of the buffer is at least 1.25 V there for any practical width.
+Cause: two nfet_01v8_lvt gate-source drops stack between the input and node b.
+Fix: the bleed feeds the cascode's source instead of node b, and the buffer runs long and at low density. The top bench prints the least headroom of the load and the bleed while the step is on.
+
+## The top codes lose phase margin at ss_cold
+
+Seen in the stability bench at ss_cold: the margin falls from 75 degrees at code 0 to 41 degrees at code 15.
+Cause: the relief loop has a positive zero, which limits the margin to about acos of Cf Ga/(Cp + Cf). At ss_cold the MIM is at its high corner and Ga is highest, so the relief there is about twice that at ff_hot.
+Fix so far: a smaller bank and a stage A pole near 150 MHz. The codes above 12 at ss_cold stay on the pending list.
