@@ -34,14 +34,16 @@ $(COSIM_SO): $(COSIM_SV)
 
 # whole front end at tt, with the sequencer in the loop
 demo: $(COSIM_SO)
-	signoff sim signoff/tia.toml top --corner tt | tee build/demo.log
-	@grep -E 'pass=|dark level' build/signoff/tia.sim.top/spec/top/tt/run.log || true
+	signoff sim signoff/tia.toml top --corner tt --samples 0
+	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma) = ' build/signoff/tia.sim.top/spec/top/tt/run.log
 
 signoff: $(COSIM_SO)
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep .
 
 unit:
 	tclsh tests/run.tcl

@@ -110,9 +110,9 @@ Changes made while building the first cut
        (the positive zero), and Ga and the MIM move the same way at the
        corners, so the relief grows by about 2 from ff_hot to ss_cold.
      - serious
-     - The bank is kept small (8 fixed units and four binary bits of 9 fF)
-       and a stage A pole near 150 MHz is set with a MIM at node a. The top
-       codes at ss_cold are still short of 45 degrees and are listed.
+     - The bank is kept small (4 fixed units and four binary bits of 9 fF),
+       so the trim lands near code 4 at tt, code 3 at ss_cold and code 12 at
+       ff_hot, and a stage A pole near 150 MHz is set with a MIM at node a.
      - phase_margin at every corner and code.
 
 Cases from the second reading of the plan

@@ -5,6 +5,19 @@ namespace eval raw {}
 # Every plot in the file, in order, as a dict: title, name, flags, complex,
 # variables, points and data (variable name to its list of values). A complex
 # value is the pair {re im}.
+# The next data line as its fields, failing where the file ends early
+proc raw::NextLine {path header point points lines count indexName lineName numberName} {
+    upvar 1 $indexName index $lineName line $numberName number
+    if {$index >= $count} {
+        error "raw file $path is truncated: plot '[dict get $header name]'\
+               has $point of $points points"
+    }
+    set line [lindex $lines $index]
+    set number [expr {$index + 1}]
+    incr index
+    return [regexp -all -inline {\S+} $line]
+}
+
 proc raw::read {path} {
     if {![file exists $path]} {
         error "raw file $path does not exist"
@@ -110,28 +123,14 @@ proc raw::ParsePlot {path lines index} {
             while {$index < $count && [string trim [lindex $lines $index]] eq ""} {
                 incr index
             }
-            if {$index >= $count} {
-                error "raw file $path is truncated: plot '[dict get $header name]'\
-                       has $point of $points points"
-            }
-            set line [lindex $lines $index]
-            set number [expr {$index + 1}]
-            incr index
-            set fields [regexp -all -inline {\S+} $line]
+            set fields [raw::NextLine $path $header $point $points $lines $count index line number]
             if {$column == 0} {
                 if {[lindex $fields 0] ne $point} {
                     error "raw file $path line $number: expected point $point, got '$line'"
                 }
                 set fields [lrange $fields 1 end]
                 if {[llength $fields] == 0} {
-                    if {$index >= $count} {
-                        error "raw file $path is truncated: plot '[dict get $header name]'\
-                               has $point of $points points"
-                    }
-                    set line [lindex $lines $index]
-                    set number [expr {$index + 1}]
-                    incr index
-                    set fields [regexp -all -inline {\S+} $line]
+                    set fields [raw::NextLine $path $header $point $points $lines $count index line number]
                 }
             }
             if {[llength $fields] != 1} {

@@ -10,7 +10,7 @@ XMbn2 inject_on inject_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 XMbp2 inject_on inject_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * cascode bias
-* iref across Rb (30 kOhm) holds the mirror drains near 0.2 V, so in can go down to 0.4 V
+* iref across Rb (30 kOhm) holds the mirror drains at 0.16 to 0.2 V, so in can go down to 0.4 V
 XRb iref gate vss sky130_fd_pr__res_high_po_0p35 l=30
 
 * input branch
