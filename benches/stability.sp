@@ -32,7 +32,8 @@ vprobe in gate dc 0 ac 1
 iinject 0 gate dc 0 ac 0
 
 .control
-let worst = 1000
+set filetype=ascii
+set appendwrite
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
@@ -47,46 +48,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vprobe acmag = 1
   alter iinject acmag = 0
   ac dec 40 1e5 5e9
-  let tvoltage = -v(in) / v(gate)
-  set voltageplot = $curplot
+  write stability_voltage.raw v(in) v(gate)
 
   * current injection
   alter vprobe acmag = 0
   alter iinject acmag = 1
   ac dec 40 1e5 5e9
-  let tcurrent = -i(vprobe) / (1 + i(vprobe))
-  let tv = {$voltageplot}.tvoltage
-  let loop = (tv * tcurrent - 1) / (tv + tcurrent + 2)
-  let gain = db(loop)
-  let phase = 180 / pi * cph(loop)
-
-  * every downward unity crossing, the worst margin kept
-  let points = length(gain)
-  let index = 1
-  let margin = 1000
-  let crossings = 0
-  while index < points
-    if (gain[index - 1] >= 0) & (gain[index] < 0)
-      let share = gain[index - 1] / (gain[index - 1] - gain[index])
-      let crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
-      let crossings = crossings + 1
-      if 180 + crossing < margin
-        let margin = 180 + crossing
-        let unity = frequency[index]
-      end
-    end
-    let index = index + 1
-  end
-  if crossings = 0
-    echo "code $code has no unity crossing"
-    quit 1
-  end
-  let lowgain = gain[0]
-  echo "code $code: $&crossings crossing(s), margin $&margin deg near $&unity Hz, low-frequency gain $&lowgain dB"
-  if margin < worst
-    let worst = margin
-  end
+  write stability_current.raw i(vprobe)
 end
-echo "pm_deg = $&worst"
 .endc
 .end

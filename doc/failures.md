@@ -41,5 +41,5 @@ Fix: with the final comparator and sampler, the second run set the pass bit in a
 ## The bandwidth expression reads high
 
 Seen in the relief bench of the second `signoff run` (schematic): the expression (1 + L0)/(2 pi Rf Cin), with L0, Rf and Cin measured, reads 17 to 20 % above the measured bandwidth at code 0 and up to 92 % above at code 15 at ss_cold, against a limit of 20 %.
-Cause: the expression is first order. It leaves out the photodiode's 100 Ohm, through which part of the photocurrent stays in the photodiode's own 8 pF near the band edge, and the relief loop's positive zero, which matters more as Cin falls.
+Cause: the expression is first order. It leaves out the photodiode's 100 Ohm, whose time constant with the photodiode's 8 pF (0.8 ns) adds to the loop's own, and the relief loop's positive zero, which matters more as Cin falls. The first term alone is 2 pi f3 x 0.8 ns, which is 18 % at 35 MHz and 20 % at 40 MHz. A scratch run of the relief bench at tt with the 100 Ohm taken out of the photodiode model agreed within 0.1 % at code 0, 4.5 % at code 8 and 20 % at code 15.
 Fix: none yet. The row is pending, with this as its first attempt.
