@@ -70,7 +70,7 @@ while index < 16
 end
 let job = pass * (errors eq 0)
 
-echo "dark level $&dark V, test step $&step V, 2 uA response $&zt Ohm, pattern delay $&delay s, bit errors $&errors"
+echo "dark level $&dark V, lifted level $&lifted V, test step $&step V, 2 uA response $&zt Ohm, pattern delay $&delay s, bit errors $&errors"
 echo "idd_ma = $&idd_ma"
 echo "step_mv = $&step_mv"
 echo "match_pct = $&match_pct"
