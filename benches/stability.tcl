@@ -5,15 +5,9 @@ foreach source [lsort [glob -directory [file join [file dirname $here] meas] *.t
     source $source
 }
 
-proc fail {message} {
-    puts stderr "stability: $message"
-    exit 1
-}
-
-if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set; run this through signoff"
-}
-set folder $env(SIGNOFF_DIR)
+set bench::name stability
+interp alias {} fail {} bench::fail
+set folder [bench::need SIGNOFF_DIR]
 
 if {[catch {
     set voltage [raw::read [file join $folder stability_voltage.raw]]

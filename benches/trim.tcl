@@ -6,18 +6,9 @@ foreach source [lsort [glob -directory [file join [file dirname $here] meas] *.t
     source $source
 }
 
-proc fail {message} {
-    puts stderr "trim: $message"
-    exit 1
-}
-
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; run this bench through signoff"
-    }
-    return $env($name)
-}
+set bench::name trim
+interp alias {} fail {} bench::fail
+interp alias {} need {} bench::need
 
 proc write_deck {path text} {
     set channel [open $path w]
