@@ -13,11 +13,11 @@ itest 0 in dc 0 ac 0
 op
 
 * the bank's capacitors as the kit draws them at this corner
-let fixed = @c.xafe.xcore.xbank.xcf0.c1[capacitance] + @c.xafe.xcore.xbank.xcf1.c1[capacitance] + @c.xafe.xcore.xbank.xcf2.c1[capacitance] + @c.xafe.xcore.xbank.xcf3.c1[capacitance]
-let weight0 = @c.xafe.xcore.xbank.xc0u0.c1[capacitance]
-let weight1 = @c.xafe.xcore.xbank.xc1u0.c1[capacitance] + @c.xafe.xcore.xbank.xc1u1.c1[capacitance]
-let weight2 = @c.xafe.xcore.xbank.xc2u0.c1[capacitance] + @c.xafe.xcore.xbank.xc2u1.c1[capacitance] + @c.xafe.xcore.xbank.xc2u2.c1[capacitance] + @c.xafe.xcore.xbank.xc2u3.c1[capacitance]
-let weight3 = @c.xafe.xcore.xbank.xc3u0.c1[capacitance] + @c.xafe.xcore.xbank.xc3u1.c1[capacitance] + @c.xafe.xcore.xbank.xc3u2.c1[capacitance] + @c.xafe.xcore.xbank.xc3u3.c1[capacitance] + @c.xafe.xcore.xbank.xc3u4.c1[capacitance] + @c.xafe.xcore.xbank.xc3u5.c1[capacitance] + @c.xafe.xcore.xbank.xc3u6.c1[capacitance] + @c.xafe.xcore.xbank.xc3u7.c1[capacitance]
+let fixed = @c.xafe.xfront.xcore.xbank.xcf0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf1.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf2.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf3.c1[capacitance]
+let weight0 = @c.xafe.xfront.xcore.xbank.xc0u0.c1[capacitance]
+let weight1 = @c.xafe.xfront.xcore.xbank.xc1u0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc1u1.c1[capacitance]
+let weight2 = @c.xafe.xfront.xcore.xbank.xc2u0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc2u1.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc2u2.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc2u3.c1[capacitance]
+let weight3 = @c.xafe.xfront.xcore.xbank.xc3u0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc3u1.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc3u2.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc3u3.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc3u4.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc3u5.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc3u6.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc3u7.c1[capacitance]
 set constants = $curplot
 
 let cin = vector(16)
@@ -47,7 +47,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 1 5e6 5e6
   let admittance = 1 / v(in)
   let {$results}.cin[$code] = imag(admittance) / (2 * pi * 5e6)
-  let {$results}.ga[$code] = real(v(xafe.xcore.a) / v(in))
+  let {$results}.ga[$code] = real(v(xafe.xfront.xcore.a) / v(in))
   let {$results}.loopgain[$code] = -real(v(out) / v(in))
 
   alter itest acmag = 0

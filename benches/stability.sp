@@ -5,26 +5,9 @@ TIA loop gain at the core's gate by Tian's method, every Cf code
 .include benches/fixture.spice
 .include spice/tia_afe.spice
 
-* the analog top as in tia_afe, with the gate cut from the input
-vidle idle 0 0
-ridle1 idle sample 1k
-ridle2 idle inject 1k
-ridle3 idle sellow 1k
-ridle4 idle selhigh 1k
-ridle5 idle strobe 1k
-xcore vdd 0 in gate out cf0 cf1 cf2 cf3 pbias nbias ncas tia_core
-xbias vdd 0 pbias nbias ncas tia_bias
-xinject vdd 0 irefpin in inject st_inject
-xsampler vdd 0 out thrcom thrlo thrhi sample inject sellow selhigh inp inm st_sampler
-xcomp vdd 0 inp inm strobe comp st_comparator
-ccomp comp 0 5f
-cwin in 0 40f
-cwout out 0 40f
-cwpbias pbias 0 30f
-cwnbias nbias 0 30f
-cwncas ncas 0 20f
-cwinp inp 0 10f
-cwinm inm 0 10f
+* the analog top with the gate cut from the input
+.include benches/idle_pins.spice
+xfront vdd 0 in gate out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp tia_frontend
 
 * probe: voltage in series at the gate, current into it
 iph photo 0 dc 0

@@ -20,7 +20,7 @@ xip vdd 0 in out clk irefpin thrcom thrlo thrhi test_en cf0 cf1 cf2 cf3 pass tia
 cpass pass 0 5f
 
 .control
-save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xcore.xb.x) v(xip.xafe.xcore.b) i(vdd)
+save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.xb.x) v(xip.xafe.xfront.xcore.b) i(vdd)
 tran 0.1n 3.6u 0 0.5n
 
 * idle supply current with the clock running
@@ -35,8 +35,8 @@ meas tran dark find v(out) at=$&before
 meas tran lifted find v(out) at=$&settled
 let step = lifted - dark
 let step_mv = step * 1000
-let bleedvsd = v(vdd) - v(xip.xafe.xcore.xb.x)
-let loadheadroom = v(vdd) - v(xip.xafe.xcore.b)
+let bleedvsd = v(vdd) - v(xip.xafe.xfront.xcore.xb.x)
+let loadheadroom = v(vdd) - v(xip.xafe.xfront.xcore.b)
 meas tran bleedleast min bleedvsd from=$&before to=$&settled
 meas tran loadleast min loadheadroom from=$&before to=$&settled
 let bleed_vsd_min_mv = bleedleast * 1000

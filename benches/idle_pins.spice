@@ -1,0 +1,8 @@
+* Self-test pins held low through 1 kOhm
+vidle idle 0 0
+ridle1 idle sample 1k
+ridle2 idle inject 1k
+ridle3 idle sellow 1k
+ridle4 idle selhigh 1k
+ridle5 idle strobe 1k
+ccomp comp 0 5f

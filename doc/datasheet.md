@@ -1,6 +1,6 @@
 # TIA front end datasheet
 
-The front end takes the photocurrent of a 1 mm PIN photodiode and gives a single-ended output for the limiting amplifier. Light raises the output. In the dark the output sits at the input's level, which is the Vgs of the input transistor (about 0.5 V at ff_hot to 0.67 V at ss_cold). The measured figures are in the README's results table.
+The front end takes the photocurrent of a 1 mm PIN photodiode and gives a single-ended output for the limiting amplifier. Light raises the output. In the dark the output sits at the input's level, which is the Vgs of the input transistor (0.51 V at ff_hot, 0.60 V at tt and 0.66 V at ss_cold in the top bench of the signoff run, schematic). The measured figures are in the README's results table.
 
 ## Pins
 
