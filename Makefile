@@ -5,7 +5,10 @@ COSIM_SV := rtl/tia_seq_cosim.sv $(RTL)
 COSIM_SO := build/cosim/tia_seq_cosim.so
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl-check logic cosim demo signoff unit test clean
+CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1v7_hot_high
+CROSSING_BENCHES := ac trim relief stability startup inject sampler comparator top
+
+.PHONY: all rtl-check logic cosim demo signoff unit test crossings clean
 all: rtl-check logic cosim
 
 rtl-check:
@@ -44,6 +47,15 @@ signoff: $(COSIM_SO)
 	done
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep .
+
+# each block's shortest bench at the crossings that the locked corners leave
+# out; a missed row is recorded in the table, not stopped on
+crossings: $(COSIM_SO)
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    -j 4 --out build/crossings > build/crossings.log 2>&1
+	grep -E '^row ' build/crossings.log
+	tclsh doc/results.tcl build/crossings/spec/values.csv crossings doc/crossings.md \
+	    signoff/tia.limits.toml signoff/tia.toml
 
 unit:
 	tclsh tests/run.tcl

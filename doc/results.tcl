@@ -1,0 +1,162 @@
+# Results table from a signoff run's values.csv, written between two marker
+# lines of a Markdown file
+#
+#   tclsh doc/results.tcl VALUES_CSV RUN_NAME FILE CONFIG...
+#
+# The table has a column for each corner in the order the run met them, with
+# the worst sample of each, and the worst of all. Limits come from the
+# configurations' [[spec]] tables.
+
+package require csv
+
+proc fail {message} {
+    puts stderr "results: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# [[spec]] tables, flat keys only, which is all a row holds
+proc read_specs {path} {
+    set specs {}
+    set current {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {[dict size $current] > 0} {
+                lappend specs $current
+            }
+            set current {}
+            set inspec [expr {$line eq {[[spec]]}}]
+            continue
+        }
+        if {![info exists inspec] || !$inspec} continue
+        if {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set current $key [string trim $value {"}]
+        }
+    }
+    if {[dict size $current] > 0} {
+        lappend specs $current
+    }
+    return $specs
+}
+
+proc limit_text {spec unit} {
+    set parts {}
+    if {[dict exists $spec min]} {
+        lappend parts "at least [dict get $spec min]"
+    }
+    if {[dict exists $spec max]} {
+        lappend parts "at most [dict get $spec max]"
+    }
+    return "[join $parts {, }] $unit"
+}
+
+proc worst {spec values} {
+    if {[dict exists $spec max]} {
+        return [tcl::mathfunc::max {*}$values]
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc meets {spec value} {
+    if {[dict exists $spec min] && $value < [dict get $spec min]} {
+        return 0
+    }
+    if {[dict exists $spec max] && $value > [dict get $spec max]} {
+        return 0
+    }
+    return 1
+}
+
+if {$argc < 4} {
+    fail "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME FILE CONFIG..."
+}
+lassign $argv values_path run target
+set specs {}
+foreach config [lrange $argv 3 end] {
+    lappend specs {*}[read_specs $config]
+}
+set by_name {}
+foreach spec $specs {
+    dict set by_name [dict get $spec name] $spec
+}
+
+# values, as row -> corner -> list
+set rows {}
+set corners {}
+set units {}
+set netlists {}
+set lines [split [string trim [read_file $values_path]] \n]
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    fail "$values_path does not start with signoff's values header"
+}
+foreach line [lrange $lines 1 end] {
+    set fields [csv::split $line]
+    if {[llength $fields] != 5} {
+        fail "unreadable line in $values_path: $line"
+    }
+    lassign $fields row where value unit netlist
+    if {![string is double -strict $value]} {
+        fail "row $row at $where has no number: $value"
+    }
+    set corner [lindex $where 0]
+    if {$corner ni $corners} {
+        lappend corners $corner
+    }
+    dict lappend rows $row $value
+    dict set units $row $unit
+    lappend cell($row,$corner) $value
+    dict set netlists $row $netlist
+}
+if {[dict size $rows] == 0} {
+    fail "$values_path holds no values"
+}
+
+set table "| Row | Limit | [join $corners { | }] | Worst | Netlist | Status |\n"
+append table "|---|---|[string repeat ---| [llength $corners]]---|---|---|\n"
+dict for {row values} $rows {
+    if {![dict exists $by_name $row]} {
+        fail "row $row is in no configuration given"
+    }
+    set spec [dict get $by_name $row]
+    set unit [dict get $units $row]
+    set line "| $row | [string trim [limit_text $spec $unit]] |"
+    foreach corner $corners {
+        if {[info exists cell($row,$corner)]} {
+            append line " [format %.4g [worst $spec $cell($row,$corner)]] |"
+        } else {
+            append line " |"
+        }
+    }
+    set overall [worst $spec $values]
+    set status [expr {[meets $spec $overall] ? "met" : "missed"}]
+    if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+        append status ", stretch"
+    }
+    append line " [format %.4g $overall] | [dict get $netlists $row] | $status |"
+    append table $line \n
+}
+
+# between the markers
+set begin "<!-- results of $run: begin (written by doc/results.tcl) -->"
+set end "<!-- results of $run: end -->"
+set text [read_file $target]
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    fail "$target has no markers for $run"
+}
+set text [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
+    $table [string range $text $last end]]
+set channel [open $target w]
+puts -nonewline $channel $text
+close $channel
+puts "results: [dict size $rows] rows at [llength $corners] corners written into $target"
