@@ -1,0 +1,48 @@
+# Coupling between nets of an extracted subcircuit
+
+proc read_case {name} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set extracted [read_case extracted_cell.spice]
+
+test netlist-coupling {
+    set found [netlist::coupling $extracted core {{in a} {b in} {gate b}}]
+    expect_near [dict get $found {in a}] 0.4e-15 1e-9 "in to a"
+    expect_near [dict get $found {b in}] 1.5e-15 1e-9 "b to in, continued line"
+    expect_equal [dict get $found {gate b}] 0.0 "gate to b"
+}
+
+test netlist-other-cell-apart {
+    set found [netlist::coupling $extracted other {{in a}}]
+    expect_near [dict get $found {in a}] 1e-12 1e-9 "the other cell's own capacitor"
+}
+
+test netlist-numbers {
+    expect_near [netlist::number 2.5f] 2.5e-15 1e-12
+    expect_near [netlist::number 1meg] 1e6 1e-12
+    expect_near [netlist::number 3e-16] 3e-16 1e-12
+    expect_error {netlist::number abc} {*not a SPICE number*}
+}
+
+test netlist-missing-net {
+    expect_error {netlist::coupling $extracted core {{in c}}} {*net c does not appear*}
+}
+
+test netlist-missing-cell {
+    expect_error {netlist::coupling $extracted tia_core {{in a}}} {*no subcircuit tia_core*}
+}
+
+test netlist-schematic-refused {
+    set schematic ".subckt core in a\nX0 a in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+    expect_error {netlist::coupling $schematic core {{in a}}} {*not an extracted netlist*}
+}
+
+test netlist-cut-off {
+    set cut ".subckt core in a\nC0 in a 1f\n"
+    expect_error {netlist::coupling $cut core {{in a}}} {*no .ends*}
+}
