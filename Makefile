@@ -5,7 +5,7 @@ COSIM_SV := rtl/tia_seq_cosim.sv $(RTL)
 COSIM_SO := build/cosim/tia_seq_cosim.so
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl-check logic cosim demo signoff unit test clean
+.PHONY: all rtl-check logic cosim layout demo signoff unit test clean
 all: rtl-check logic cosim
 
 rtl-check:
@@ -31,6 +31,18 @@ $(COSIM_SO): $(COSIM_SV)
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	! grep -n 'march=native' build/cosim/vlnggen.log
 	mv build/cosim/.so $@
+
+# Core layout from the Magic script. Magic exits 0 after a Tcl error, so the
+# log is searched and the GDS must be new.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/tia_core.gds
+build/layout/tia_core.gds: layout/tia_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl \
+	    > build/layout/magic.log 2>&1 < /dev/null
+	! grep -n 'Error parsing' build/layout/magic.log
+	test -f $@
 
 # whole front end at tt, with the sequencer in the loop
 demo: $(COSIM_SO)

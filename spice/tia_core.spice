@@ -6,10 +6,4 @@ XRF out in vss tia_rf
 XA vdd vss b a pbias tia_stage_a
 XBANK vdd vss in a cf0 cf1 cf2 cf3 tia_cf_bank
 
-* estimated wire loads, dropped once the core is drawn
-CWIN in vss 60f
-CWGATE gate vss 20f
-CWB b vss 40f
-CWA a vss 40f
-CWOUT out vss 30f
 .ends tia_core

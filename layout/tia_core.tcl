@@ -1,0 +1,667 @@
+# Layout of the TIA core, drawn from the kit's device generators
+
+set out build/layout
+file delete -force $out/cells
+file mkdir $out/cells
+addpath [pwd]/$out/cells
+drc off
+snap internal
+load tia_core -force
+
+# Drawing helpers, in um
+
+proc u {value} {return [expr {round($value * 200)}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# horizontal and vertical wires of a given width, centred on the line
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# A via is painted with its surround, on metal pads 0.05 um larger
+array set viasize {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+array set viabelow {mcon li via1 metal1 via2 metal2 via3 metal3 via4 metal4}
+array set viaabove {mcon metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+proc via {type x y} {
+    set h [expr {$::viasize($type) / 2.0}]
+    set p [expr {$h + 0.05}]
+    if {$type eq "via4"} {set p [expr {$h + 0.25}]}
+    if {$type ne "mcon"} {
+        rect $::viabelow($type) [expr {$x - $h - 0.05}] [expr {$y - $h - 0.05}] \
+            [expr {$x + $h + 0.05}] [expr {$y + $h + 0.05}]
+    }
+    rect $::viaabove($type) [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# vias from one metal up to another at one point
+set metals {li metal1 metal2 metal3 metal4 metal5}
+set viaup {li mcon metal1 via1 metal2 via2 metal3 via3 metal4 via4}
+proc stack {x y from to} {
+    set first [lsearch $::metals $from]
+    set last [lsearch $::metals $to]
+    for {set i $first} {$i < $last} {incr i} {
+        via [dict get $::viaup [lindex $::metals $i]] $x $y
+        set layer [lindex $::metals [expr {$i + 1}]]
+        if {$i + 1 < $last && $layer in {metal3 metal4}} {
+            rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+# ring sides of abutted devices joined on metal1 across the seams
+proc seam {first last args} {
+    foreach side $args {
+        hwire metal1 [get $first x1] [get $last x2] [get $first $side] 0.23
+    }
+}
+
+# Generated devices. Each is placed by the lower left of its FIXED_BBOX, and
+# its diffusion contacts and gate contacts are read back from the saved cell
+# so that straps can find the stripes and pads of any size.
+proc device {name model x y args} {
+    set key [list $model {*}$args]
+    if {[info exists ::made($key)]} {
+        lassign $::made($key) cell fixed
+    } else {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+        load $cell
+        set fixed [property FIXED_BBOX]
+        save $::out/cells/$cell
+        set ::made($key) [list $cell $fixed]
+    }
+    load tia_core
+    box [u $x] [u $y] [u $x] [u $y]
+    getcell $cell
+    identify $name
+
+    set dx [expr {$x - [lindex $fixed 0] * 0.005}]
+    set dy [expr {$y - [lindex $fixed 1] * 0.005}]
+    set geometry [dict create \
+        x1 $x y1 $y \
+        x2 [expr {$x + ([lindex $fixed 2] - [lindex $fixed 0]) * 0.005}] \
+        y2 [expr {$y + ([lindex $fixed 3] - [lindex $fixed 1]) * 0.005}] \
+        cx $dx cy $dy stripes {} pads {} heads {}]
+    if {[dict exists $args w]} {dict set geometry whalf [expr {[dict get $args w] / 2.0}]}
+    set layer ""
+    set file [open $::out/cells/$cell.mag]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lindex $line 0] ne "rect"} continue
+        lassign [lrange $line 1 4] a b c d
+        set mx [expr {$dx + ($a + $c) * 0.0025}]
+        set my [expr {$dy + ($b + $d) * 0.0025}]
+        switch $layer {
+            ndiffc - pdiffc {dict lappend geometry stripes $mx}
+            polycont {dict lappend geometry pads [list $mx $my]}
+            xpolycontact {dict lappend geometry heads [list $mx $my]}
+        }
+    }
+    close $file
+    dict set geometry stripes [lsort -real -unique [dict get $geometry stripes]]
+    set ::dev($name) $geometry
+    return $geometry
+}
+
+proc get {name key} {return [dict get $::dev($name) $key]}
+
+# Gate pads of a MOS device joined by metal1 bars above and below the
+# fingers, and the bars brought out past the ring on one side. Returns the
+# x of the metal2 join outside the ring.
+proc gates {name side} {
+    set cy [get $name cy]
+    set bars {}
+    foreach half {above below} {
+        set xs {}
+        set ys {}
+        foreach pad [get $name pads] {
+            lassign $pad px py
+            if {($half eq "above") == ($py > $cy)} {
+                lappend xs $px
+                set ys $py
+            }
+        }
+        if {$xs eq ""} continue
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.145}]
+        set x2 [expr {[lindex $xs end] + 0.145}]
+        if {$side eq "left"} {
+            set xj [expr {[get $name x1] - 0.7}]
+            set x1 [expr {$xj - 0.18}]
+        } else {
+            set xj [expr {[get $name x2] + 0.7}]
+            set x2 [expr {$xj + 0.18}]
+        }
+        hwire metal1 $x1 $x2 $ys 0.23
+        via via1 $xj $ys
+        lappend bars $ys
+    }
+    set bars [lsort -real $bars]
+    vwire metal2 $xj [expr {[lindex $bars 0] - 0.18}] [expr {[lindex $bars end] + 0.18}] 0.36
+    dict set ::dev($name) gate [list $xj [lindex $bars 0] [lindex $bars end]]
+    return $xj
+}
+
+# Source and drain stripes of a multi-finger device on two metal2 buses
+# across the fingers: the even stripes (the outer ones) on one, the odd
+# ones on the other. Returns the y of the lower and upper bus.
+proc buses {name lower} {
+    set cy [get $name cy]
+    set stripes [get $name stripes]
+    set half [get $name whalf]
+    set height [expr {min(2.0, $half - 0.25)}]
+    set ylow [expr {$cy - 0.15 - $height / 2.0}]
+    set yhigh [expr {$cy + 0.15 + $height / 2.0}]
+    set i 0
+    foreach sx $stripes {
+        set even [expr {$i % 2 == 0}]
+        set y [expr {($even == ($lower eq "even")) ? $ylow : $yhigh}]
+        via via1 $sx $y
+        incr i
+    }
+    foreach y [list $ylow $yhigh] {
+        hwire metal2 [expr {[lindex $stripes 0] - 0.18}] [expr {[lindex $stripes end] + 0.18}] \
+            $y $height
+    }
+    return [list $ylow $yhigh]
+}
+
+# Metal3 riser from a point of a device to the metal4 rail of its net.
+# Each rail is drawn at the end, over the span of the risers that reach it.
+proc riser {x y net {width 0.6}} {
+    set yr $::rail($net)
+    vwire metal3 $x [expr {min($y, $yr) - 0.2}] [expr {max($y, $yr) + 0.2}] $width
+    via via3 $x $yr
+    lappend ::reach($net) $x
+}
+
+# riser from a metal2 bus, and from a metal1 pad
+proc drop {x y net {width 0.6}} {
+    via via2 $x $y
+    riser $x $y $net $width
+}
+proc drop1 {x y net {width 0.6}} {
+    stack $x $y metal1 metal3
+    riser $x $y $net $width
+}
+
+# resistor heads, lower and upper, as {x y} lists sorted by x
+proc heads {name} {
+    set cy [get $name cy]
+    foreach half {low high} {set $half {}}
+    foreach head [get $name heads] {
+        lassign $head hx hy
+        set key [format %.2f $hx]
+        if {$hy < $cy} {dict lappend low $key $hy} else {dict lappend high $key $hy}
+    }
+    set result {}
+    foreach half {low high} {
+        set list {}
+        foreach key [lsort -real [dict keys [set $half]]] {
+            set ys [dict get [set $half] $key]
+            lappend list [list $key [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+        }
+        lappend result $list
+    }
+    return $result
+}
+
+# Deep n-well around a box, its n-well ring tied to vdd along the bottom
+proc deepwell {x1 y1 x2 y2 net ties} {
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    sky130::deep_nwell_draw
+    foreach x $ties {
+        via mcon $x [expr {$y1 - 0.03}]
+        drop1 $x [expr {$y1 - 0.03}] $net
+    }
+}
+
+proc label_on {name layer x y} {
+    box [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+# Rails on metal4: the supplies below stage B, between the rows and
+# between the bank and stage A
+array set rail {vss0 1.5 out 22.0 x 23.5 b1 25.0 ncas 26.5 nbias 28.0 vdd1 30.5}
+array set railwidth {vss0 3.0 vdd1 3.0 vss2 3.0 vdd2 3.0}
+
+# Stage B
+set bottom 4.0
+device MIN nfet_01v8_lvt 6.0 $bottom w 10 l 0.15 nf 100 viagb 100 viagt 100
+set xgate [gates MIN left]
+label_on gate metal2 $xgate [get MIN cy]
+lassign [buses MIN even] low high
+for {set i 0} {$i < 10} {incr i} {
+    set x [expr {8.5 + 4.8 * $i}]
+    stack $x $bottom metal1 metal3
+    drop $x $low vss0
+    drop [expr {$x + 2.5}] $high x
+}
+
+device MCAS nfet_01v8_lvt 57.0 $bottom w 10 l 0.15 nf 100 viagb 100 viagt 100
+set x [gates MCAS left]
+drop $x [lindex [get MCAS gate] 2] ncas
+lassign [buses MCAS odd] low high
+for {set i 0} {$i < 10} {incr i} {
+    set x [expr {59.5 + 5.0 * $i}]
+    drop $x $low x
+    drop1 $x $bottom vss0
+    drop [expr {$x + 2.5}] $high b1
+}
+
+device RL res_high_po_5p73 108.0 $bottom l 10.7 viagb 100
+lassign [heads RL] low high
+set x [get RL cx]
+drop1 [expr {$x - 1.43}] [lindex $low 0 1] vdd1
+drop1 [expr {$x + 1.07}] [lindex $high 0 1] b1
+drop1 $x $bottom vss0
+
+# Feedback resistor, and the input beside it
+device RF res_high_po_0p35 2.0 $bottom l 9.8 viagb 100
+lassign [heads RF] low high
+set x [get RF cx]
+drop1 $x [lindex $high 0 1] out
+drop1 $x $bottom vss0
+set yin [lindex $low 0 1]
+stack $x $yin metal1 metal3
+set xin 0.8
+hwire metal3 [expr {$xin - 0.3}] $x $yin 0.6
+
+# Buffer sink
+for {set i 0} {$i < 4} {incr i} {
+    set y [expr {$bottom + 3.57 * $i}]
+    device SINK$i nfet_01v8 118.0 $y w 2 l 0.5 nf 30 viagb 100 viagt 100
+    set xsink [gates SINK$i left]
+    lassign [buses SINK$i even] sinklow($i) sinkhigh($i)
+}
+vwire metal2 $xsink [lindex [get SINK0 gate] 1] [lindex [get SINK3 gate] 2] 0.36
+drop $xsink [lindex [get SINK3 gate] 2] nbias
+set top [expr {$bottom + 3.57 * 4}]
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {121.0 + 6.0 * $i}]
+    riser $x $top vss0
+    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinklow($k)}
+    for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$bottom + 3.57 * $k}] metal1 metal3}
+    set x [expr {$x + 3.0}]
+    riser $x $sinkhigh(0) out
+    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinkhigh($k)}
+}
+
+# Second row: the bank and its switches, the bleed and the followers
+set row2 36.0
+
+# Cf bank. Units on a 7 x 7 grid: the outer ring and six inner sites are
+# dummies, and every bit has its centroid on the centre site.
+set unitpitchx 5.2
+set unitpitchy 3.7
+set bankx 3.0
+set banky $row2
+set units {
+    D b3 D b3 D
+    b3 b2 F b2 b3
+    F b1 b0 b1 F
+    b3 b2 F b2 b3
+    D b3 D b3 D
+}
+array set track {F 0.4 D 0.4 b3 0.95 b2 1.5 b1 1.5 b0 2.05}
+array set collector {F 39.5 b0 40.5 b1 41.5 b2 42.5 b3 43.5 D 44.5}
+foreach net [array names collector] {
+    set span($net) {}
+}
+for {set row 0} {$row < 7} {incr row} {
+    set used {}
+    for {set column 0} {$column < 7} {incr column} {
+        set x [expr {$bankx + $unitpitchx * $column}]
+        set y [expr {$banky + $unitpitchy * $row}]
+        set net D
+        if {$row > 0 && $row < 6 && $column > 0 && $column < 6} {
+            set net [lindex $units [expr {(5 - $row) * 5 + $column - 1}]]
+        }
+        device C${row}_$column cap_mim_m3_1 $x $y w 2 l 2
+        if {$net eq "D"} {
+            # dummy: top plate shorted to the bottom plate's stub
+            rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + 3.84}] [expr {$y + 2.005}]
+        } else {
+            # via4 beside the plate, since metal4 painted on the plate
+            # would cut its contact
+            rect metal4 [expr {$x + 0.8}] [expr {$y + 2.0}] [expr {$x + 1.6}] [expr {$y + 3.0}]
+            via via4 [expr {$x + 1.2}] [expr {$y + 3.0}]
+            lappend plates($column) $y
+        }
+        # bottom plate down to its track; the outer ring joins on metal3
+        set inner [expr {$row > 0 && $row < 6 && $column > 0 && $column < 6}]
+        if {$inner || (($row == 1 || $row == 5) && ($column == 0 || $column == 6))} {
+            set ty [expr {$y + $track($net)}]
+            via via2 [expr {$x + 2.85}] $ty
+            if {![dict exists $used $net]} {dict set used $net [expr {$x + 2.85}]}
+        }
+        if {!$inner} {
+            if {($row == 0 || $row == 6) && $column < 6} {
+                rect metal3 [expr {$x + 3.86}] $y [expr {$x + $unitpitchx}] [expr {$y + 2.4}]
+            }
+            if {($column == 0 || $column == 6) && $row < 6} {
+                rect metal3 $x [expr {$y + 2.4}] [expr {$x + 3.86}] [expr {$y + $unitpitchy}]
+            }
+        }
+    }
+    dict for {net x} $used {
+        set ty [expr {$banky + $unitpitchy * $row + $track($net)}]
+        hwire metal2 [expr {$x - 0.19}] [expr {$collector($net) + 0.19}] $ty 0.3
+        via via2 $collector($net) $ty
+        lappend span($net) $ty
+    }
+}
+
+# top plates to the input on metal5, over the bottom row of dummies
+set inbar [expr {$banky + 1.2}]
+foreach column [array names plates] {
+    set x [expr {$bankx + $unitpitchx * $column + 1.2}]
+    vwire metal5 $x [expr {$inbar - 0.8}] [expr {[tcl::mathfunc::max {*}$plates($column)] + 3.8}] 1.6
+}
+hwire metal5 [expr {$xin - 0.8}] [expr {$bankx + $unitpitchx * 5 + 2.0}] $inbar 1.6
+vwire metal3 $xin [expr {$yin - 0.3}] $inbar 0.6
+stack $xin $inbar metal3 metal5
+label_on in metal3 $xin [expr {$yin + 2.0}]
+
+# Switch slices, one per bit, stacked beside the bank. Each is one row of
+# single-finger devices: drains and sources rise on metal1 to the tracks
+# above, gates fall to the tracks below.
+set slicex 47.5
+set slicepitch 3.3
+set nets1 {vss vdd cfb on a bottom}
+set nets2 {cf cfb on}
+set sliceright [expr {$slicex + 2.0 + 7 * $slicepitch}]
+set xvss [expr {$sliceright + 0.5}]
+set xvdd [expr {$sliceright + 1.7}]
+set y $row2
+foreach bit {0 1 2 3} wswitch {0.5 1 2 4} {
+    set wp [expr {2 * $wswitch}]
+    set parts [list \
+        I${bit}N nfet_01v8 {w 0.42 l 0.15} vss cfb cf vss \
+        I${bit}P pfet_01v8 {w 0.84 l 0.15} vdd cfb cf vdd \
+        J${bit}N nfet_01v8 {w 0.42 l 0.15} vss on cfb vss \
+        J${bit}P pfet_01v8 {w 0.84 l 0.15} vdd on cfb vdd \
+        SG${bit} nfet_01v8 {w 0.42 l 0.15} vss bottom cfb vss \
+        SN${bit} nfet_01v8_lvt [list w $wswitch l 0.15] a bottom on vss \
+        SP${bit} pfet_01v8_lvt [list w $wp l 0.35] a bottom cfb vdd]
+    set height [expr {max(2.2, $wp + 1.35)}]
+    set ydev [expr {$y + 2.2}]
+    set yt [expr {$ydev + $height + 0.8}]
+    foreach net $nets1 {
+        set above($net) $yt
+        set yt [expr {$yt + ($net eq "a" ? 1.0 : 0.6)}]
+        set xs($net) {}
+    }
+    set yg [expr {$y + 0.4}]
+    foreach net $nets2 {
+        set below($net) $yg
+        set yg [expr {$yg + 0.6}]
+        set xg($net) {}
+    }
+    set i 0
+    foreach {name model size left right gate ring} $parts {
+        set x [expr {$slicex + 2.0 + $slicepitch * $i}]
+        device $name $model $x $ydev {*}$size nf 1 topc 0 viagl 100
+        lassign [get $name stripes] sl sr
+        foreach sx [list $sl $sr] net [list $left $right] {
+            vwire metal1 $sx [get $name cy] $above($net) 0.23
+            via via1 $sx $above($net)
+            lappend xs($net) $sx
+        }
+        set rx [get $name x1]
+        vwire metal1 $rx [get $name cy] $above($ring) 0.23
+        via via1 $rx $above($ring)
+        lappend xs($ring) $rx
+        lassign [lindex [get $name pads] 0] px py
+        vwire metal1 $px $below($gate) $py 0.23
+        via via1 $px $below($gate)
+        lappend xg($gate) $px
+        incr i
+    }
+    # cfb and on cross from the drains above to the gates below
+    foreach net {cfb on} xl [list [expr {$slicex + 0.6}] [expr {$slicex + 1.2}]] {
+        vwire metal1 $xl $below($net) $above($net) 0.23
+        via via1 $xl $below($net)
+        via via1 $xl $above($net)
+        lappend xs($net) $xl
+        lappend xg($net) $xl
+    }
+    # supplies to the verticals at the right, the select input out to the pin
+    lappend xs(vss) $xvss
+    lappend xs(vdd) $xvdd
+    lappend xg(cf) [expr {$sliceright + 3.0}]
+    via via2 $xvss $above(vss)
+    via via2 $xvdd $above(vdd)
+    label_on cf$bit metal2 [expr {$sliceright + 2.9}] $below(cf)
+    # the switched node and the bottom plates reach the bank's collectors on metal4
+    foreach net {a bottom} key [list F b$bit] {
+        set xl [expr {$slicex + 0.3}]
+        lappend xs($net) $xl
+        stack $xl $above($net) metal2 metal4
+        hwire metal4 [expr {$collector($key) - 0.21}] $xl $above($net) 0.42
+        via via3 $collector($key) $above($net)
+        lappend span($key) $above($net)
+    }
+    foreach net $nets1 {
+        set xl [tcl::mathfunc::min {*}$xs($net)]
+        set xr [tcl::mathfunc::max {*}$xs($net)]
+        hwire metal2 [expr {$xl - 0.18}] [expr {$xr + 0.18}] $above($net) 0.3
+    }
+    foreach net $nets2 {
+        set xl [tcl::mathfunc::min {*}$xg($net)]
+        set xr [tcl::mathfunc::max {*}$xg($net)]
+        hwire metal2 [expr {$xl - 0.18}] [expr {$xr + 0.18}] $below($net) 0.3
+    }
+    lappend slicevss $above(vss)
+    lappend slicevdd $above(vdd)
+    set y [expr {$above(bottom) + 1.0}]
+}
+set row2top $y
+
+# Channel between the second row and stage A
+set yc [expr {$row2top + 2.0}]
+foreach net {vss2 vdd2 a b2 pbias gatea bias rsource source} {
+    if {[info exists railwidth($net)]} {
+        set rail($net) [expr {$yc + $railwidth($net) / 2.0}]
+        set yc [expr {$yc + $railwidth($net) + 0.6}]
+    } else {
+        set rail($net) [expr {$yc + 0.4}]
+        set yc [expr {$yc + 1.4}]
+    }
+}
+set row3 [expr {$yc + 2.0}]
+
+# collectors of the bank: the switched node rises to its rail
+foreach net [array names collector] {
+    set ys [lsort -real $span($net)]
+    vwire metal3 $collector($net) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
+}
+riser $collector(F) [lindex [lsort -real $span(F)] 0] a 0.4
+riser $collector(D) [lindex [lsort -real $span(D)] 0] vss2 0.4
+riser $xvss [lindex $slicevss 0] vss2 0.4
+riser $xvdd [lindex $slicevdd 0] vdd2 0.4
+foreach y [lrange $slicevss 1 end] {via via2 $xvss $y}
+foreach y [lrange $slicevdd 1 end] {via via2 $xvdd $y}
+
+# Bleed: four units of the mirror in a column, each in its own n-well ring
+for {set i 0} {$i < 4} {incr i} {
+    set y [expr {$row2 + 3.66 * $i}]
+    device BLEED$i pfet_01v8_lvt 77.0 $y w 2 l 0.5 nf 25 viagb 100 viagt 100
+    set xbleed [gates BLEED$i right]
+    lassign [buses BLEED$i even] bleedlow($i) bleedhigh($i)
+}
+vwire metal2 $xbleed [lindex [get BLEED0 gate] 1] [lindex [get BLEED3 gate] 2] 0.36
+drop $xbleed [lindex [get BLEED3 gate] 2] pbias
+for {set i 0} {$i < 3} {incr i} {
+    set x [expr {80.0 + 6.0 * $i}]
+    riser $x [expr {$row2 + 3.66 * 4}] vdd1
+    for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedlow($k)}
+    for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$row2 + 3.66 * $k}] metal1 metal3}
+    set x [expr {$x + 3.0}]
+    riser $x $bleedhigh(3) x
+    for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedhigh($k)}
+}
+
+# node b up to the second channel, between the bleed and the followers
+riser 100.0 $rail(b1) b2
+via via3 100.0 $rail(b1)
+lappend reach(b1) 100.0
+
+# Followers in a deep n-well, bodies on out through the shared ring
+set sfx 106.0
+set sfy [expr {$row2 + 2.5}]
+device SF1 nfet_01v8_lvt $sfx $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
+device SF2 nfet_01v8_lvt [get SF1 x2] $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
+seam SF1 SF2 y1 y2
+deepwell [expr {$sfx - 2.0}] [expr {$sfy - 2.0}] [expr {[get SF2 x2] + 2.0}] [expr {[get SF1 y2] + 2.0}] vdd1 \
+    [list [expr {$sfx + 1.0}] [expr {[get SF2 x2] - 1.0}]]
+foreach name {SF1 SF2} side {left right} {
+    set x [gates $name $side]
+    drop $x [lindex [get $name gate] 1] b1
+    lassign [buses $name even] low high
+    for {set i 0} {$i < 4} {incr i} {
+        set x [expr {[get $name x1] + 2.5 + 5.5 * $i}]
+        stack $x $sfy metal1 metal3
+        drop $x $low out
+        drop [expr {$x + 2.75}] $high vdd1
+    }
+}
+
+# MIM with its top plate brought out below on metal4 to a riser, and its
+# bottom plate reached by a riser at the right
+proc mim {name x y size top bottom} {
+    device $name cap_mim_m3_1 $x $y w $size l $size
+    set xt [expr {$x + $size / 2.0}]
+    set yt [expr {$y - 2.0}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$yt - 0.3}] [expr {$xt + 0.5}] [expr {$y + 0.4}]
+    via via3 $xt $yt
+    riser $xt $yt $top
+    riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
+}
+
+# Stage A
+set y [expr {$row3 + 2.5}]
+device MA nfet_01v8_lvt 41.0 $y w 5 l 0.15 nf 10 viagb 100 viagt 100
+deepwell 39.0 [expr {$y - 2.0}] [expr {[get MA x2] + 2.0}] [expr {[get MA y2] + 2.0}] vdd2 \
+    [list [expr {[get MA cx] + 3.0}]]
+set x [gates MA left]
+drop $x [lindex [get MA gate] 1] gatea
+lassign [buses MA even] low high
+set x [expr {[get MA cx] - 1.5}]
+stack $x $y metal1 metal3
+drop $x $low source
+drop [expr {$x + 3.0}] $high a
+
+# RS, RL1 and RL2 as three equal units side by side
+device RSL res_high_po_1p41 53.0 [expr {$row3 + 0.5}] l 1.87 nx 3 viagb 100
+lassign [heads RSL] low high
+lassign [lindex $low 0] x0 y0
+drop1 $x0 $y0 vss2
+stack $x0 [get RSL y1] metal1 metal3
+drop1 [lindex $low 1 0] [lindex $low 1 1] vdd2
+drop1 [lindex $low 2 0] [lindex $low 2 1] a
+hwire metal1 [lindex $high 1 0] [lindex $high 2 0] [lindex $high 1 1] 0.5
+lassign [lindex $high 0] x0 y0
+stack $x0 $y0 metal1 metal3
+set x [expr {[get RSL x1] - 0.8}]
+hwire metal3 [expr {$x - 0.3}] $x0 $y0 0.6
+riser $x $y0 source
+
+mim CA 61.0 [expr {$row3 + 1.5}] 14 a vss2
+
+# replica of the stage in its own deep n-well, and its bias mirror
+set y [expr {$row3 + 2.5}]
+# The replica's body is on vss, as in the schematic; its ring is brought
+# out on the right.
+device MREP nfet_01v8_lvt 82.0 $y w 2 l 0.15 nf 1 viagr 100
+deepwell 79.0 [expr {$y - 3.0}] [expr {[get MREP x2] + 3.0}] [expr {[get MREP y2] + 3.0}] vdd2 \
+    [list [expr {[get MREP x1] - 2.2}]]
+set x [gates MREP left]
+drop $x [lindex [get MREP gate] 1] bias
+lassign [buses MREP even] low high
+set x [expr {[get MREP cx] - 0.45}]
+drop $x $low rsource 0.4
+drop [expr {$x + 0.9}] $high bias 0.4
+set x [expr {[get MREP x2] + 1.0}]
+hwire metal1 [get MREP x2] $x [get MREP cy] 0.23
+drop1 $x [get MREP cy] vss2
+
+set y [expr {$row3 + 0.5}]
+device MREF1 pfet_01v8_lvt 92.0 $y w 2 l 0.5 nf 1 viagb 100 viagt 100
+device MREF2 pfet_01v8_lvt [get MREF1 x2] $y w 2 l 0.5 nf 1 viagb 100 viagt 100
+seam MREF1 MREF2 y1 y2
+foreach name {MREF1 MREF2} side {left right} {
+    set x [gates $name $side]
+    drop $x [lindex [get $name gate] 1] pbias
+    lassign [buses $name even] low high
+    set x [expr {[get $name cx] - 0.45}]
+    stack $x $y metal1 metal3
+    drop $x $low vdd2 0.4
+    drop [expr {$x + 0.9}] $high bias 0.4
+}
+
+device RREP res_high_po_0p35 101.0 [expr {$row3 + 0.5}] l 16.6 viagb 100
+lassign [heads RREP] low high
+set x [get RREP cx]
+drop1 $x [lindex $low 0 1] vss2
+stack $x [get RREP y1] metal1 metal3
+set y0 [lindex $high 0 1]
+stack $x $y0 metal1 metal3
+hwire metal3 $x [expr {$x + 1.6}] $y0 0.6
+riser [expr {$x + 1.3}] $y0 rsource
+
+# 500 kOhm gate bias as 20 units in series
+set units 20
+for {set i 0} {$i < $units} {incr i} {
+    device RB$i res_high_po_0p35 [expr {104.5 + 1.48 * $i}] [expr {$row3 + 0.5}] l 25 viagb 100
+    lassign [heads RB$i] rlow($i) rhigh($i)
+}
+for {set i 0} {$i < $units - 1} {incr i} {
+    set end [expr {$i % 2 == 0 ? "rhigh" : "rlow"}]
+    set a [lindex [set ${end}($i)] 0]
+    set b [lindex [set ${end}([expr {$i + 1}])] 0]
+    hwire metal1 [expr {[lindex $a 0] - 0.125}] [expr {[lindex $b 0] + 0.125}] [lindex $a 1] 0.5
+}
+drop1 {*}[lindex $rlow(0) 0] bias
+drop1 {*}[lindex $rlow([expr {$units - 1}]) 0] gatea
+seam RB0 RB[expr {$units - 1}] y1
+set x [get RB10 cx]
+drop1 $x [get RB10 y1] vss2
+
+mim CC 136.0 [expr {$row3 + 1.5}] 30 b2 gatea
+
+# Rails, over the span of their risers, and the supplies joined at the right
+set xright 172.0
+foreach {low high} {vss0 vss2 vdd1 vdd2} x [list $xright [expr {$xright + 2.5}]] {
+    vwire metal3 $x [expr {$rail($low) - 1.0}] [expr {$rail($high) + 1.0}] 2.0
+    foreach net [list $low $high] {
+        foreach dx {-0.5 0.5} dy {-0.5 0.5} {via via3 [expr {$x + $dx}] [expr {$rail($net) + $dy}]}
+        lappend reach($net) [expr {$x + 1.0}]
+    }
+}
+foreach {net pin} {vss0 vss out out ncas ncas nbias nbias pbias pbias vdd1 vdd} {
+    lappend reach($net) [expr {$xright + 6.0}]
+    label_on $pin metal4 [expr {$xright + 5.5}] $rail($net)
+}
+lappend reach(vss0) 0.0
+lappend reach(vdd1) 0.0
+foreach net [array names reach] {
+    set width [expr {[info exists railwidth($net)] ? $railwidth($net) : 0.8}]
+    hwire metal4 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}] \
+        [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}] $rail($net) $width
+}
+
+gds write $out/tia_core.gds
+save $out/tia_core
+quit -noprompt
