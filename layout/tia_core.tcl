@@ -231,78 +231,110 @@ proc label_on {name layer x y} {
     label $name c $layer
 }
 
-# Rails on metal4: the supplies below stage B, between the rows and
-# between the bank and stage A
-array set rail {vss0 1.5 out 22.0 x 23.5 b1 25.0 ncas 26.5 nbias 28.0 vdd1 30.5}
-array set railwidth {vss0 3.0 vdd1 3.0 vss2 3.0 vdd2 3.0}
+# Rails of a channel, from y upwards; returns the y above the last
+proc channel {y nets} {
+    foreach net $nets {
+        set width [expr {[regexp {^(vss|vdd)} $net] ? 3.0 : 0.8}]
+        set ::rail($net) [expr {$y + $width / 2.0}]
+        set y [expr {$y + $width + 0.6}]
+    }
+    return $y
+}
 
-# Stage B
+# Resistor units abutted in a row and joined in series at alternate ends.
+# Returns the two free heads, both at the lower end for an even count.
+proc chain {prefix model count x y args} {
+    for {set i 0} {$i < $count} {incr i} {
+        device $prefix$i $model $x $y {*}$args viagb 100
+        set x [get $prefix$i x2]
+        lassign [heads $prefix$i] low($i) high($i)
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set end [expr {$i % 2 == 0 ? "high" : "low"}]
+        lassign [lindex [set ${end}($i)] 0] xa ya
+        set xb [lindex [set ${end}([expr {$i + 1}])] 0 0]
+        hwire metal1 [expr {$xa - 0.125}] [expr {$xb + 0.125}] $ya 0.5
+    }
+    set last [expr {$count - 1}]
+    seam ${prefix}0 $prefix$last y1
+    set end [expr {$last % 2 == 0 ? "high" : "low"}]
+    return [list [lindex $low(0) 0] [lindex [set ${end}($last)] 0]]
+}
+
+# Two buses of a multi-finger device dropped to their rails, the lower at
+# each x and the upper at x + dx
+proc straps {name lower lowernet uppernet xs dx {width 0.6}} {
+    lassign [buses $name $lower] low high
+    foreach x $xs {
+        drop $x $low $lowernet $width
+        drop [expr {$x + $dx}] $high $uppernet $width
+    }
+}
+
+# n evenly spaced x across a device, leaving margin at each side
+proc spread {name n margin} {
+    set x1 [expr {[get $name x1] + $margin}]
+    set step [expr {([get $name x2] - $margin - $x1) / $n}]
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} {lappend xs [expr {$x1 + $step * $i}]}
+    return $xs
+}
+
+# ring brought out on its right side to a riser
+proc ringright {name net} {
+    set x [expr {[get $name x2] + 1.0}]
+    hwire metal1 [get $name x2] $x [get $name cy] 0.23
+    drop1 $x [get $name cy] $net
+}
+
+set rail(vss0) 1.5
 set bottom 4.0
-device MIN nfet_01v8_lvt 6.0 $bottom w 10 l 0.15 nf 100 viagb 100 viagt 100
+
+# Feedback resistor at the input
+lassign [chain RF res_high_po_2p85 4 2.0 $bottom l 21.4] rfin rfout
+set xin 0.8
+set yin [lindex $rfin 1]
+stack {*}$rfin metal1 metal3
+hwire metal3 [expr {$xin - 0.3}] [lindex $rfin 0] $yin 0.6
+drop1 [get RF1 cx] $bottom vss0
+set row1top [get RF0 y2]
+
+# Stage B input and cascode side by side
+device MIN nfet_01v8_lvt [expr {[get RF3 x2] + 3.0}] $bottom w 10 l 0.15 nf 100 viagb 100 viagt 100
 set xgate [gates MIN left]
 label_on gate metal2 $xgate [get MIN cy]
-lassign [buses MIN even] low high
-for {set i 0} {$i < 10} {incr i} {
-    set x [expr {8.5 + 4.8 * $i}]
-    stack $x $bottom metal1 metal3
-    drop $x $low vss0
-    drop [expr {$x + 2.5}] $high x
-}
+device MCAS nfet_01v8_lvt [expr {[get MIN x2] + 2.5}] $bottom w 10 l 0.3 nf 100 viagb 100 viagt 100
+set xcas [gates MCAS left]
+device RL res_high_po_5p73 [expr {[get MCAS x2] + 2.0}] $bottom l 10.7 viagb 100
+device MRET nfet_01v8 [expr {[get RL x2] + 3.0}] $bottom w 10 l 1 nf 32 viagb 100 viagt 100
+set xret [gates MRET right]
 
-device MCAS nfet_01v8_lvt 57.0 $bottom w 10 l 0.15 nf 100 viagb 100 viagt 100
-set x [gates MCAS left]
-drop $x [lindex [get MCAS gate] 2] ncas
-lassign [buses MCAS odd] low high
-for {set i 0} {$i < 10} {incr i} {
-    set x [expr {59.5 + 5.0 * $i}]
-    drop $x $low x
-    drop1 $x $bottom vss0
-    drop [expr {$x + 2.5}] $high b1
-}
+# The lower rails of a channel serve the row below it and the upper rails the
+# row above, so that risers from the two rows never overlap.
+set y [channel [expr {$row1top + 1.5}] {ncas copyf1 x1 b1 out1 vdd1 x1t b1t out1t vdd1t nbias vss1t}]
+set row2 [expr {$y + 2.0}]
 
-device RL res_high_po_5p73 108.0 $bottom l 10.7 viagb 100
+foreach name {MIN MRET} {
+    set xs [spread $name 10 2.5]
+    foreach x $xs {stack $x $bottom metal1 metal3}
+    straps $name even vss0 x1 $xs 2.4
+}
+set xs [spread MCAS 10 2.5]
+foreach x $xs {drop1 $x $bottom vss0}
+straps MCAS odd x1 b1 $xs 2.4
+drop $xcas [lindex [get MCAS gate] 2] ncas
+drop $xret [lindex [get MRET gate] 2] copyf1
+
 lassign [heads RL] low high
 set x [get RL cx]
 drop1 [expr {$x - 1.43}] [lindex $low 0 1] vdd1
 drop1 [expr {$x + 1.07}] [lindex $high 0 1] b1
 drop1 $x $bottom vss0
+drop1 {*}$rfout out1
 
-# Feedback resistor, and the input beside it
-device RF res_high_po_0p35 2.0 $bottom l 9.8 viagb 100
-lassign [heads RF] low high
-set x [get RF cx]
-drop1 $x [lindex $high 0 1] out
-drop1 $x $bottom vss0
-set yin [lindex $low 0 1]
-stack $x $yin metal1 metal3
-set xin 0.8
-hwire metal3 [expr {$xin - 0.3}] $x $yin 0.6
-
-# Buffer sink
-for {set i 0} {$i < 4} {incr i} {
-    set y [expr {$bottom + 3.57 * $i}]
-    device SINK$i nfet_01v8 118.0 $y w 2 l 0.5 nf 30 viagb 100 viagt 100
-    set xsink [gates SINK$i left]
-    lassign [buses SINK$i even] sinklow($i) sinkhigh($i)
-}
-vwire metal2 $xsink [lindex [get SINK0 gate] 1] [lindex [get SINK3 gate] 2] 0.36
-drop $xsink [lindex [get SINK3 gate] 2] nbias
-set top [expr {$bottom + 3.57 * 4}]
-for {set i 0} {$i < 4} {incr i} {
-    set x [expr {121.0 + 6.0 * $i}]
-    riser $x $top vss0
-    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinklow($k)}
-    for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$bottom + 3.57 * $k}] metal1 metal3}
-    set x [expr {$x + 3.0}]
-    riser $x $sinkhigh(0) out
-    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinkhigh($k)}
-}
-
-# Second row: the bank and its switches, the bleed and the followers
-set row2 36.0
-
-# Cf bank. Units on a 7 x 7 grid: the outer ring and six inner sites are
-# dummies, and every bit has its centroid on the centre site.
+# Cf bank. Units on a 7 x 7 grid: the outer ring and the free inner sites
+# are dummies, and the bits have their centroids on the centre site. The
+# fifth fixed unit sits on the vertical axis, one row off centre.
 set unitpitchx 5.2
 set unitpitchy 3.7
 set bankx 3.0
@@ -312,9 +344,9 @@ set units {
     b3 b2 F b2 b3
     F b1 b0 b1 F
     b3 b2 F b2 b3
-    D b3 D b3 D
+    D b3 F b3 D
 }
-array set track {F 0.4 D 0.4 b3 0.95 b2 1.5 b1 1.5 b0 2.05}
+array set track {F 0.4 D 1.5 b3 0.95 b2 1.5 b1 1.5 b0 2.05}
 array set collector {F 39.5 b0 40.5 b1 41.5 b2 42.5 b3 43.5 D 44.5}
 foreach net [array names collector] {
     set span($net) {}
@@ -324,8 +356,9 @@ for {set row 0} {$row < 7} {incr row} {
     for {set column 0} {$column < 7} {incr column} {
         set x [expr {$bankx + $unitpitchx * $column}]
         set y [expr {$banky + $unitpitchy * $row}]
+        set inner [expr {$row > 0 && $row < 6 && $column > 0 && $column < 6}]
         set net D
-        if {$row > 0 && $row < 6 && $column > 0 && $column < 6} {
+        if {$inner} {
             set net [lindex $units [expr {(5 - $row) * 5 + $column - 1}]]
         }
         device C${row}_$column cap_mim_m3_1 $x $y w 2 l 2
@@ -340,7 +373,6 @@ for {set row 0} {$row < 7} {incr row} {
             lappend plates($column) $y
         }
         # bottom plate down to its track; the outer ring joins on metal3
-        set inner [expr {$row > 0 && $row < 6 && $column > 0 && $column < 6}]
         if {$inner || (($row == 1 || $row == 5) && ($column == 0 || $column == 6))} {
             set ty [expr {$y + $track($net)}]
             via via2 [expr {$x + 2.85}] $ty
@@ -362,6 +394,7 @@ for {set row 0} {$row < 7} {incr row} {
         lappend span($net) $ty
     }
 }
+set banktop [expr {$banky + $unitpitchy * 7}]
 
 # top plates to the input on metal5, over the bottom row of dummies
 set inbar [expr {$banky + 1.2}]
@@ -401,13 +434,13 @@ foreach bit {0 1 2 3} wswitch {0.5 1 2 4} {
     foreach net $nets1 {
         set above($net) $yt
         set yt [expr {$yt + ($net eq "a" ? 1.0 : 0.6)}]
-        set xs($net) {}
+        set trackx($net) {}
     }
     set yg [expr {$y + 0.4}]
     foreach net $nets2 {
         set below($net) $yg
         set yg [expr {$yg + 0.6}]
-        set xg($net) {}
+        set gatex($net) {}
     }
     set i 0
     foreach {name model size left right gate ring} $parts {
@@ -417,16 +450,16 @@ foreach bit {0 1 2 3} wswitch {0.5 1 2 4} {
         foreach sx [list $sl $sr] net [list $left $right] {
             vwire metal1 $sx [get $name cy] $above($net) 0.23
             via via1 $sx $above($net)
-            lappend xs($net) $sx
+            lappend trackx($net) $sx
         }
         set rx [get $name x1]
         vwire metal1 $rx [get $name cy] $above($ring) 0.23
         via via1 $rx $above($ring)
-        lappend xs($ring) $rx
+        lappend trackx($ring) $rx
         lassign [lindex [get $name pads] 0] px py
         vwire metal1 $px $below($gate) $py 0.23
         via via1 $px $below($gate)
-        lappend xg($gate) $px
+        lappend gatex($gate) $px
         incr i
     }
     # cfb and on cross from the drains above to the gates below
@@ -434,112 +467,123 @@ foreach bit {0 1 2 3} wswitch {0.5 1 2 4} {
         vwire metal1 $xl $below($net) $above($net) 0.23
         via via1 $xl $below($net)
         via via1 $xl $above($net)
-        lappend xs($net) $xl
-        lappend xg($net) $xl
+        lappend trackx($net) $xl
+        lappend gatex($net) $xl
     }
     # supplies to the verticals at the right, the select input out to the pin
-    lappend xs(vss) $xvss
-    lappend xs(vdd) $xvdd
-    lappend xg(cf) [expr {$sliceright + 3.0}]
+    lappend trackx(vss) $xvss
+    lappend trackx(vdd) $xvdd
+    lappend gatex(cf) [expr {$sliceright + 3.0}]
     via via2 $xvss $above(vss)
     via via2 $xvdd $above(vdd)
     label_on cf$bit metal2 [expr {$sliceright + 2.9}] $below(cf)
     # the switched node and the bottom plates reach the bank's collectors on metal4
     foreach net {a bottom} key [list F b$bit] {
         set xl [expr {$slicex + 0.3}]
-        lappend xs($net) $xl
+        lappend trackx($net) $xl
         stack $xl $above($net) metal2 metal4
         hwire metal4 [expr {$collector($key) - 0.21}] $xl $above($net) 0.42
         via via3 $collector($key) $above($net)
         lappend span($key) $above($net)
     }
     foreach net $nets1 {
-        set xl [tcl::mathfunc::min {*}$xs($net)]
-        set xr [tcl::mathfunc::max {*}$xs($net)]
+        set xl [tcl::mathfunc::min {*}$trackx($net)]
+        set xr [tcl::mathfunc::max {*}$trackx($net)]
         hwire metal2 [expr {$xl - 0.18}] [expr {$xr + 0.18}] $above($net) 0.3
     }
     foreach net $nets2 {
-        set xl [tcl::mathfunc::min {*}$xg($net)]
-        set xr [tcl::mathfunc::max {*}$xg($net)]
+        set xl [tcl::mathfunc::min {*}$gatex($net)]
+        set xr [tcl::mathfunc::max {*}$gatex($net)]
         hwire metal2 [expr {$xl - 0.18}] [expr {$xr + 0.18}] $below($net) 0.3
     }
     lappend slicevss $above(vss)
     lappend slicevdd $above(vdd)
     set y [expr {$above(bottom) + 1.0}]
 }
-set row2top $y
+set row2top [expr {max($y, $banktop)}]
 
-# Channel between the second row and stage A
-set yc [expr {$row2top + 2.0}]
-foreach net {vss2 vdd2 a b2 pbias gatea bias rsource source} {
-    if {[info exists railwidth($net)]} {
-        set rail($net) [expr {$yc + $railwidth($net) / 2.0}]
-        set yc [expr {$yc + $railwidth($net) + 0.6}]
-    } else {
-        set rail($net) [expr {$yc + 0.4}]
-        set yc [expr {$yc + 1.4}]
+# Bleed: eight units of the mirror in two columns, each in its own n-well ring
+set bleedx [expr {$sliceright + 5.0}]
+for {set column 0} {$column < 2} {incr column} {
+    for {set i 0} {$i < 4} {incr i} {
+        set name BLEED$column$i
+        device $name pfet_01v8_lvt [expr {$bleedx + 20.89 * $column}] [expr {$row2 + 3.66 * $i}] \
+            w 2 l 0.5 nf 25 viagb 100 viagt 100
+        set xbleed($column) [gates $name [expr {$column ? "right" : "left"}]]
+        lassign [buses $name even] bleedlow($i) bleedhigh($i)
+    }
+    vwire metal2 $xbleed($column) [lindex [get BLEED${column}0 gate] 1] [lindex [get BLEED${column}3 gate] 2] 0.36
+    foreach x [spread BLEED${column}0 3 3.0] {
+        riser $x [expr {$row2 + 3.66 * 4}] vdd1t
+        for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedlow($k)}
+        for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$row2 + 3.66 * $k}] metal1 metal3}
+        set x [expr {$x + 3.0}]
+        riser $x $bleedhigh(3) x1t
+        for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedhigh($k)}
     }
 }
-set row3 [expr {$yc + 2.0}]
+seam BLEED00 BLEED10 y1
+for {set i 0} {$i < 4} {incr i} {seam BLEED0$i BLEED1$i y2}
+
+# Followers in a deep n-well, bodies on out through the shared ring
+set sfx [expr {[get BLEED10 x2] + 7.0}]
+set sfy [expr {$row2 + 2.5}]
+device SF1 nfet_01v8_lvt $sfx $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
+device SF2 nfet_01v8_lvt [get SF1 x2] $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
+seam SF1 SF2 y1 y2
+deepwell [expr {$sfx - 2.0}] [expr {$sfy - 2.0}] [expr {[get SF2 x2] + 2.0}] [expr {[get SF1 y2] + 2.0}] vdd1t \
+    [list [expr {$sfx + 1.0}] [expr {[get SF2 x2] - 1.0}]]
+foreach name {SF1 SF2} side {left right} {
+    set x [gates $name $side]
+    drop $x [lindex [get $name gate] 1] b1t
+    lassign [buses $name even] low high
+    for {set i 0} {$i < 4} {incr i} {
+        set x [expr {[get $name x1] + 2.5 + 5.5 * $i}]
+        stack $x $sfy metal1 metal3
+        drop $x $low out1t
+        drop [expr {$x + 2.75}] $high vdd1t
+    }
+}
+set row2top [expr {max($row2top, [get SF1 y2] + 2.5)}]
+
+# Buffer sink beside the followers
+set sinkx [expr {[get SF2 x2] + 6.0}]
+for {set i 0} {$i < 4} {incr i} {
+    device SINK$i nfet_01v8 $sinkx [expr {$row2 + 3.57 * $i}] w 2 l 0.5 nf 30 viagb 100 viagt 100
+    set xsink [gates SINK$i left]
+    lassign [buses SINK$i even] sinklow($i) sinkhigh($i)
+}
+vwire metal2 $xsink [lindex [get SINK0 gate] 1] [lindex [get SINK3 gate] 2] 0.36
+drop $xsink [lindex [get SINK0 gate] 1] nbias
+foreach x [spread SINK0 4 3.0] {
+    riser $x [expr {$row2 + 3.57 * 4}] vss1t
+    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinklow($k)}
+    for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$row2 + 3.57 * $k}] metal1 metal3}
+    set x [expr {$x + 3.0}]
+    riser $x $sinkhigh(3) out1t
+    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinkhigh($k)}
+}
+set right [get SINK0 x2]
+
+set y [channel [expr {$row2top + 2.0}] {vss2 vdd2 a2 pbias2 vss2t vdd2t a2t b2t pbias2t gatea bias rsource source}]
+set row3 [expr {$y + 2.0}]
 
 # collectors of the bank: the switched node rises to its rail
 foreach net [array names collector] {
     set ys [lsort -real $span($net)]
     vwire metal3 $collector($net) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
 }
-riser $collector(F) [lindex [lsort -real $span(F)] 0] a 0.4
+riser $collector(F) [lindex [lsort -real $span(F)] 0] a2 0.4
+riser $collector(F) $rail(a2) a2t 0.4
 riser $collector(D) [lindex [lsort -real $span(D)] 0] vss2 0.4
 riser $xvss [lindex $slicevss 0] vss2 0.4
 riser $xvdd [lindex $slicevdd 0] vdd2 0.4
 foreach y [lrange $slicevss 1 end] {via via2 $xvss $y}
 foreach y [lrange $slicevdd 1 end] {via via2 $xvdd $y}
-
-# Bleed: four units of the mirror in a column, each in its own n-well ring
-for {set i 0} {$i < 4} {incr i} {
-    set y [expr {$row2 + 3.66 * $i}]
-    device BLEED$i pfet_01v8_lvt 77.0 $y w 2 l 0.5 nf 25 viagb 100 viagt 100
-    set xbleed [gates BLEED$i right]
-    lassign [buses BLEED$i even] bleedlow($i) bleedhigh($i)
-}
-vwire metal2 $xbleed [lindex [get BLEED0 gate] 1] [lindex [get BLEED3 gate] 2] 0.36
-drop $xbleed [lindex [get BLEED3 gate] 2] pbias
-for {set i 0} {$i < 3} {incr i} {
-    set x [expr {80.0 + 6.0 * $i}]
-    riser $x [expr {$row2 + 3.66 * 4}] vdd1
-    for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedlow($k)}
-    for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$row2 + 3.66 * $k}] metal1 metal3}
-    set x [expr {$x + 3.0}]
-    riser $x $bleedhigh(3) x
-    for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedhigh($k)}
-}
-
-# node b up to the second channel, between the bleed and the followers
-riser 100.0 $rail(b1) b2
-via via3 100.0 $rail(b1)
-lappend reach(b1) 100.0
-
-# Followers in a deep n-well, bodies on out through the shared ring
-set sfx 106.0
-set sfy [expr {$row2 + 2.5}]
-device SF1 nfet_01v8_lvt $sfx $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
-device SF2 nfet_01v8_lvt [get SF1 x2] $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
-seam SF1 SF2 y1 y2
-deepwell [expr {$sfx - 2.0}] [expr {$sfy - 2.0}] [expr {[get SF2 x2] + 2.0}] [expr {[get SF1 y2] + 2.0}] vdd1 \
-    [list [expr {$sfx + 1.0}] [expr {[get SF2 x2] - 1.0}]]
-foreach name {SF1 SF2} side {left right} {
-    set x [gates $name $side]
-    drop $x [lindex [get $name gate] 1] b1
-    lassign [buses $name even] low high
-    for {set i 0} {$i < 4} {incr i} {
-        set x [expr {[get $name x1] + 2.5 + 5.5 * $i}]
-        stack $x $sfy metal1 metal3
-        drop $x $low out
-        drop [expr {$x + 2.75}] $high vdd1
-    }
-}
+foreach column {0 1} {drop $xbleed($column) [lindex [get BLEED${column}3 gate] 2] pbias2}
 
 # MIM with its top plate brought out below on metal4 to a riser, and its
-# bottom plate reached by a riser at the right
+# bottom plate reached by a riser at the left
 proc mim {name x y size top bottom} {
     device $name cap_mim_m3_1 $x $y w $size l $size
     set xt [expr {$x + $size / 2.0}]
@@ -550,116 +594,163 @@ proc mim {name x y size top bottom} {
     riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
 }
 
-# Stage A
-set y [expr {$row3 + 2.5}]
-device MA nfet_01v8_lvt 41.0 $y w 5 l 0.15 nf 10 viagb 100 viagt 100
-deepwell 39.0 [expr {$y - 2.0}] [expr {[get MA x2] + 2.0}] [expr {[get MA y2] + 2.0}] vdd2 \
-    [list [expr {[get MA cx] + 3.0}]]
-set x [gates MA left]
-drop $x [lindex [get MA gate] 1] gatea
-lassign [buses MA even] low high
-set x [expr {[get MA cx] - 1.5}]
-stack $x $y metal1 metal3
-drop $x $low source
-drop [expr {$x + 3.0}] $high a
+# Stage A: coupling capacitor and gate bias resistor
+set y [expr {$row3 + 1.5}]
+mim CC 3.0 $y 30 b2t gatea
+lassign [chain RB res_high_po_0p35 20 [expr {[get CC x2] + 3.0}] $y l 25] end1 end2
+drop1 {*}$end1 bias
+drop1 {*}$end2 gatea
+drop1 [get RB10 cx] $y vss2t
 
-# RS, RL1 and RL2 as three equal units side by side
-device RSL res_high_po_1p41 53.0 [expr {$row3 + 0.5}] l 1.87 nx 3 viagb 100
-lassign [heads RSL] low high
-lassign [lindex $low 0] x0 y0
-drop1 $x0 $y0 vss2
-stack $x0 [get RSL y1] metal1 metal3
-drop1 [lindex $low 1 0] [lindex $low 1 1] vdd2
-drop1 [lindex $low 2 0] [lindex $low 2 1] a
-hwire metal1 [lindex $high 1 0] [lindex $high 2 0] [lindex $high 1 1] 0.5
-lassign [lindex $high 0] x0 y0
-stack $x0 $y0 metal1 metal3
-set x [expr {[get RSL x1] - 0.8}]
-hwire metal3 [expr {$x - 0.3}] $x0 $y0 0.6
-riser $x $y0 source
+# replica's source resistor, and the replica's bias mirror
+lassign [chain RREP res_high_po_1p41 4 [expr {[get RB19 x2] + 2.5}] $y l 21.925] end1 end2
+drop1 {*}$end1 vss2t
+stack [lindex $end1 0] $y metal1 metal3
+drop1 {*}$end2 rsource
 
-mim CA 61.0 [expr {$row3 + 1.5}] 14 a vss2
-
-# replica of the stage in its own deep n-well, and its bias mirror
-set y [expr {$row3 + 2.5}]
-# The replica's body is on vss, as in the schematic; its ring is brought
-# out on the right.
-device MREP nfet_01v8_lvt 82.0 $y w 2 l 0.15 nf 1 viagr 100
-deepwell 79.0 [expr {$y - 3.0}] [expr {[get MREP x2] + 3.0}] [expr {[get MREP y2] + 3.0}] vdd2 \
-    [list [expr {[get MREP x1] - 2.2}]]
-set x [gates MREP left]
-drop $x [lindex [get MREP gate] 1] bias
-lassign [buses MREP even] low high
-set x [expr {[get MREP cx] - 0.45}]
-drop $x $low rsource 0.4
-drop [expr {$x + 0.9}] $high bias 0.4
-set x [expr {[get MREP x2] + 1.0}]
-hwire metal1 [get MREP x2] $x [get MREP cy] 0.23
-drop1 $x [get MREP cy] vss2
-
-set y [expr {$row3 + 0.5}]
-device MREF1 pfet_01v8_lvt 92.0 $y w 2 l 0.5 nf 1 viagb 100 viagt 100
+device MREF1 pfet_01v8_lvt [expr {[get RREP3 x2] + 4.0}] $y w 2 l 0.5 nf 1 viagb 100 viagt 100
 device MREF2 pfet_01v8_lvt [get MREF1 x2] $y w 2 l 0.5 nf 1 viagb 100 viagt 100
 seam MREF1 MREF2 y1 y2
 foreach name {MREF1 MREF2} side {left right} {
     set x [gates $name $side]
-    drop $x [lindex [get $name gate] 1] pbias
-    lassign [buses $name even] low high
+    drop $x [lindex [get $name gate] 1] pbias2t
     set x [expr {[get $name cx] - 0.45}]
     stack $x $y metal1 metal3
-    drop $x $low vdd2 0.4
-    drop [expr {$x + 0.9}] $high bias 0.4
+    straps $name even vdd2t bias $x 0.9 0.4
 }
 
-device RREP res_high_po_0p35 101.0 [expr {$row3 + 0.5}] l 16.6 viagb 100
-lassign [heads RREP] low high
-set x [get RREP cx]
-drop1 $x [lindex $low 0 1] vss2
-stack $x [get RREP y1] metal1 metal3
-set y0 [lindex $high 0 1]
-stack $x $y0 metal1 metal3
-hwire metal3 $x [expr {$x + 1.6}] $y0 0.6
-riser [expr {$x + 1.3}] $y0 rsource
+# replica in its own deep n-well. Its body is on vss, as in the schematic,
+# and its ring is brought out on the right.
+set x [expr {[get MREF2 x2] + 8.0}]
+device MREP nfet_01v8_lvt $x [expr {$y + 1.5}] w 10 l 0.3 nf 1 viagr 100
+deepwell [expr {$x - 3.0}] [expr {$y - 1.0}] [expr {[get MREP x2] + 3.0}] [expr {[get MREP y2] + 2.0}] vdd2t \
+    [list [expr {$x - 2.2}]]
+set xg [gates MREP left]
+drop $xg [lindex [get MREP gate] 1] bias
+straps MREP even rsource bias [expr {[get MREP cx] - 0.45}] 0.9 0.4
+ringright MREP vss2t
 
-# 500 kOhm gate bias as 20 units in series
-set units 20
-for {set i 0} {$i < $units} {incr i} {
-    device RB$i res_high_po_0p35 [expr {104.5 + 1.48 * $i}] [expr {$row3 + 0.5}] l 25 viagb 100
-    lassign [heads RB$i] rlow($i) rhigh($i)
+# stage device in its own deep n-well, body on its source
+set x [expr {[get MREP x2] + 13.0}]
+device MA nfet_01v8_lvt $x [expr {$y + 1.5}] w 10 l 0.3 nf 18 viagb 100 viagt 100
+deepwell [expr {$x - 2.0}] [expr {$y - 0.5}] [expr {[get MA x2] + 2.0}] [expr {[get MA y2] + 2.0}] vdd2t \
+    [list [expr {[get MA x2] + 1.0}]]
+set xg [gates MA left]
+drop $xg [lindex [get MA gate] 1] gatea
+set xs [spread MA 3 1.5]
+foreach x $xs {stack $x [get MA y1] metal1 metal3}
+straps MA even source a2t $xs 2.0
+
+# RS and RL as two equal units side by side
+device RSL res_high_po_1p41 [expr {[get MA x2] + 4.5}] $y l 3.74 nx 2 viagb 100
+lassign [heads RSL] low high
+lassign [lindex $low 0] x0 y0
+drop1 $x0 $y0 vss2t
+stack $x0 $y metal1 metal3
+drop1 {*}[lindex $low 1] a2t
+foreach head $high xj [list [expr {[get RSL x1] - 0.8}] [expr {[get RSL x2] + 0.8}]] net {source vdd2t} {
+    lassign $head hx hy
+    stack $hx $hy metal1 metal3
+    hwire metal3 $xj $hx $hy 0.6
+    riser $xj $hy $net
 }
-for {set i 0} {$i < $units - 1} {incr i} {
-    set end [expr {$i % 2 == 0 ? "rhigh" : "rlow"}]
-    set a [lindex [set ${end}($i)] 0]
-    set b [lindex [set ${end}([expr {$i + 1}])] 0]
-    hwire metal1 [expr {[lindex $a 0] - 0.125}] [expr {[lindex $b 0] + 0.125}] [lindex $a 1] 0.5
-}
-drop1 {*}[lindex $rlow(0) 0] bias
-drop1 {*}[lindex $rlow([expr {$units - 1}]) 0] gatea
-seam RB0 RB[expr {$units - 1}] y1
-set x [get RB10 cx]
-drop1 $x [get RB10 y1] vss2
 
-mim CC 136.0 [expr {$row3 + 1.5}] 30 b2 gatea
+mim CA [expr {[get RSL x2] + 4.0}] $y 18 a2t vss2t
+set right [expr {max($right, [get CA x2] + 2.0)}]
+set row3top [expr {[get CC y2] + 1.0}]
 
-# Rails, over the span of their risers, and the supplies joined at the right
-set xright 172.0
-foreach {low high} {vss0 vss2 vdd1 vdd2} x [list $xright [expr {$xright + 2.5}]] {
-    vwire metal3 $x [expr {$rail($low) - 1.0}] [expr {$rail($high) + 1.0}] 2.0
-    foreach net [list $low $high] {
-        foreach dx {-0.5 0.5} dy {-0.5 0.5} {via via3 [expr {$x + $dx}] [expr {$rail($net) + $dy}]}
-        lappend reach($net) [expr {$x + 1.0}]
+set y [channel [expr {$row3top + 2.0}] {vss3 vdd3 b3 pbias3 sense level3 levelf3 rep copy3}]
+set row4 [expr {$y + 2.0}]
+
+# RL current return: 20 units of RL in series
+lassign [chain RR res_high_po_5p73 20 3.0 $row4 l 10.7] end1 end2
+drop1 {*}$end1 vdd3
+drop1 {*}$end2 rep
+drop1 [expr {[get RR10 cx] + 1.5}] $row4 vss3
+
+# level shift from b and the copy mirror, single devices in a row
+set x [expr {[get RR19 x2] + 4.0}]
+set y $row4
+device MSP pfet_01v8_lvt $x $y w 2 l 0.5 nf 1 viagb 100 viagt 100
+device MSD nfet_01v8 [expr {[get MSP x2] + 3.0}] $y w 2 l 1 nf 1 viagb 100 viagt 100
+device MSS nfet_01v8 [expr {[get MSD x2] + 3.0}] $y w 2 l 1 nf 1 viagb 100 viagt 100
+device MLS pfet_01v8_lvt [expr {[get MSS x2] + 4.0}] $y w 8 l 1 nf 1 viagr 100
+device MCP pfet_01v8_lvt [expr {[get MLS x2] + 4.0}] $y w 10 l 1 nf 4 viagr 100
+device MCD nfet_01v8 [expr {[get MCP x2] + 4.0}] $y w 8 l 1 nf 2 viagb 100 viagt 100
+foreach {name gate lower upper body} {
+    MSP pbias3 vdd3 sense vdd3
+    MSD sense vss3 sense vss3
+    MSS sense vss3 level3 vss3
+    MLS level3 level3 b3 vdd3
+    MCP levelf3 copy3 rep vdd3
+    MCD copy3 vss3 copy3 vss3
+} {
+    set xg [gates $name left]
+    drop $xg [lindex [get $name gate] 1] $gate
+    set x [expr {[get $name cx] - 0.45}]
+    if {$body eq $lower} {
+        stack $x $y metal1 metal3
+    } else {
+        ringright $name $body
     }
+    straps $name even $lower $upper $x 0.9 0.4
 }
-foreach {net pin} {vss0 vss out out ncas ncas nbias nbias pbias pbias vdd1 vdd} {
-    lappend reach($net) [expr {$xright + 6.0}]
-    label_on $pin metal4 [expr {$xright + 5.5}] $rail($net)
+set right [expr {max($right, [get MCD x2] + 2.0)}]
+set row4top [expr {[get RR0 y2] + 1.0}]
+
+set y [channel [expr {$row4top + 2.0}] {vss4 level4 levelf4 copy4 copyf4}]
+set row5 [expr {$y + 2.0}]
+
+# gate line filters of the level shift and the copy
+set y [expr {$row5 + 1.5}]
+lassign [chain RLV res_high_po_0p35 20 3.0 $y l 25] end1 end2
+drop1 {*}$end1 level4
+drop1 {*}$end2 levelf4
+drop1 [get RLV10 cx] $y vss4
+mim CLV [expr {[get RLV19 x2] + 3.0}] $y 30 levelf4 vss4
+lassign [chain RCF res_high_po_0p35 20 [expr {[get CLV x2] + 3.0}] $y l 25] end1 end2
+drop1 {*}$end1 copy4
+drop1 {*}$end2 copyf4
+drop1 [get RCF10 cx] $y vss4
+mim CCF [expr {[get RCF19 x2] + 3.0}] $y 40 copyf4 vss4
+set right [expr {max($right, [get CCF x2] + 2.0)}]
+
+# Lanes at the right join each net's rails across the channels
+set lanes {
+    vss {vss0 vss1t vss2 vss2t vss3 vss4} vdd {vdd1 vdd1t vdd2 vdd2t vdd3}
+    x {x1 x1t} out {out1 out1t} b {b1 b1t b2t b3} pbias {pbias2 pbias2t pbias3}
+    level {level3 level4} levelf {levelf3 levelf4} copy {copy3 copy4} copyf {copyf1 copyf4}
+}
+set x [expr {$right + 2.0}]
+foreach {net rails} $lanes {
+    set width [expr {$net in {vss vdd} ? 2.0 : 0.6}]
+    set x [expr {$x + $width / 2.0}]
+    set ys {}
+    foreach name $rails {lappend ys $rail($name)}
+    vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}] $width
+    foreach name $rails {
+        if {$width > 1.0} {
+            foreach dx {-0.5 0.5} {via via3 [expr {$x + $dx}] $rail($name)}
+        } else {
+            via via3 $x $rail($name)
+        }
+        lappend reach($name) $x
+    }
+    set x [expr {$x + $width / 2.0 + 1.0}]
+}
+
+# Pins on the rails at the right edge
+set xpin [expr {$x + 2.0}]
+foreach {name pin} {vss0 vss out1 out ncas ncas nbias nbias pbias2 pbias vdd1 vdd} {
+    lappend reach($name) [expr {$xpin + 0.5}]
+    label_on $pin metal4 $xpin $rail($name)
 }
 lappend reach(vss0) 0.0
 lappend reach(vdd1) 0.0
-foreach net [array names reach] {
-    set width [expr {[info exists railwidth($net)] ? $railwidth($net) : 0.8}]
-    hwire metal4 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}] \
-        [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}] $rail($net) $width
+foreach name [array names reach] {
+    set width [expr {[regexp {^(vss|vdd)} $name] ? 3.0 : 0.8}]
+    hwire metal4 [expr {[tcl::mathfunc::min {*}$reach($name)] - 0.5}] \
+        [expr {[tcl::mathfunc::max {*}$reach($name)] + 0.5}] $rail($name) $width
 }
 
 gds write $out/tia_core.gds
