@@ -346,7 +346,8 @@ set units {
     b3 b2 F b2 b3
     D b3 F b3 D
 }
-array set track {F 0.4 D 1.5 b3 0.95 b2 1.5 b1 1.5 b0 2.05}
+# bottom-plate tracks under each row, one height for each net
+array set track {F 0.25 b3 0.725 b2 1.2 D 1.2 b1 1.675 b0 2.15}
 array set collector {F 39.5 b0 40.5 b1 41.5 b2 42.5 b3 43.5 D 44.5}
 foreach net [array names collector] {
     set span($net) {}
@@ -389,7 +390,7 @@ for {set row 0} {$row < 7} {incr row} {
     }
     dict for {net x} $used {
         set ty [expr {$banky + $unitpitchy * $row + $track($net)}]
-        hwire metal2 [expr {$x - 0.19}] [expr {$collector($net) + 0.19}] $ty 0.3
+        hwire metal2 [expr {$x - 0.19}] [expr {$collector($net) + 0.19}] $ty 0.2
         via via2 $collector($net) $ty
         lappend span($net) $ty
     }
