@@ -566,7 +566,13 @@ foreach x [spread SINK0 4 3.0] {
 }
 set right [get SINK0 x2]
 
-set y [channel [expr {$row2top + 2.0}] {vss2 vdd2 a2 pbias2 vss2t vdd2t a2t b2t pbias2t gatea bias rsource source}]
+# RL current return: 20 units of RL in series, over the bleed and the followers
+set y [expr {[get SF1 y2] + 4.5}]
+lassign [chain RR res_high_po_5p73 20 $bleedx $y l 10.7] rrvdd rrrep
+set right [expr {max($right, [get RR19 x2])}]
+set row2top [expr {max($row2top, [get RR0 y2] + 1.0)}]
+
+set y [channel [expr {$row2top + 2.0}] {vss2 vdd2 a2 pbias2 rep2 vss2t vdd2t a2t b2t pbias2t gatea bias rsource source}]
 set row3 [expr {$y + 2.0}]
 
 # collectors of the bank: the switched node rises to its rail
@@ -582,6 +588,9 @@ riser $xvdd [lindex $slicevdd 0] vdd2 0.4
 foreach y [lrange $slicevss 1 end] {via via2 $xvss $y}
 foreach y [lrange $slicevdd 1 end] {via via2 $xvdd $y}
 foreach column {0 1} {drop $xbleed($column) [lindex [get BLEED${column}3 gate] 2] pbias2}
+drop1 {*}$rrvdd vdd2
+drop1 {*}$rrrep rep2
+drop1 [expr {[get RR10 cx] + 1.5}] [get RR10 y1] vss2
 
 # MIM with its top plate brought out below on metal4 to a riser, and its
 # bottom plate reached by a riser at the left
@@ -660,17 +669,11 @@ mim CA [expr {[get RSL x2] + 4.0}] $y 18 a2t vss2t
 set right [expr {max($right, [get CA x2] + 2.0)}]
 set row3top [expr {[get CC y2] + 1.0}]
 
-set y [channel [expr {$row3top + 2.0}] {vss3 vdd3 b3 pbias3 sense level3 levelf3 rep copy3}]
+set y [channel [expr {$row3top + 2.0}] {vss3 vdd3 b3 pbias3 sense level levelf rep copy copyf3}]
 set row4 [expr {$y + 2.0}]
 
-# RL current return: 20 units of RL in series
-lassign [chain RR res_high_po_5p73 20 3.0 $row4 l 10.7] end1 end2
-drop1 {*}$end1 vdd3
-drop1 {*}$end2 rep
-drop1 [expr {[get RR10 cx] + 1.5}] $row4 vss3
-
 # level shift from b and the copy mirror, single devices in a row
-set x [expr {[get RR19 x2] + 4.0}]
+set x 3.0
 set y $row4
 device MSP pfet_01v8_lvt $x $y w 2 l 0.5 nf 1 viagb 100 viagt 100
 device MSD nfet_01v8 [expr {[get MSP x2] + 3.0}] $y w 2 l 1 nf 1 viagb 100 viagt 100
@@ -681,10 +684,10 @@ device MCD nfet_01v8 [expr {[get MCP x2] + 4.0}] $y w 8 l 1 nf 2 viagb 100 viagt
 foreach {name gate lower upper body} {
     MSP pbias3 vdd3 sense vdd3
     MSD sense vss3 sense vss3
-    MSS sense vss3 level3 vss3
-    MLS level3 level3 b3 vdd3
-    MCP levelf3 copy3 rep vdd3
-    MCD copy3 vss3 copy3 vss3
+    MSS sense vss3 level vss3
+    MLS level level b3 vdd3
+    MCP levelf copy rep vdd3
+    MCD copy vss3 copy vss3
 } {
     set xg [gates $name left]
     drop $xg [lindex [get $name gate] 1] $gate
@@ -696,42 +699,41 @@ foreach {name gate lower upper body} {
     }
     straps $name even $lower $upper $x 0.9 0.4
 }
-set right [expr {max($right, [get MCD x2] + 2.0)}]
-set row4top [expr {[get RR0 y2] + 1.0}]
-
-set y [channel [expr {$row4top + 2.0}] {vss4 level4 levelf4 copy4 copyf4}]
-set row5 [expr {$y + 2.0}]
 
 # gate line filters of the level shift and the copy
-set y [expr {$row5 + 1.5}]
-lassign [chain RLV res_high_po_0p35 20 3.0 $y l 25] end1 end2
-drop1 {*}$end1 level4
-drop1 {*}$end2 levelf4
-drop1 [get RLV10 cx] $y vss4
-mim CLV [expr {[get RLV19 x2] + 3.0}] $y 30 levelf4 vss4
+set y [expr {$row4 + 1.5}]
+lassign [chain RLV res_high_po_0p35 20 [expr {[get MCD x2] + 4.0}] $y l 25] end1 end2
+drop1 {*}$end1 level
+drop1 {*}$end2 levelf
+drop1 [get RLV10 cx] $y vss3
+mim CLV [expr {[get RLV19 x2] + 3.0}] $y 30 levelf vss3
 lassign [chain RCF res_high_po_0p35 20 [expr {[get CLV x2] + 3.0}] $y l 25] end1 end2
-drop1 {*}$end1 copy4
-drop1 {*}$end2 copyf4
-drop1 [get RCF10 cx] $y vss4
-mim CCF [expr {[get RCF19 x2] + 3.0}] $y 40 copyf4 vss4
+drop1 {*}$end1 copy
+drop1 {*}$end2 copyf3
+drop1 [get RCF10 cx] $y vss3
+mim CCF [expr {[get RCF19 x2] + 3.0}] $y 40 copyf3 vss3
 set right [expr {max($right, [get CCF x2] + 2.0)}]
 
 # Lanes at the right join each net's rails across the channels
 set lanes {
-    vss {vss0 vss1t vss2 vss2t vss3 vss4} vdd {vdd1 vdd1t vdd2 vdd2t vdd3}
+    vss {vss0 vss1t vss2 vss2t vss3} vdd {vdd1 vdd1t vdd2 vdd2t vdd3}
     x {x1 x1t} out {out1 out1t} b {b1 b1t b2t b3} pbias {pbias2 pbias2t pbias3}
-    level {level3 level4} levelf {levelf3 levelf4} copy {copy3 copy4} copyf {copyf1 copyf4}
+    rep {rep2 rep} copyf {copyf1 copyf3}
 }
 set x [expr {$right + 2.0}]
 foreach {net rails} $lanes {
-    set width [expr {$net in {vss vdd} ? 2.0 : 0.6}]
+    set width [expr {$net in {vss vdd} ? 3.0 : 0.6}]
     set x [expr {$x + $width / 2.0}]
     set ys {}
     foreach name $rails {lappend ys $rail($name)}
     vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}] $width
     foreach name $rails {
         if {$width > 1.0} {
-            foreach dx {-0.5 0.5} {via via3 [expr {$x + $dx}] $rail($name)}
+            # an array of via3 cuts for the supply currents
+            set y $rail($name)
+            rect metal3 [expr {$x - 1.25}] [expr {$y - 1.25}] [expr {$x + 1.25}] [expr {$y + 1.25}]
+            rect metal4 [expr {$x - 1.25}] [expr {$y - 1.25}] [expr {$x + 1.25}] [expr {$y + 1.25}]
+            rect via3 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
         } else {
             via via3 $x $rail($name)
         }
