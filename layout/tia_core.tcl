@@ -290,8 +290,10 @@ proc ringright {name net} {
 set rail(vss0) 1.5
 set bottom 4.0
 
-# Feedback resistor at the input
-lassign [chain RF res_high_po_2p85 4 2.0 $bottom l 21.4] rfin rfout
+# Feedback resistor at the input, in series units of res_high_po_2p85
+set rfunits 4
+set rfunit {l 21.4}
+lassign [chain RF res_high_po_2p85 $rfunits 2.0 $bottom {*}$rfunit] rfin rfout
 set xin 0.8
 set yin [lindex $rfin 1]
 stack {*}$rfin metal1 metal3
@@ -299,14 +301,20 @@ hwire metal3 [expr {$xin - 0.3}] [lindex $rfin 0] $yin 0.6
 drop1 [get RF1 cx] $bottom vss0
 set row1top [get RF0 y2]
 
-# Stage B input and cascode side by side
-device MIN nfet_01v8_lvt [expr {[get RF3 x2] + 3.0}] $bottom w 10 l 0.15 nf 100 viagb 100 viagt 100
+# Stage B: input and cascode side by side, the load, and the device that
+# returns RL's current. Sizes as the generators take them, w per finger.
+set input {w 10 l 0.15 nf 100}
+set cascode {w 10 l 0.3 nf 100}
+set load {l 10.7}
+set return {w 10 l 1 nf 32}
+
+device MIN nfet_01v8_lvt [expr {[get RF[expr {$rfunits - 1}] x2] + 3.0}] $bottom {*}$input viagb 100 viagt 100
 set xgate [gates MIN left]
 label_on gate metal2 $xgate [get MIN cy]
-device MCAS nfet_01v8_lvt [expr {[get MIN x2] + 2.5}] $bottom w 10 l 0.3 nf 100 viagb 100 viagt 100
+device MCAS nfet_01v8_lvt [expr {[get MIN x2] + 2.5}] $bottom {*}$cascode viagb 100 viagt 100
 set xcas [gates MCAS left]
-device RL res_high_po_5p73 [expr {[get MCAS x2] + 2.0}] $bottom l 10.7 viagb 100
-device MRET nfet_01v8 [expr {[get RL x2] + 3.0}] $bottom w 10 l 1 nf 32 viagb 100 viagt 100
+device RL res_high_po_5p73 [expr {[get MCAS x2] + 2.0}] $bottom {*}$load viagb 100
+device MRET nfet_01v8 [expr {[get RL x2] + 3.0}] $bottom {*}$return viagb 100 viagt 100
 set xret [gates MRET right]
 
 # The lower rails of a channel serve the row below it and the upper rails the
@@ -335,6 +343,7 @@ drop1 {*}$rfout out1
 # Cf bank. Units on a 7 x 7 grid: the outer ring and the free inner sites
 # are dummies, and the bits have their centroids on the centre site. The
 # fifth fixed unit sits on the vertical axis, one row off centre.
+set unit 2
 set unitpitchx 5.2
 set unitpitchy 3.7
 set bankx 3.0
@@ -362,7 +371,7 @@ for {set row 0} {$row < 7} {incr row} {
         if {$inner} {
             set net [lindex $units [expr {(5 - $row) * 5 + $column - 1}]]
         }
-        device C${row}_$column cap_mim_m3_1 $x $y w 2 l 2
+        device C${row}_$column cap_mim_m3_1 $x $y w $unit l $unit
         if {$net eq "D"} {
             # dummy: top plate shorted to the bottom plate's stub
             rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + 3.84}] [expr {$y + 2.005}]
@@ -410,7 +419,11 @@ label_on in metal3 $xin [expr {$yin + 2.0}]
 
 # Switch slices, one per bit, stacked beside the bank. Each is one row of
 # single-finger devices: drains and sources rise on metal1 to the tracks
-# above, gates fall to the tracks below.
+# above, gates fall to the tracks below. The pfet switch is twice as wide
+# as the nfet one.
+set switches {0.5 1 2 4}
+set inverter {w 0.42 l 0.15}
+set inverterp {w 0.84 l 0.15}
 set slicex 47.5
 set slicepitch 3.3
 set nets1 {vss vdd cfb on a bottom}
@@ -419,14 +432,14 @@ set sliceright [expr {$slicex + 2.0 + 7 * $slicepitch}]
 set xvss [expr {$sliceright + 0.5}]
 set xvdd [expr {$sliceright + 1.7}]
 set y $row2
-foreach bit {0 1 2 3} wswitch {0.5 1 2 4} {
+foreach bit {0 1 2 3} wswitch $switches {
     set wp [expr {2 * $wswitch}]
     set parts [list \
-        I${bit}N nfet_01v8 {w 0.42 l 0.15} vss cfb cf vss \
-        I${bit}P pfet_01v8 {w 0.84 l 0.15} vdd cfb cf vdd \
-        J${bit}N nfet_01v8 {w 0.42 l 0.15} vss on cfb vss \
-        J${bit}P pfet_01v8 {w 0.84 l 0.15} vdd on cfb vdd \
-        SG${bit} nfet_01v8 {w 0.42 l 0.15} vss bottom cfb vss \
+        I${bit}N nfet_01v8 $inverter vss cfb cf vss \
+        I${bit}P pfet_01v8 $inverterp vdd cfb cf vdd \
+        J${bit}N nfet_01v8 $inverter vss on cfb vss \
+        J${bit}P pfet_01v8 $inverterp vdd on cfb vdd \
+        SG${bit} nfet_01v8 $inverter vss bottom cfb vss \
         SN${bit} nfet_01v8_lvt [list w $wswitch l 0.15] a bottom on vss \
         SP${bit} pfet_01v8_lvt [list w $wp l 0.35] a bottom cfb vdd]
     set height [expr {max(2.2, $wp + 1.35)}]
@@ -503,34 +516,47 @@ foreach bit {0 1 2 3} wswitch {0.5 1 2 4} {
 }
 set row2top [expr {max($y, $banktop)}]
 
-# Bleed: eight units of the mirror in two columns, each in its own n-well ring
-set bleedx [expr {$sliceright + 5.0}]
-for {set column 0} {$column < 2} {incr column} {
-    for {set i 0} {$i < 4} {incr i} {
-        set name BLEED$column$i
-        device $name pfet_01v8_lvt [expr {$bleedx + 20.89 * $column}] [expr {$row2 + 3.66 * $i}] \
-            w 2 l 0.5 nf 25 viagb 100 viagt 100
-        set xbleed($column) [gates $name [expr {$column ? "right" : "left"}]]
-        lassign [buses $name even] bleedlow($i) bleedhigh($i)
+# Bleed: units of the mirror in two columns of abutted n-well rings. The
+# units of a column share their rings, and their buses meet risers that
+# cross the whole column.
+proc column {prefix model x y rows size lowernet uppernet side risers} {
+    for {set i 0} {$i < $rows} {incr i} {
+        device $prefix$i $model $x $y {*}$size viagb 100 viagt 100
+        set xgate [gates $prefix$i $side]
+        lassign [buses $prefix$i even] low($i) high($i)
+        lappend rings $y
+        set y [get $prefix$i y2]
     }
-    vwire metal2 $xbleed($column) [lindex [get BLEED${column}0 gate] 1] [lindex [get BLEED${column}3 gate] 2] 0.36
-    foreach x [spread BLEED${column}0 3 3.0] {
-        riser $x [expr {$row2 + 3.66 * 4}] vdd1t
-        for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedlow($k)}
-        for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$row2 + 3.66 * $k}] metal1 metal3}
+    lappend rings $y
+    set last [expr {$rows - 1}]
+    vwire metal2 $xgate [lindex [get ${prefix}0 gate] 1] [lindex [get $prefix$last gate] 2] 0.36
+    set up [expr {$::rail($lowernet) > $y}]
+    foreach x [spread ${prefix}0 $risers 3.0] {
+        riser $x [lindex $rings [expr {$up ? 0 : "end"}]] $lowernet
+        for {set k 0} {$k < $rows} {incr k} {via via2 $x $low($k)}
+        foreach ring $rings {stack $x $ring metal1 metal3}
         set x [expr {$x + 3.0}]
-        riser $x $bleedhigh(3) x1t
-        for {set k 0} {$k < 4} {incr k} {via via2 $x $bleedhigh($k)}
+        riser $x [expr {$up ? $high(0) : $high($last)}] $uppernet
+        for {set k 0} {$k < $rows} {incr k} {via via2 $x $high($k)}
     }
+    return $xgate
 }
+
+set bleedunit {w 2 l 0.5 nf 25}
+set bleedrows 4
+set bleedx [expr {$sliceright + 5.0}]
+set xbleed(0) [column BLEED0 pfet_01v8_lvt $bleedx $row2 $bleedrows $bleedunit vdd1t x1t left 3]
+set xbleed(1) [column BLEED1 pfet_01v8_lvt [get BLEED00 x2] $row2 $bleedrows $bleedunit vdd1t x1t right 3]
+set last [expr {$bleedrows - 1}]
 seam BLEED00 BLEED10 y1
-for {set i 0} {$i < 4} {incr i} {seam BLEED0$i BLEED1$i y2}
+for {set i 0} {$i < $bleedrows} {incr i} {seam BLEED0$i BLEED1$i y2}
 
 # Followers in a deep n-well, bodies on out through the shared ring
+set follower {w 20 l 0.5 nf 30}
 set sfx [expr {[get BLEED10 x2] + 7.0}]
 set sfy [expr {$row2 + 2.5}]
-device SF1 nfet_01v8_lvt $sfx $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
-device SF2 nfet_01v8_lvt [get SF1 x2] $sfy w 20 l 0.5 nf 30 viagb 100 viagt 100
+device SF1 nfet_01v8_lvt $sfx $sfy {*}$follower viagb 100 viagt 100
+device SF2 nfet_01v8_lvt [get SF1 x2] $sfy {*}$follower viagb 100 viagt 100
 seam SF1 SF2 y1 y2
 deepwell [expr {$sfx - 2.0}] [expr {$sfy - 2.0}] [expr {[get SF2 x2] + 2.0}] [expr {[get SF1 y2] + 2.0}] vdd1t \
     [list [expr {$sfx + 1.0}] [expr {[get SF2 x2] - 1.0}]]
@@ -538,8 +564,7 @@ foreach name {SF1 SF2} side {left right} {
     set x [gates $name $side]
     drop $x [lindex [get $name gate] 1] b1t
     lassign [buses $name even] low high
-    for {set i 0} {$i < 4} {incr i} {
-        set x [expr {[get $name x1] + 2.5 + 5.5 * $i}]
+    foreach x [spread $name 4 2.5] {
         stack $x $sfy metal1 metal3
         drop $x $low out1t
         drop [expr {$x + 2.75}] $high vdd1t
@@ -548,28 +573,17 @@ foreach name {SF1 SF2} side {left right} {
 set row2top [expr {max($row2top, [get SF1 y2] + 2.5)}]
 
 # Buffer sink beside the followers
-set sinkx [expr {[get SF2 x2] + 6.0}]
-for {set i 0} {$i < 4} {incr i} {
-    device SINK$i nfet_01v8 $sinkx [expr {$row2 + 3.57 * $i}] w 2 l 0.5 nf 30 viagb 100 viagt 100
-    set xsink [gates SINK$i left]
-    lassign [buses SINK$i even] sinklow($i) sinkhigh($i)
-}
-vwire metal2 $xsink [lindex [get SINK0 gate] 1] [lindex [get SINK3 gate] 2] 0.36
+set sinkunit {w 2 l 0.5 nf 30}
+set sinkrows 4
+set xsink [column SINK nfet_01v8 [expr {[get SF2 x2] + 6.0}] $row2 $sinkrows $sinkunit vss1t out1t left 4]
 drop $xsink [lindex [get SINK0 gate] 1] nbias
-foreach x [spread SINK0 4 3.0] {
-    riser $x [expr {$row2 + 3.57 * 4}] vss1t
-    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinklow($k)}
-    for {set k 0} {$k <= 4} {incr k} {stack $x [expr {$row2 + 3.57 * $k}] metal1 metal3}
-    set x [expr {$x + 3.0}]
-    riser $x $sinkhigh(3) out1t
-    for {set k 0} {$k < 4} {incr k} {via via2 $x $sinkhigh($k)}
-}
 set right [get SINK0 x2]
 
-# RL current return: 20 units of RL in series, over the bleed and the followers
+# RL current return: units of RL in series, over the bleed and the followers
+set rrunits 20
 set y [expr {[get SF1 y2] + 4.5}]
-lassign [chain RR res_high_po_5p73 20 $bleedx $y l 10.7] rrvdd rrrep
-set right [expr {max($right, [get RR19 x2])}]
+lassign [chain RR res_high_po_5p73 $rrunits $bleedx $y {*}$load] rrvdd rrrep
+set right [expr {max($right, [get RR[expr {$rrunits - 1}] x2])}]
 set row2top [expr {max($row2top, [get RR0 y2] + 1.0)}]
 
 set y [channel [expr {$row2top + 2.0}] {vss2 vdd2 a2 pbias2 rep2 vss2t vdd2t a2t b2t pbias2t gatea bias rsource source}]
@@ -587,10 +601,11 @@ riser $xvss [lindex $slicevss 0] vss2 0.4
 riser $xvdd [lindex $slicevdd 0] vdd2 0.4
 foreach y [lrange $slicevss 1 end] {via via2 $xvss $y}
 foreach y [lrange $slicevdd 1 end] {via via2 $xvdd $y}
-foreach column {0 1} {drop $xbleed($column) [lindex [get BLEED${column}3 gate] 2] pbias2}
+foreach column {0 1} {drop $xbleed($column) [lindex [get BLEED$column$last gate] 2] pbias2}
 drop1 {*}$rrvdd vdd2
 drop1 {*}$rrrep rep2
-drop1 [expr {[get RR10 cx] + 1.5}] [get RR10 y1] vss2
+set name RR[expr {$rrunits / 2}]
+drop1 [expr {[get $name cx] + 1.5}] [get $name y1] vss2
 
 # MIM with its top plate brought out below on metal4 to a riser, and its
 # bottom plate reached by a riser at the left
@@ -604,22 +619,36 @@ proc mim {name x y size top bottom} {
     riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
 }
 
-# Stage A: coupling capacitor and gate bias resistor
+# Stage A sizes; the resistors are drawn as series units
+set coupling 30
+set biasunits 20
+set biasunit {l 25}
+set repunits 4
+set repunit {l 21.925}
+set mirror {w 2 l 0.5 nf 1}
+set replica {w 10 l 0.3 nf 1}
+set stage {w 10 l 0.3 nf 18}
+set ratio {l 3.74}
+set pole 18
+
+# coupling capacitor and gate bias resistor
 set y [expr {$row3 + 1.5}]
-mim CC 3.0 $y 30 b2t gatea
-lassign [chain RB res_high_po_0p35 20 [expr {[get CC x2] + 3.0}] $y l 25] end1 end2
+mim CC 3.0 $y $coupling b2t gatea
+lassign [chain RB res_high_po_0p35 $biasunits [expr {[get CC x2] + 3.0}] $y {*}$biasunit] end1 end2
 drop1 {*}$end1 bias
 drop1 {*}$end2 gatea
-drop1 [get RB10 cx] $y vss2t
+drop1 [get RB[expr {$biasunits / 2}] cx] $y vss2t
 
 # replica's source resistor, and the replica's bias mirror
-lassign [chain RREP res_high_po_1p41 4 [expr {[get RB19 x2] + 2.5}] $y l 21.925] end1 end2
+set last RB[expr {$biasunits - 1}]
+lassign [chain RREP res_high_po_1p41 $repunits [expr {[get $last x2] + 2.5}] $y {*}$repunit] end1 end2
 drop1 {*}$end1 vss2t
 stack [lindex $end1 0] $y metal1 metal3
 drop1 {*}$end2 rsource
 
-device MREF1 pfet_01v8_lvt [expr {[get RREP3 x2] + 4.0}] $y w 2 l 0.5 nf 1 viagb 100 viagt 100
-device MREF2 pfet_01v8_lvt [get MREF1 x2] $y w 2 l 0.5 nf 1 viagb 100 viagt 100
+set last RREP[expr {$repunits - 1}]
+device MREF1 pfet_01v8_lvt [expr {[get $last x2] + 4.0}] $y {*}$mirror viagb 100 viagt 100
+device MREF2 pfet_01v8_lvt [get MREF1 x2] $y {*}$mirror viagb 100 viagt 100
 seam MREF1 MREF2 y1 y2
 foreach name {MREF1 MREF2} side {left right} {
     set x [gates $name $side]
@@ -632,7 +661,7 @@ foreach name {MREF1 MREF2} side {left right} {
 # replica in its own deep n-well. Its body is on vss, as in the schematic,
 # and its ring is brought out on the right.
 set x [expr {[get MREF2 x2] + 8.0}]
-device MREP nfet_01v8_lvt $x [expr {$y + 1.5}] w 10 l 0.3 nf 1 viagr 100
+device MREP nfet_01v8_lvt $x [expr {$y + 1.5}] {*}$replica viagr 100
 deepwell [expr {$x - 3.0}] [expr {$y - 1.0}] [expr {[get MREP x2] + 3.0}] [expr {[get MREP y2] + 2.0}] vdd2t \
     [list [expr {$x - 2.2}]]
 set xg [gates MREP left]
@@ -642,7 +671,7 @@ ringright MREP vss2t
 
 # stage device in its own deep n-well, body on its source
 set x [expr {[get MREP x2] + 13.0}]
-device MA nfet_01v8_lvt $x [expr {$y + 1.5}] w 10 l 0.3 nf 18 viagb 100 viagt 100
+device MA nfet_01v8_lvt $x [expr {$y + 1.5}] {*}$stage viagb 100 viagt 100
 deepwell [expr {$x - 2.0}] [expr {$y - 0.5}] [expr {[get MA x2] + 2.0}] [expr {[get MA y2] + 2.0}] vdd2t \
     [list [expr {[get MA x2] + 1.0}]]
 set xg [gates MA left]
@@ -652,7 +681,7 @@ foreach x $xs {stack $x [get MA y1] metal1 metal3}
 straps MA even source a2t $xs 2.0
 
 # RS and RL as two equal units side by side
-device RSL res_high_po_1p41 [expr {[get MA x2] + 4.5}] $y l 3.74 nx 2 viagb 100
+device RSL res_high_po_1p41 [expr {[get MA x2] + 4.5}] $y {*}$ratio nx 2 viagb 100
 lassign [heads RSL] low high
 lassign [lindex $low 0] x0 y0
 drop1 $x0 $y0 vss2t
@@ -665,30 +694,29 @@ foreach head $high xj [list [expr {[get RSL x1] - 0.8}] [expr {[get RSL x2] + 0.
     riser $xj $hy $net
 }
 
-mim CA [expr {[get RSL x2] + 4.0}] $y 18 a2t vss2t
+mim CA [expr {[get RSL x2] + 4.0}] $y $pole a2t vss2t
 set right [expr {max($right, [get CA x2] + 2.0)}]
 set row3top [expr {[get CC y2] + 1.0}]
 
 set y [channel [expr {$row3top + 2.0}] {vss3 vdd3 b3 pbias3 sense level levelf rep copy copyf3}]
 set row4 [expr {$y + 2.0}]
 
-# level shift from b and the copy mirror, single devices in a row
+# Level shift from b and the copy mirror of the RL current return, single
+# devices in a row. A ring on a net other than the source bus is brought
+# out on the right.
 set x 3.0
 set y $row4
-device MSP pfet_01v8_lvt $x $y w 2 l 0.5 nf 1 viagb 100 viagt 100
-device MSD nfet_01v8 [expr {[get MSP x2] + 3.0}] $y w 2 l 1 nf 1 viagb 100 viagt 100
-device MSS nfet_01v8 [expr {[get MSD x2] + 3.0}] $y w 2 l 1 nf 1 viagb 100 viagt 100
-device MLS pfet_01v8_lvt [expr {[get MSS x2] + 4.0}] $y w 8 l 1 nf 1 viagr 100
-device MCP pfet_01v8_lvt [expr {[get MLS x2] + 4.0}] $y w 10 l 1 nf 4 viagr 100
-device MCD nfet_01v8 [expr {[get MCP x2] + 4.0}] $y w 8 l 1 nf 2 viagb 100 viagt 100
-foreach {name gate lower upper body} {
-    MSP pbias3 vdd3 sense vdd3
-    MSD sense vss3 sense vss3
-    MSS sense vss3 level vss3
-    MLS level level b3 vdd3
-    MCP levelf copy rep vdd3
-    MCD copy vss3 copy vss3
+foreach {name model size gate lower upper body} {
+    MSP pfet_01v8_lvt {w 2 l 0.5 nf 1} pbias3 vdd3 sense vdd3
+    MSD nfet_01v8 {w 2 l 1 nf 1} sense vss3 sense vss3
+    MSS nfet_01v8 {w 2 l 1 nf 1} sense vss3 level vss3
+    MLS pfet_01v8_lvt {w 8 l 1 nf 1} level level b3 vdd3
+    MCP pfet_01v8_lvt {w 10 l 1 nf 4} levelf copy rep vdd3
+    MCD nfet_01v8 {w 8 l 1 nf 2} copy vss3 copy vss3
 } {
+    set rings [expr {$body eq $lower ? {viagb 100 viagt 100} : {viagr 100}}]
+    device $name $model $x $y {*}$size {*}$rings
+    set xnext [expr {[get $name x2] + 4.0}]
     set xg [gates $name left]
     drop $xg [lindex [get $name gate] 1] $gate
     set x [expr {[get $name cx] - 0.45}]
@@ -698,20 +726,25 @@ foreach {name gate lower upper body} {
         ringright $name $body
     }
     straps $name even $lower $upper $x 0.9 0.4
+    set x $xnext
 }
 
 # gate line filters of the level shift and the copy
+set filterunits 20
+set filterunit {l 25}
 set y [expr {$row4 + 1.5}]
-lassign [chain RLV res_high_po_0p35 20 [expr {[get MCD x2] + 4.0}] $y l 25] end1 end2
+set half [expr {$filterunits / 2}]
+set last [expr {$filterunits - 1}]
+lassign [chain RLV res_high_po_0p35 $filterunits $x $y {*}$filterunit] end1 end2
 drop1 {*}$end1 level
 drop1 {*}$end2 levelf
-drop1 [get RLV10 cx] $y vss3
-mim CLV [expr {[get RLV19 x2] + 3.0}] $y 30 levelf vss3
-lassign [chain RCF res_high_po_0p35 20 [expr {[get CLV x2] + 3.0}] $y l 25] end1 end2
+drop1 [get RLV$half cx] $y vss3
+mim CLV [expr {[get RLV$last x2] + 3.0}] $y 30 levelf vss3
+lassign [chain RCF res_high_po_0p35 $filterunits [expr {[get CLV x2] + 3.0}] $y {*}$filterunit] end1 end2
 drop1 {*}$end1 copy
 drop1 {*}$end2 copyf3
-drop1 [get RCF10 cx] $y vss3
-mim CCF [expr {[get RCF19 x2] + 3.0}] $y 40 copyf3 vss3
+drop1 [get RCF$half cx] $y vss3
+mim CCF [expr {[get RCF$last x2] + 3.0}] $y 40 copyf3 vss3
 set right [expr {max($right, [get CCF x2] + 2.0)}]
 
 # Lanes at the right join each net's rails across the channels
