@@ -49,7 +49,7 @@ demo: $(COSIM_SO)
 	signoff sim signoff/tia.toml top --corner tt --samples 0
 	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma) = ' build/signoff/tia.sim.top/spec/top/tt/run.log
 
-signoff: $(COSIM_SO)
+signoff: $(COSIM_SO) build/layout/tia_core.gds
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

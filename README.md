@@ -38,12 +38,13 @@ Every figure below is from one run of `signoff run signoff/tia.toml` on the sche
 | Sequencer bench and reset test around the model | logic | 0 failures, 0 unknown |  |  |  | not built yet | pending |
 | Sequencer placed and timed (setup, hold, violations) | flow | no negative slack, 0 violations |  |  |  | not built yet | pending |
 
-Rows that are missed, and the parts not built yet, stand in [signoff/pending](signoff/pending) with their reasons. The behavioural model, the sequencer's own sign-off bench and its placed layout, and the drawn core are still to come.
+Rows that are missed, and the parts not built yet, stand in [signoff/pending](signoff/pending) with their reasons. The behavioural model, the sequencer's own sign-off bench and its placed layout, and the benches on the drawn core are still to come. The core is drawn and passes DRC and LVS in [signoff/tia_core.toml](signoff/tia_core.toml).
 
 ## Commands
 
 ```
 make demo    # the whole front end at tt, with the sequencer in the loop: pass bit, test step, output levels
+make layout  # the core's layout from layout/tia_core.tcl into build/layout/ (Magic)
 make test    # what CI runs: RTL checks, the sequencer bench, signoff run on every configuration, Tcl tests
 ```
 
@@ -58,7 +59,8 @@ The project needs these on the machine:
 | Verilator | builds the sequencer for d_cosim (`ngspice vlnggen`) |
 | Icarus Verilog | the sequencer's self-checking bench |
 | tclsh with tcllib | the trim bench, the measurement procedures and their tests |
-| sky130A under PDK_ROOT | device models |
+| Magic 8.3 | draws the core from the kit's device generators |
+| sky130A under PDK_ROOT | device models, and the generators and rule decks for the core's layout |
 
 `.ci/run` installs the Debian packages it uses and checks that the others are present.
 
@@ -72,4 +74,5 @@ The project needs these on the machine:
 | meas/ | Tcl measurement procedures used by the trim bench |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and failure notes |
+| layout/ | the Magic script that draws the core |
 | tests/ | Tcl tests, their cases, and the planted faults |
