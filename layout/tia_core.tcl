@@ -303,8 +303,8 @@ set row1top [get RF0 y2]
 
 # Stage B: input and cascode side by side, the load, and the device that
 # returns RL's current. Sizes as the generators take them, w per finger.
-set input {w 10 l 0.15 nf 100}
-set cascode {w 10 l 0.3 nf 100}
+set input {w 10 l 0.18 nf 80}
+set cascode {w 10 l 0.3 nf 80}
 set load {l 10.7}
 set return {w 10 l 1 nf 32}
 
@@ -341,8 +341,8 @@ drop1 $x $bottom vss0
 drop1 {*}$rfout out1
 
 # Cf bank. Units on a 7 x 7 grid: the outer ring and the free inner sites
-# are dummies, and the bits have their centroids on the centre site. The
-# fifth fixed unit sits on the vertical axis, one row off centre.
+# are dummies, and the fixed units and every bit have their centroids on
+# the centre site.
 set unit 2
 set unitpitchx 5.2
 set unitpitchy 3.7
@@ -353,7 +353,7 @@ set units {
     b3 b2 F b2 b3
     F b1 b0 b1 F
     b3 b2 F b2 b3
-    D b3 F b3 D
+    D b3 D b3 D
 }
 # bottom-plate tracks under each row, one height for each net
 array set track {F 0.25 b3 0.725 b2 1.2 D 1.2 b1 1.675 b0 2.15}
