@@ -287,6 +287,7 @@ proc ringright {name net} {
     drop1 $x [get $name cy] $net
 }
 
+# supply rail below the first row
 set rail(vss0) 1.5
 set bottom 4.0
 
@@ -294,6 +295,7 @@ set bottom 4.0
 set rfunits 4
 set rfunit {l 21.4}
 lassign [chain RF res_high_po_2p85 $rfunits 2.0 $bottom {*}$rfunit] rfin rfout
+# the input runs up the left edge to the bank
 set xin 0.8
 set yin [lindex $rfin 1]
 stack {*}$rfin metal1 metal3
@@ -335,8 +337,8 @@ drop $xret [lindex [get MRET gate] 2] copyf1
 
 lassign [heads RL] low high
 set x [get RL cx]
-drop1 [expr {$x - 1.43}] [lindex $low 0 1] vdd1
-drop1 [expr {$x + 1.07}] [lindex $high 0 1] b1
+drop1 [expr {$x - 1.5}] [lindex $low 0 1] vdd1
+drop1 [expr {$x + 1.5}] [lindex $high 0 1] b1
 drop1 $x $bottom vss0
 drop1 {*}$rfout out1
 
@@ -547,7 +549,7 @@ set bleedrows 4
 set bleedx [expr {$sliceright + 5.0}]
 set xbleed(0) [column BLEED0 pfet_01v8_lvt $bleedx $row2 $bleedrows $bleedunit vdd1t x1t left 3]
 set xbleed(1) [column BLEED1 pfet_01v8_lvt [get BLEED00 x2] $row2 $bleedrows $bleedunit vdd1t x1t right 3]
-set last [expr {$bleedrows - 1}]
+set bleedlast [expr {$bleedrows - 1}]
 seam BLEED00 BLEED10 y1
 for {set i 0} {$i < $bleedrows} {incr i} {seam BLEED0$i BLEED1$i y2}
 
@@ -601,7 +603,7 @@ riser $xvss [lindex $slicevss 0] vss2 0.4
 riser $xvdd [lindex $slicevdd 0] vdd2 0.4
 foreach y [lrange $slicevss 1 end] {via via2 $xvss $y}
 foreach y [lrange $slicevdd 1 end] {via via2 $xvdd $y}
-foreach column {0 1} {drop $xbleed($column) [lindex [get BLEED$column$last gate] 2] pbias2}
+foreach column {0 1} {drop $xbleed($column) [lindex [get BLEED$column$bleedlast gate] 2] pbias2}
 drop1 {*}$rrvdd vdd2
 drop1 {*}$rrrep rep2
 set name RR[expr {$rrunits / 2}]
@@ -732,6 +734,8 @@ foreach {name model size gate lower upper body} {
 # gate line filters of the level shift and the copy
 set filterunits 20
 set filterunit {l 25}
+set levelfilter 30
+set copyfilter 40
 set y [expr {$row4 + 1.5}]
 set half [expr {$filterunits / 2}]
 set last [expr {$filterunits - 1}]
@@ -739,12 +743,12 @@ lassign [chain RLV res_high_po_0p35 $filterunits $x $y {*}$filterunit] end1 end2
 drop1 {*}$end1 level
 drop1 {*}$end2 levelf
 drop1 [get RLV$half cx] $y vss3
-mim CLV [expr {[get RLV$last x2] + 3.0}] $y 30 levelf vss3
+mim CLV [expr {[get RLV$last x2] + 3.0}] $y $levelfilter levelf vss3
 lassign [chain RCF res_high_po_0p35 $filterunits [expr {[get CLV x2] + 3.0}] $y {*}$filterunit] end1 end2
 drop1 {*}$end1 copy
 drop1 {*}$end2 copyf3
 drop1 [get RCF$half cx] $y vss3
-mim CCF [expr {[get RCF$last x2] + 3.0}] $y 40 copyf3 vss3
+mim CCF [expr {[get RCF$last x2] + 3.0}] $y $copyfilter copyf3 vss3
 set right [expr {max($right, [get CCF x2] + 2.0)}]
 
 # Lanes at the right join each net's rails across the channels
