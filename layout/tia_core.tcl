@@ -320,8 +320,9 @@ device MRET nfet_01v8 [expr {[get RL x2] + 3.0}] $bottom {*}$return viagb 100 vi
 set xret [gates MRET right]
 
 # The lower rails of a channel serve the row below it and the upper rails the
-# row above, so that risers from the two rows never overlap.
-set y [channel [expr {$row1top + 1.5}] {ncas copyf1 x1 b1 out1 vdd1 x1t b1t out1t vdd1t nbias vss1t}]
+# row above, so that risers from the two rows never overlap. Node b runs
+# between supply rails.
+set y [channel [expr {$row1top + 1.5}] {ncas x1 copyf1 b1 vdd1 out1 x1t vdd1t b1t vss1t out1t nbias}]
 set row2 [expr {$y + 2.0}]
 
 foreach name {MIN MRET} {
@@ -588,7 +589,7 @@ lassign [chain RR res_high_po_5p73 $rrunits $bleedx $y {*}$load] rrvdd rrrep
 set right [expr {max($right, [get RR[expr {$rrunits - 1}] x2])}]
 set row2top [expr {max($row2top, [get RR0 y2] + 1.0)}]
 
-set y [channel [expr {$row2top + 2.0}] {vss2 vdd2 a2 pbias2 rep2 vss2t vdd2t a2t b2t pbias2t gatea bias rsource source}]
+set y [channel [expr {$row2top + 2.0}] {vss2 vdd2 a2 pbias2 rep2 a2t vss2t b2t vdd2t pbias2t gatea bias rsource source}]
 set row3 [expr {$y + 2.0}]
 
 # collectors of the bank: the switched node rises to its rail
