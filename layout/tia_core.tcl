@@ -287,6 +287,33 @@ proc ringright {name net} {
     drop1 $x [get $name cy] $net
 }
 
+# Units of a multi-finger device stacked in a column on shared rings. Their
+# buses meet risers that cross the whole column, and the ring is tied with
+# the lower bus. Returns the x of the gate join.
+proc column {prefix model x y rows size lowernet uppernet side risers} {
+    for {set i 0} {$i < $rows} {incr i} {
+        device $prefix$i $model $x $y {*}$size viagb 100 viagt 100
+        set xgate [gates $prefix$i $side]
+        lassign [buses $prefix$i even] low($i) high($i)
+        lappend rings $y
+        set y [get $prefix$i y2]
+    }
+    lappend rings $y
+    set last [expr {$rows - 1}]
+    vwire metal2 $xgate [lindex [get ${prefix}0 gate] 1] [lindex [get $prefix$last gate] 2] 0.36
+    set up [expr {$::rail($lowernet) > $y}]
+    set upper [expr {$::rail($uppernet) > $y}]
+    foreach x [spread ${prefix}0 $risers 3.0] {
+        riser $x [lindex $rings [expr {$up ? 0 : "end"}]] $lowernet
+        for {set k 0} {$k < $rows} {incr k} {via via2 $x $low($k)}
+        foreach ring $rings {stack $x $ring metal1 metal3}
+        set x [expr {$x + 3.0}]
+        riser $x [expr {$upper ? $high(0) : $high($last)}] $uppernet
+        for {set k 0} {$k < $rows} {incr k} {via via2 $x $high($k)}
+    }
+    return $xgate
+}
+
 # supply rail below the first row
 set rail(vss0) 1.5
 set bottom 4.0
@@ -319,10 +346,15 @@ device RL res_high_po_5p73 [expr {[get MCAS x2] + 2.0}] $bottom {*}$load viagb 1
 device MRET nfet_01v8 [expr {[get RL x2] + 3.0}] $bottom {*}$return viagb 100 viagt 100
 set xret [gates MRET right]
 
+# Buffer sink at the end of the row, below the followers' output rail
+set sinkunit {w 2 l 0.5 nf 30}
+set sinkrows 4
+set sinkx [expr {[get MRET x2] + 3.0}]
+
 # The lower rails of a channel serve the row below it and the upper rails the
 # row above, so that risers from the two rows never overlap. Node b runs
 # between supply rails.
-set y [channel [expr {$row1top + 1.5}] {ncas x1 copyf1 b1 vdd1 out1 x1t vdd1t b1t vss1t out1t nbias}]
+set y [channel [expr {$row1top + 1.5}] {ncas nbias x1 copyf1 b1 vdd1 out1 x1t vdd1t b1t vss1t out1t}]
 set row2 [expr {$y + 2.0}]
 
 foreach name {MIN MRET} {
@@ -335,6 +367,9 @@ foreach x $xs {drop1 $x $bottom vss0}
 straps MCAS odd x1 b1 $xs 2.4
 drop $xcas [lindex [get MCAS gate] 2] ncas
 drop $xret [lindex [get MRET gate] 2] copyf1
+set xsink [column SINK nfet_01v8 $sinkx $bottom $sinkrows $sinkunit vss0 out1 left 4]
+drop $xsink [lindex [get SINK[expr {$sinkrows - 1}] gate] 2] nbias
+set right [expr {[get SINK0 x2] + 2.0}]
 
 lassign [heads RL] low high
 set x [get RL cx]
@@ -460,11 +495,11 @@ foreach bit {0 1 2 3} wswitch $switches {
         set gatex($net) {}
     }
     set i 0
-    foreach {name model size left right gate ring} $parts {
+    foreach {name model size leftnet rightnet gate ring} $parts {
         set x [expr {$slicex + 2.0 + $slicepitch * $i}]
         device $name $model $x $ydev {*}$size nf 1 topc 0 viagl 100
         lassign [get $name stripes] sl sr
-        foreach sx [list $sl $sr] net [list $left $right] {
+        foreach sx [list $sl $sr] net [list $leftnet $rightnet] {
             vwire metal1 $sx [get $name cy] $above($net) 0.23
             via via1 $sx $above($net)
             lappend trackx($net) $sx
@@ -519,32 +554,7 @@ foreach bit {0 1 2 3} wswitch $switches {
 }
 set row2top [expr {max($y, $banktop)}]
 
-# Bleed: units of the mirror in two columns of abutted n-well rings. The
-# units of a column share their rings, and their buses meet risers that
-# cross the whole column.
-proc column {prefix model x y rows size lowernet uppernet side risers} {
-    for {set i 0} {$i < $rows} {incr i} {
-        device $prefix$i $model $x $y {*}$size viagb 100 viagt 100
-        set xgate [gates $prefix$i $side]
-        lassign [buses $prefix$i even] low($i) high($i)
-        lappend rings $y
-        set y [get $prefix$i y2]
-    }
-    lappend rings $y
-    set last [expr {$rows - 1}]
-    vwire metal2 $xgate [lindex [get ${prefix}0 gate] 1] [lindex [get $prefix$last gate] 2] 0.36
-    set up [expr {$::rail($lowernet) > $y}]
-    foreach x [spread ${prefix}0 $risers 3.0] {
-        riser $x [lindex $rings [expr {$up ? 0 : "end"}]] $lowernet
-        for {set k 0} {$k < $rows} {incr k} {via via2 $x $low($k)}
-        foreach ring $rings {stack $x $ring metal1 metal3}
-        set x [expr {$x + 3.0}]
-        riser $x [expr {$up ? $high(0) : $high($last)}] $uppernet
-        for {set k 0} {$k < $rows} {incr k} {via via2 $x $high($k)}
-    }
-    return $xgate
-}
-
+# Bleed: units of the mirror in two columns, each unit in its own n-well ring
 set bleedunit {w 2 l 0.5 nf 25}
 set bleedrows 4
 set bleedx [expr {$sliceright + 5.0}]
@@ -575,19 +585,20 @@ foreach name {SF1 SF2} side {left right} {
 }
 set row2top [expr {max($row2top, [get SF1 y2] + 2.5)}]
 
-# Buffer sink beside the followers
-set sinkunit {w 2 l 0.5 nf 30}
-set sinkrows 4
-set xsink [column SINK nfet_01v8 [expr {[get SF2 x2] + 6.0}] $row2 $sinkrows $sinkunit vss1t out1t left 4]
-drop $xsink [lindex [get SINK0 gate] 1] nbias
-set right [get SINK0 x2]
+set right [expr {max($right, [get SF2 x2] + 2.0)}]
 
-# RL current return: units of RL in series, over the bleed and the followers
+# RL current return: units of RL in series in two rows over the bleed and
+# the followers, the rows joined on metal3 at their far end
 set rrunits 20
+set half [expr {$rrunits / 2}]
 set y [expr {[get SF1 y2] + 4.5}]
-lassign [chain RR res_high_po_5p73 $rrunits $bleedx $y {*}$load] rrvdd rrrep
-set right [expr {max($right, [get RR[expr {$rrunits - 1}] x2])}]
-set row2top [expr {max($row2top, [get RR0 y2] + 1.0)}]
+lassign [chain RRA res_high_po_5p73 $half $bleedx $y {*}$load] rrvdd end1
+lassign [chain RRB res_high_po_5p73 $half $bleedx [get RRA0 y2] {*}$load] rrrep end2
+stack {*}$end1 metal1 metal3
+stack {*}$end2 metal1 metal3
+vwire metal3 [lindex $end1 0] [expr {[lindex $end1 1] - 0.3}] [expr {[lindex $end2 1] + 0.3}] 0.6
+set right [expr {max($right, [get RRA[expr {$half - 1}] x2])}]
+set row2top [expr {max($row2top, [get RRB0 y2] + 1.0)}]
 
 set y [channel [expr {$row2top + 2.0}] {vss2 vdd2 a2 pbias2 rep2 a2t vss2t b2t vdd2t pbias2t gatea bias rsource source}]
 set row3 [expr {$y + 2.0}]
@@ -605,9 +616,9 @@ riser $xvdd [lindex $slicevdd 0] vdd2 0.4
 foreach y [lrange $slicevss 1 end] {via via2 $xvss $y}
 foreach y [lrange $slicevdd 1 end] {via via2 $xvdd $y}
 foreach column {0 1} {drop $xbleed($column) [lindex [get BLEED$column$bleedlast gate] 2] pbias2}
-drop1 {*}$rrvdd vdd2
-drop1 {*}$rrrep rep2
-set name RR[expr {$rrunits / 2}]
+drop1 [expr {[lindex $rrvdd 0] - 1.5}] [lindex $rrvdd 1] vdd2
+drop1 [expr {[lindex $rrrep 0] + 1.5}] [lindex $rrrep 1] rep2
+set name RRA[expr {$half / 2}]
 drop1 [expr {[get $name cx] + 1.5}] [get $name y1] vss2
 
 # MIM with its top plate brought out below on metal4 to a riser, and its
