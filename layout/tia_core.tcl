@@ -226,6 +226,7 @@ proc deepwell {x1 y1 x2 y2 net ties} {
     }
 }
 
+# pin label on a layer at a point
 proc label_on {name layer x y} {
     box [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
     label $name c $layer
@@ -301,14 +302,14 @@ proc column {prefix model x y rows size lowernet uppernet side risers} {
     lappend rings $y
     set last [expr {$rows - 1}]
     vwire metal2 $xgate [lindex [get ${prefix}0 gate] 1] [lindex [get $prefix$last gate] 2] 0.36
-    set up [expr {$::rail($lowernet) > $y}]
-    set upper [expr {$::rail($uppernet) > $y}]
+    set lowerup [expr {$::rail($lowernet) > $y}]
+    set upperup [expr {$::rail($uppernet) > $y}]
     foreach x [spread ${prefix}0 $risers 3.0] {
-        riser $x [lindex $rings [expr {$up ? 0 : "end"}]] $lowernet
+        riser $x [lindex $rings [expr {$lowerup ? 0 : "end"}]] $lowernet
         for {set k 0} {$k < $rows} {incr k} {via via2 $x $low($k)}
         foreach ring $rings {stack $x $ring metal1 metal3}
         set x [expr {$x + 3.0}]
-        riser $x [expr {$upper ? $high(0) : $high($last)}] $uppernet
+        riser $x [expr {$upperup ? $high(0) : $high($last)}] $uppernet
         for {set k 0} {$k < $rows} {incr k} {via via2 $x $high($k)}
     }
     return $xgate
@@ -328,7 +329,6 @@ set yin [lindex $rfin 1]
 stack {*}$rfin metal1 metal3
 hwire metal3 [expr {$xin - 0.3}] [lindex $rfin 0] $yin 0.6
 drop1 [get RF1 cx] $bottom vss0
-set row1top [get RF0 y2]
 
 # Stage B: input and cascode side by side, the load, and the device that
 # returns RL's current. Sizes as the generators take them, w per finger.
@@ -346,7 +346,10 @@ device RL res_high_po_5p73 [expr {[get MCAS x2] + 2.0}] $bottom {*}$load viagb 1
 device MRET nfet_01v8 [expr {[get RL x2] + 3.0}] $bottom {*}$return viagb 100 viagt 100
 set xret [gates MRET right]
 
-# Buffer sink at the end of the row, below the followers' output rail
+set row1top [tcl::mathfunc::max [get RF0 y2] [get MIN y2] [get MCAS y2] [get RL y2] [get MRET y2]]
+
+# Buffer sink at the end of the row. It is drawn once the channel's rails
+# are known, and must not be taller than the row.
 set sinkunit {w 2 l 0.5 nf 30}
 set sinkrows 4
 set sinkx [expr {[get MRET x2] + 3.0}]
@@ -370,6 +373,7 @@ drop $xret [lindex [get MRET gate] 2] copyf1
 set xsink [column SINK nfet_01v8 $sinkx $bottom $sinkrows $sinkunit vss0 out1 left 4]
 drop $xsink [lindex [get SINK[expr {$sinkrows - 1}] gate] 2] nbias
 set right [expr {[get SINK0 x2] + 2.0}]
+if {[get SINK[expr {$sinkrows - 1}] y2] > $row1top} {error "the buffer sink is taller than the first row"}
 
 lassign [heads RL] low high
 set x [get RL cx]
