@@ -384,7 +384,8 @@ drop1 {*}$rfout out1
 
 # Cf bank. Units on a 7 x 7 grid: the outer ring and the free inner sites
 # are dummies, and the fixed units and every bit have their centroids on
-# the centre site.
+# the centre site. The offsets of plates, stubs and vias below are those of
+# the generator's 2 um unit.
 set unit 2
 set unitpitchx 5.2
 set unitpitchy 3.7
@@ -464,8 +465,8 @@ label_on in metal3 $xin [expr {$yin + 2.0}]
 # above, gates fall to the tracks below. The pfet switch is twice as wide
 # as the nfet one.
 set switches {0.5 1 2 4}
-set inverter {w 0.42 l 0.15}
-set inverterp {w 0.84 l 0.15}
+set ninverter {w 0.42 l 0.15}
+set pinverter {w 0.84 l 0.15}
 set slicex 47.5
 set slicepitch 3.3
 set nets1 {vss vdd cfb on a bottom}
@@ -477,11 +478,11 @@ set y $row2
 foreach bit {0 1 2 3} wswitch $switches {
     set wp [expr {2 * $wswitch}]
     set parts [list \
-        I${bit}N nfet_01v8 $inverter vss cfb cf vss \
-        I${bit}P pfet_01v8 $inverterp vdd cfb cf vdd \
-        J${bit}N nfet_01v8 $inverter vss on cfb vss \
-        J${bit}P pfet_01v8 $inverterp vdd on cfb vdd \
-        SG${bit} nfet_01v8 $inverter vss bottom cfb vss \
+        I${bit}N nfet_01v8 $ninverter vss cfb cf vss \
+        I${bit}P pfet_01v8 $pinverter vdd cfb cf vdd \
+        J${bit}N nfet_01v8 $ninverter vss on cfb vss \
+        J${bit}P pfet_01v8 $pinverter vdd on cfb vdd \
+        SG${bit} nfet_01v8 $ninverter vss bottom cfb vss \
         SN${bit} nfet_01v8_lvt [list w $wswitch l 0.15] a bottom on vss \
         SP${bit} pfet_01v8_lvt [list w $wp l 0.35] a bottom cfb vdd]
     set height [expr {max(2.2, $wp + 1.35)}]
