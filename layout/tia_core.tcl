@@ -315,6 +315,18 @@ proc column {prefix model x y rows size lowernet uppernet side risers} {
     return $xgate
 }
 
+# MIM with its top plate brought out below on metal4 to a riser, and its
+# bottom plate reached by a riser at the left
+proc mim {name x y size top bottom} {
+    device $name cap_mim_m3_1 $x $y w $size l $size
+    set xt [expr {$x + $size / 2.0}]
+    set yt [expr {$y - 2.0}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$yt - 0.3}] [expr {$xt + 0.5}] [expr {$y + 0.4}]
+    via via3 $xt $yt
+    riser $xt $yt $top
+    riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
+}
+
 # supply rail below the first row
 set rail(vss0) 1.5
 set bottom 4.0
@@ -625,18 +637,6 @@ drop1 [expr {[lindex $rrvdd 0] - 1.5}] [lindex $rrvdd 1] vdd2
 drop1 [expr {[lindex $rrrep 0] + 1.5}] [lindex $rrrep 1] rep2
 set name RRA[expr {$half / 2}]
 drop1 [expr {[get $name cx] + 1.5}] [get $name y1] vss2
-
-# MIM with its top plate brought out below on metal4 to a riser, and its
-# bottom plate reached by a riser at the left
-proc mim {name x y size top bottom} {
-    device $name cap_mim_m3_1 $x $y w $size l $size
-    set xt [expr {$x + $size / 2.0}]
-    set yt [expr {$y - 2.0}]
-    rect metal4 [expr {$xt - 0.5}] [expr {$yt - 0.3}] [expr {$xt + 0.5}] [expr {$y + 0.4}]
-    via via3 $xt $yt
-    riser $xt $yt $top
-    riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
-}
 
 # Stage A sizes; the resistors are drawn as series units
 set coupling 30
