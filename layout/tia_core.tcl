@@ -333,7 +333,7 @@ set bottom 4.0
 
 # Feedback resistor at the input, in series units of res_high_po_2p85
 set rfunits 4
-set rfunit {l 21.4}
+set rfunit {l 21.37}
 lassign [chain RF res_high_po_2p85 $rfunits 2.0 $bottom {*}$rfunit] rfin rfout
 # the input runs up the left edge to the bank
 set xin 0.8
