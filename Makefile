@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1v7_hot_high
 CROSSING_BENCHES := ac trim relief stability startup inject sampler comparator top
 
-.PHONY: all rtl-check logic cosim demo signoff unit test crossings clean
+.PHONY: all rtl-check logic cosim layout demo signoff unit test crossings clean
 all: rtl-check logic cosim
 
 rtl-check:
@@ -35,12 +35,24 @@ $(COSIM_SO): $(COSIM_SV)
 	! grep -n 'march=native' build/cosim/vlnggen.log
 	mv build/cosim/.so $@
 
+# Core layout from the Magic script. Magic exits 0 after a Tcl error, so the
+# log is searched and the GDS must be new.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/tia_core.gds
+build/layout/tia_core.gds: layout/tia_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl \
+	    > build/layout/magic.log 2>&1 < /dev/null
+	! grep -n 'Error parsing' build/layout/magic.log
+	test -f $@
+
 # whole front end at tt, with the sequencer in the loop
 demo: $(COSIM_SO)
 	signoff sim signoff/tia.toml top --corner tt --samples 0
 	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma) = ' build/signoff/tia.sim.top/spec/top/tt/run.log
 
-signoff: $(COSIM_SO)
+signoff: $(COSIM_SO) build/layout/tia_core.gds
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -50,7 +62,7 @@ signoff: $(COSIM_SO)
 
 # each block's shortest bench at the crossings that the locked corners leave
 # out; a missed row is recorded in the table, not stopped on
-crossings: $(COSIM_SO)
+crossings: $(COSIM_SO) build/layout/tia_core.gds
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	    -j 4 --out build/crossings > build/crossings.log 2>&1
 	grep -E '^row ' build/crossings.log
