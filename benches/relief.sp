@@ -56,7 +56,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Each stage measured on its own with a test current at the input, as a
   * gain and one pole: the input device into the cascode's source (x), the
   * cascode into node b, the buffer, and stage A from b to a. Cin and stage
-  * A's gain are read at 5 MHz, above stage A's coupling corner.
+  * A's gain are read at 5 MHz, above stage A's coupling corner. The core is
+  * extracted flat, so stage B's inner node x is the core's net xb_x.
   alter itest acmag = 1
   alter iph acmag = 0
   ac dec 40 1e5 5e9
@@ -69,10 +70,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let {$results}.ga[$code] = ga_at
   let stages = vector(4)
   let poles = vector(4)
-  let stage0 = vm(xafe.xfront.xcore.xb.x) / vm(in)
-  let stage1 = vm(xafe.xfront.xcore.b) / vm(xafe.xfront.xcore.xb.x)
-  let stage2 = vm(out) / vm(xafe.xfront.xcore.b)
-  let stage3 = vm(xafe.xfront.xcore.a) / vm(xafe.xfront.xcore.b)
+  let stage0 = abs(v(xafe.xfront.xcore.xb_x)) / vm(in)
+  let stage1 = abs(v(xafe.xfront.xcore.b)) / abs(v(xafe.xfront.xcore.xb_x))
+  let stage2 = vm(out) / abs(v(xafe.xfront.xcore.b))
+  let stage3 = abs(v(xafe.xfront.xcore.a)) / abs(v(xafe.xfront.xcore.b))
   let last = length(frequency) - 1
   foreach index 0 1 2 3
     if $index = 3
