@@ -2,33 +2,39 @@
 
 .subckt tia_bias vdd vss pbias nbias ncas
 
-* PMOS mirror, two bleed units a side at 10 uA each
-XP1a pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1b pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS mirror, four bleed units a side at 10 uA each
+XP1a ctop pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1b ctop pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1c ctop pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1d ctop pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2c pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2d pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Drain balance
-* XRX (about 17 kOhm) drops about 0.34 V at 20 uA, so XP1 sits near the source-drain
-* voltage of the XP2 diode. Without it the two sides differ by about 9% at tt.
-XRX pdrain ngate vss sky130_fd_pr__res_high_po_0p35 l=16
+* Reference diode, a copy of stage B's input fingers at its 2 uA/um
+* Stage B's gm follows this device only while both are the same device at the
+* same density, so it is 2 of stage B's 100 fingers for 1/50 of its current.
+* XNC1 is a diode too, and sets the level that holds XN2's drain at XN1's.
+XNC1 ctop ctop ngate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=3 as=3.8 pd=11 ps=21
+XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=3 as=3.8 pd=11 ps=21
 
-* Reference diode, two sink units at 10 uA each
-XN1a ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1b ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Degenerated side, K = 8 fingers for each of XN1's, 80 mV across XRS
+* The short device's threshold moves with its drain voltage, so XNC2 holds
+* XN2's drain near XN1's.
+XNC2 pgate ctop ndrain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=3 as=3.8 pd=11 ps=21
+XN2 ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=24 as=25.6 pd=48 ps=64
 
-* Degenerated side, K = 4 for about 77 mV across XRS
-XN2a pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2b pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2c pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2d pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2e pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2f pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2g pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2h pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gm resistor, three units of stage B's load, so that B = gm RL tracks
+XRSa nsrc rs1 vss sky130_fd_pr__res_high_po_5p73 l=10.7
+XRSb rs1 rs2 vss sky130_fd_pr__res_high_po_5p73 l=10.7
+XRSc rs2 vss vss sky130_fd_pr__res_high_po_5p73 l=10.7
 
-* Gm resistor, about 3.8 kOhm for 20 uA
-XRS nsrc vss vss sky130_fd_pr__res_high_po_0p69 l=7
+* nbias diode, two sink units at 10 uA each
+XP4a nmirror pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4b nmirror pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3a nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3b nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Start-up
 * While ngate is low, XPK pulls kick high and XNS draws current from pgate into ngate.
@@ -37,24 +43,25 @@ XRS nsrc vss vss sky130_fd_pr__res_high_po_0p69 l=7
 * it out of the W=0.42, L >= 20 bin, whose ss parameters give a negative pclm.
 * XNS is minimum width because it only has to tip the loop out of the zero state.
 XPK kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNK kick ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNS pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cascode gate replica
-* Two bleed units run XNC at the 10 uA/um of the W=300 cascode. Its source sits on
-* XRC (about 14 kOhm, 0.29 V at tt) for the cascode's body effect, and that drop is
-* what the input transistor keeps as its drain-source voltage.
+* Two bleed units run XNC at the cascode's 1 uA/um (stage B's cascode carries only
+* RL's current, about 1 mA in W=1000). Its source sits on XRC (about 19 kOhm, 0.38 V
+* at tt) for the cascode's body effect, and that drop is what the input transistor
+* and XN2 keep as their drain-source voltage.
 XP3a rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP3b rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNC rep rep repsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC repsrc vss vss sky130_fd_pr__res_high_po_0p35 l=13
+XNC rep rep repsrc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=2 ad=3 as=3.8 pd=11 ps=21
+XRC repsrc vss vss sky130_fd_pr__res_high_po_0p35 l=18
 
 * Gate line filters
 * About 100 kOhm and 6 pF each, for a corner near 300 kHz or below with the TIA's gate load.
 * The pbias capacitor goes to vdd to hold the mirror's source-gate voltage.
 XRFP pgate pbias vss sky130_fd_pr__res_high_po_0p35 l=100
 XCFP pbias vdd sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-XRFN ngate nbias vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN nmirror nbias vss sky130_fd_pr__res_high_po_0p35 l=100
 XCFN nbias vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 XRFC rep ncas vss sky130_fd_pr__res_high_po_0p35 l=100
 XCFC ncas vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55

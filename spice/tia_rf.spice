@@ -1,5 +1,10 @@
 * Feedback resistor
 .subckt tia_rf out in vss
-* about 10.7 kOhm, so Z0 is near 10 kOhm at tt
-XRF out in vss sky130_fd_pr__res_high_po_0p35 l=9.8
+* four equal units of wide poly, about 10.3 kOhm in all
+* The 2.85 um width keeps the poly's width offset, which follows the transistor
+* corner, out of the transimpedance. The units are drawn as one serpentine.
+XRF0 out rf1 vss sky130_fd_pr__res_high_po_2p85 l=21.4
+XRF1 rf1 rf2 vss sky130_fd_pr__res_high_po_2p85 l=21.4
+XRF2 rf2 rf3 vss sky130_fd_pr__res_high_po_2p85 l=21.4
+XRF3 rf3 in vss sky130_fd_pr__res_high_po_2p85 l=21.4
 .ends tia_rf
