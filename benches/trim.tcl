@@ -151,6 +151,9 @@ switch -- [dict get $choice rule] {
     }
 }
 
+# room left for trimming either way
+puts "codes above [expr {[llength $rows] - 1 - $chosen}], below $chosen"
+
 # noise at the chosen code
 set noise_deck [file join $folder trim_noise.sp]
 set noise_raw [file join $folder trim_noise.raw]
