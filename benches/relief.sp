@@ -13,7 +13,7 @@ itest 0 in dc 0 ac 0
 op
 
 * the bank's capacitors as the kit draws them at this corner
-let fixed = @c.xafe.xfront.xcore.xbank.xcf0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf1.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf2.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf3.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf4.c1[capacitance]
+let fixed = @c.xafe.xfront.xcore.xbank.xcf0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf1.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf2.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xcf3.c1[capacitance]
 let weight0 = @c.xafe.xfront.xcore.xbank.xc0u0.c1[capacitance]
 let weight1 = @c.xafe.xfront.xcore.xbank.xc1u0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc1u1.c1[capacitance]
 let weight2 = @c.xafe.xfront.xcore.xbank.xc2u0.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc2u1.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc2u2.c1[capacitance] + @c.xafe.xfront.xcore.xbank.xc2u3.c1[capacitance]

@@ -12,18 +12,18 @@ XP2b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0
 XP2c pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2d pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Reference diode, a copy of stage B's input fingers at its 2 uA/um
+* Reference diode, a copy of stage B's input at its density
 * Stage B's gm follows this device only while both are the same device at the
-* same density, so it is 2 of stage B's 100 fingers for 1/50 of its current.
+* same density, so it is 1/50 of stage B's width for 1/50 of its current.
 * XNC1 is a diode too, and sets the level that holds XN2's drain at XN1's.
-XNC1 ctop ctop ngate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=3 as=3.8 pd=11 ps=21
-XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=3 as=3.8 pd=11 ps=21
+XNC1 ctop ctop ngate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
 
-* Degenerated side, K = 8 fingers for each of XN1's, 80 mV across XRS
+* Degenerated side, K = 8, about 80 mV across XRS
 * The short device's threshold moves with its drain voltage, so XNC2 holds
 * XN2's drain near XN1's.
-XNC2 pgate ctop ndrain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=3 as=3.8 pd=11 ps=21
-XN2 ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=24 as=25.6 pd=48 ps=64
+XNC2 pgate ctop ndrain vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2 ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.18 nf=16 ad=19.2 as=20.5 pd=42 ps=58
 
 * Gm resistor, three units of stage B's load, so that B = gm RL tracks
 XRSa nsrc rs1 vss sky130_fd_pr__res_high_po_5p73 l=10.7
@@ -47,13 +47,13 @@ XNK kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.5
 XNS pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cascode gate replica
-* Two bleed units run XNC at the cascode's 1 uA/um (stage B's cascode carries only
-* RL's current, about 1 mA in W=1000). Its source sits on XRC (about 19 kOhm, 0.38 V
-* at tt) for the cascode's body effect, and that drop is what the input transistor
-* and XN2 keep as their drain-source voltage.
+* Two bleed units run XNC at the cascode's density of about 1.2 uA/um (stage B's
+* cascode carries only RL's current, about 1 mA in W=800). Its source sits on XRC
+* (about 19 kOhm, 0.37 V at tt) for the cascode's body effect, and that drop is
+* what the input transistor keeps as its drain-source voltage.
 XP3a rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP3b rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNC rep rep repsrc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=2 ad=3 as=3.8 pd=11 ps=21
+XNC rep rep repsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=2 ad=2.4 as=3.04 pd=9 ps=17
 XRC repsrc vss vss sky130_fd_pr__res_high_po_0p35 l=18
 
 * Gate line filters

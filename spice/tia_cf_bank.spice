@@ -1,12 +1,11 @@
 * Binary Cf bank: top plates to the input, bottom plates switched to node a
 .subckt tia_cf_bank vdd vss top a cf0 cf1 cf2 cf3
 
-* fixed part, 5 units of 2 um x 2 um (about 9 fF each)
+* fixed part, 4 units of 2 um x 2 um (about 9 fF each)
 XCF0 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCF1 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCF2 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCF3 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCF4 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * bit 0, 1 unit
 XI0N cfb0 cf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

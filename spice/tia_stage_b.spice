@@ -1,14 +1,16 @@
 * Stage B: cascoded common-source input with poly load and bleed
 .subckt tia_stage_b vdd vss gate b pbias ncas
 
-* input, 100 fingers of 10 um at about 2 uA/um, for a low Vgs and node b
-XMIN x gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=150 as=153 pd=60 ps=80
+* input, 80 fingers of 10 um at about 2.5 uA/um, for a low Vgs and node b
+* L = 0.18 rather than 0.15 halves the share of the signal current lost in its
+* own output conductance, which grows with the current at the fast, hot corners.
+XMIN x gate vss vss sky130_fd_pr__nfet_01v8_lvt w=800 l=0.18 nf=80 ad=120 as=123 pd=48 ps=68
 
 * cascode, keeps (1 + B) Cgd off the input
 * L = 0.3 for its output resistance, because it carries only RL's 1 mA.
-XMCAS b ncas x vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.3 nf=100 ad=150 as=153 pd=60 ps=80
+XMCAS b ncas x vss sky130_fd_pr__nfet_01v8_lvt w=800 l=0.3 nf=80 ad=120 as=123 pd=48 ps=68
 
-* bleed, 200 units of the pbias mirror (2 mA at tt)
+* bleed, 200 units of the pbias mirror (2 mA at tt), all of the input's current
 * It feeds the cascode's source, not node b, so that it needs no headroom
 * when the self-test step lifts b toward the supply.
 XMBLEED x pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=200 ad=60 as=61 pd=120 ps=124
