@@ -38,7 +38,8 @@ XN3b nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0
 
 * Start-up
 * While ngate is low, XPK pulls kick high and XNS draws current from pgate into ngate.
-* Once the core runs, the unit sink XNK holds kick near vss and XNS is off.
+* Once the core runs, XNK holds kick near vss and XNS is off. XNK is low-Vt
+* because ngate sits at the low Vgs of the reference diode.
 * XPK is long so that its 0.4 to 0.8 uA is all the start-up draws afterwards. L=19 keeps
 * it out of the W=0.42, L >= 20 bin, whose ss parameters give a negative pclm.
 * XNS is minimum width because it only has to tip the loop out of the zero state.
