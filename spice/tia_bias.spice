@@ -15,14 +15,15 @@ XP2d pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0
 * Reference diode, a copy of stage B's input at its density
 * Stage B's gm follows this device only while both are the same device at the
 * same density, so it is 1/50 of stage B's width for 1/50 of its current.
-* XNC1 is a diode too, and sets the level that holds XN2's drain at XN1's.
-XNC1 ctop ctop ngate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+* XNC1 is a diode too, and sets the level that holds XN2's drain at XN1's. It is
+* wide for a low Vgs, to leave XP1 more source-drain voltage at 1.7 V and -20 C.
+XNC1 ctop ctop ngate vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=16 ad=19.2 as=20.5 pd=42 ps=58
 XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
 
 * Degenerated side, K = 8, about 80 mV across XRS
 * The short device's threshold moves with its drain voltage, so XNC2 holds
 * XN2's drain near XN1's.
-XNC2 pgate ctop ndrain vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XNC2 pgate ctop ndrain vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=16 ad=19.2 as=20.5 pd=42 ps=58
 XN2 ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.18 nf=16 ad=19.2 as=20.5 pd=42 ps=58
 
 * Gm resistor, three units of stage B's load, so that B = gm RL tracks
