@@ -2,8 +2,8 @@
 .subckt tia_stage_b vdd vss gate b pbias ncas
 
 * input, 80 fingers of 10 um at about 2.5 uA/um, for a low Vgs and node b
-* L = 0.18 rather than 0.15 halves the share of the signal current lost in its
-* own output conductance, which grows with the current at the fast, hot corners.
+* L = 0.18 rather than 0.15 cuts the signal current lost in its own output
+* conductance from 23% to 13% at the fast, hot corners, at the same gate area.
 XMIN x gate vss vss sky130_fd_pr__nfet_01v8_lvt w=800 l=0.18 nf=80 ad=120 as=123 pd=48 ps=68
 
 * cascode, keeps (1 + B) Cgd off the input
@@ -23,8 +23,8 @@ XRL vdd b vss sky130_fd_pr__res_high_po_5p73 l=10.7
 * alone and runs at the bias reference's density (about half of it came through
 * RL before, and that share followed the supply and both threshold drops).
 * The copy comes from 20 units of RL whose low end XMCP holds at b's level.
-* Both gate lines are filtered to about 100 kHz so that the copy returns RL's
-* DC current only and its noise stays out of x.
+* Both gate lines are filtered (about 200 and 100 kHz), so that the copy returns
+* RL's current only well below the signal band and its noise stays out of x.
 
 * level shift from b, 10 uA
 XMSP sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
