@@ -20,8 +20,9 @@ XRL vdd b vss sky130_fd_pr__res_high_po_5p73 l=10.7
 
 * RL current return
 * XMRET sinks a copy of RL's current from x, so that the input carries the bleed
-* alone and runs at the bias reference's density (about half of it came through
-* RL before, and that share followed the supply and both threshold drops).
+* alone and runs at the bias reference's density. Without it about half of the
+* input's current would come through RL, a share that follows the supply and both
+* threshold drops.
 * The copy comes from 20 units of RL whose low end XMCP holds at b's level.
 * Both gate lines are filtered (about 200 and 100 kHz), so that the copy returns
 * RL's current only well below the signal band and its noise stays out of x.
