@@ -677,8 +677,8 @@ foreach name {MREF1 MREF2} side {left right} {
     straps $name even vdd2t bias $x 0.9 0.4
 }
 
-# replica in its own deep n-well. Its body is on vss, as in the schematic,
-# and its ring is brought out on the right.
+# replica in its own deep n-well, body on its source as the stage's is, so
+# that it copies the stage's Vgs. Its ring is brought out on the right.
 set x [expr {[get MREF2 x2] + 8.0}]
 device MREP nfet_01v8_lvt $x [expr {$y + 1.5}] {*}$replica viagr 100
 deepwell [expr {$x - 3.0}] [expr {$y - 1.0}] [expr {[get MREP x2] + 3.0}] [expr {[get MREP y2] + 2.0}] vdd2t \
@@ -686,7 +686,7 @@ deepwell [expr {$x - 3.0}] [expr {$y - 1.0}] [expr {[get MREP x2] + 3.0}] [expr 
 set xg [gates MREP left]
 drop $xg [lindex [get MREP gate] 1] bias
 straps MREP even rsource bias [expr {[get MREP cx] - 0.45}] 0.9 0.4
-ringright MREP vss2t
+ringright MREP rsource
 
 # stage device in its own deep n-well, body on its source
 set x [expr {[get MREP x2] + 13.0}]

@@ -6,9 +6,10 @@ XCC b gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRB bias gate vss sky130_fd_pr__res_high_po_0p35 l=500
 
 * gate bias replica, XRREP is about 18 RS for 1/20 of the stage current
+* Its body is on its own source, as the stage's is, so that it copies the stage's Vgs.
 XMREF1 bias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMREF2 bias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMREP bias bias rsource vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMREP bias bias rsource rsource sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRREP rsource vss vss sky130_fd_pr__res_high_po_1p41 l=87.7
 
 * stage, 0.4 mA in an isolated p-well so that RS alone sets A'
