@@ -17,7 +17,11 @@ Cinm inm 0 200f
 Vstrobe strobe_drive 0 pulse(0 {vdd} 50n 0.5n 0.5n 50n 100n)
 Rstrobe strobe_drive strobe 1k
 
-Xdut vdd 0 inp inm strobe comp st_comparator
+* preamplifier enabled through 1 kOhm for the whole run
+Venable enable_drive 0 {vdd}
+Renable enable_drive enable 1k
+
+Xdut vdd 0 inp inm strobe enable comp st_comparator
 .csparam half = {vdd/2}
 
 * logic input

@@ -31,7 +31,7 @@ Vstrobe strobe_drive 0 pwl(0 0 800n 0 800.5n {vdd} 850n {vdd} 850.5n 0 900n 0 90
 Rstrobe strobe_drive strobe 1k
 
 Xdut vdd 0 out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm st_sampler
-Xcomparator vdd 0 inp inm strobe comp st_comparator
+Xcomparator vdd 0 inp inm strobe inject comp st_comparator
 Cload comp 0 10f
 
 .control

@@ -1,6 +1,25 @@
-* Self-test comparator: StrongARM latch with a pfet input pair and an SR latch holding the decision
+* Self-test comparator: preamplifier, StrongARM latch with a pfet input pair and an SR latch holding the decision
 
-.subckt st_comparator vdd vss inp inm strobe comp
+.subckt st_comparator vdd vss inp inm strobe enable comp
+
+* enable buffer
+XMen1 enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMep1 enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* preamplifier, on while enable is high
+* The latch's kickback must never reach the sampling capacitors, because their far
+* plates see unequal source impedances during a decision and turn a common kick
+* into an error of tens of millivolts. The preamplifier stays biased through the
+* whole test, so its input pair presents the same state on both sides at the edge.
+XMpre_sw pre_supply enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 20 uA from a 0.8 V drop
+XRtail pre_supply pre_tail vss sky130_fd_pr__res_high_po_0p35 l=40
+* WL = 32 um2 holds the pair's Vth mismatch near 2.7 mV sigma
+XMpre_p amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMpre_m amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* about 20 kOhm, outputs near 0.2 V
+XRload_p amp_p vss vss sky130_fd_pr__res_high_po_0p35 l=22
+XRload_m amp_m vss vss sky130_fd_pr__res_high_po_0p35 l=22
 
 * strobe buffer
 * tapered so the strobe pin sees a minimum gate, reset drives the tail and four reset switches
@@ -12,20 +31,18 @@ XMsn3 reset strobe_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 XMsp3 reset strobe_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail, on while strobe is high
-* sized for a decision in about 1 ns, far inside the 50 ns strobe
 XMtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair
-* WL = 32 um2 holds the pair's Vth mismatch near 2.7 mV sigma
-XMin_p drain_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMin_m drain_m inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* latch input pair, crossed because the preamplifier inverts
+* WL = 8 um2, its offset is divided by the preamplifier's gain
+XMin_p drain_p amp_m tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMin_m drain_m amp_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled latch, latch_m rises when inp > inm
-* low-Vt pfets to regenerate early, lengths of 0.5 so that the latch's mismatch adds little to the pair's
-XMlp_p latch_p latch_m drain_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMlp_m latch_m latch_p drain_m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMln_p latch_p latch_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMln_m latch_m latch_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlp_p latch_p latch_m drain_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlp_m latch_m latch_p drain_m vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMln_p latch_p latch_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln_m latch_m latch_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset to vss while strobe is low
 * small, each has the whole 50 ns low phase
@@ -33,7 +50,6 @@ XMr1 drain_p reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XMr2 drain_m reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMr3 latch_p reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMr4 latch_m reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 * NOR SR latch, set by latch_m and reset by latch_p, holds while both are low
 * minimum gates with their pfet stacks doubled
 XMq_n1 q latch_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -8,7 +8,7 @@ XCORE vdd vss in gate out cf0 cf1 cf2 cf3 pbias nbias ncas tia_core
 XBIAS vdd vss pbias nbias ncas tia_bias
 XINJECT vdd vss iref in inject st_inject
 XSAMPLER vdd vss out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm st_sampler
-XCOMP vdd vss inp inm strobe comp st_comparator
+XCOMP vdd vss inp inm strobe inject comp st_comparator
 
 * estimated wire loads between the blocks
 CWIN in vss 40f

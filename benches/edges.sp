@@ -1,0 +1,126 @@
+Self-test decision edges referred to out, whole analog top, by bisection on an added photocurrent
+.options num_threads=1
+.param cf0=0 cf1=0 cf2=0 cf3=1
+.csparam supply = {vdd}
+.include benches/fixture.spice
+.include spice/tia_afe.spice
+
+* sequencer outputs at 20 MHz through 1 kOhm, 0.5 ns edges: sample 4 cycles,
+* hold 1, inject 8, low threshold 2 and high threshold 2, strobe in the second
+* cycle of each
+vsample samplesrc 0 pwl(0 0 50n 0 50.5n {vdd} 250n {vdd} 250.5n 0)
+vinject injectsrc 0 pwl(0 0 300n 0 300.5n {vdd} 950n {vdd} 950.5n 0)
+vsello sello_src 0 pwl(0 0 700n 0 700.5n {vdd} 800n {vdd} 800.5n 0)
+vselhi selhi_src 0 pwl(0 0 800n 0 800.5n {vdd} 950n {vdd} 950.5n 0)
+vstrobe strobesrc 0 pwl(0 0 750n 0 750.5n {vdd} 800n {vdd} 800.5n 0 850n 0 850.5n {vdd} 900n {vdd} 900.5n 0)
+rsample samplesrc sample 1k
+rinject injectsrc inject 1k
+rsello sello_src sel_lo 1k
+rselhi selhi_src sel_hi 1k
+rstrobe strobesrc strobe 1k
+
+* photocurrent added while inject is high, moves the step at out
+iph photo 0 pulse(0 0 300n 0.5n 0.5n 650n 2u)
+
+xafe vdd 0 in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
+ccomp comp 0 5f
+
+.control
+save v(out) v(comp)
+
+* Every vector of the search is made before the first run, in the constant
+* plot, because a vector made in one run's plot is lost once the next run starts.
+let target = vector(2)
+let target[0] = 0.21
+let target[1] = 0.39
+let strobe_at = vector(2)
+let strobe_at[0] = 795n
+let strobe_at[1] = 895n
+let level_at = vector(2)
+let level_at[0] = 749n
+let level_at[1] = 849n
+let edge = vector(2)
+let half = supply / 2
+let nominal = 0
+let zt = 0
+let centre = 0
+let low = 0
+let high = 0
+let mid = 0
+let below = 0
+let above = 0
+let until = 0
+let level = 0
+let step = 0
+let dark = 0
+let lifted = 0
+let decision = -10
+let n = 0
+let k = 0
+
+* nominal run: the step without added photocurrent sets the search windows
+tran 0.1n 750n 0 0.5n
+meas tran dark find v(out) at=249n
+meas tran lifted find v(out) at=749n
+let nominal = lifted - dark
+if nominal < 0.1
+  echo "error: no test step at out"
+  quit 1
+end
+let zt = nominal / 30u
+echo "nominal step $&nominal V"
+
+* bisection on the added photocurrent, 8 steps over +-60 mV at out
+while k < 2
+  let centre = (target[k] - nominal) / zt
+  let low = centre - 60m / zt
+  let high = centre + 60m / zt
+  let below = 0
+  let above = 0
+  let until = strobe_at[k]
+  let level = level_at[k]
+  let n = 0
+  while n < 8
+    let mid = (low + high) / 2
+    alter @iph[pulse] = [ 0 $&mid 300n 0.5n 0.5n 650n 2u ]
+    let dark = 0
+    let lifted = 0
+    let decision = -10
+    tran 0.1n $&until 0 0.5n
+    meas tran dark find v(out) at=249n
+    meas tran lifted find v(out) at=$&level
+    meas tran decision find v(comp) at=$&until
+    if decision < -1
+      echo "error: no decision read"
+      quit 1
+    end
+    let step = lifted - dark
+    if decision > half
+      let high = mid
+      let above = step
+    else
+      let low = mid
+      let below = step
+    end
+    let n = n + 1
+  end
+  if above = 0 | below = 0
+    echo "error: edge not bracketed"
+    quit 1
+  end
+  let edge[k] = 1e3 * (above + below) / 2
+  let k = k + 1
+end
+
+let edge_lo_mv = edge[0]
+let edge_hi_mv = edge[1]
+let error_lo = edge_lo_mv - 210
+let error_hi = edge_hi_mv - 390
+let edge_error_mv = max(abs(error_lo), abs(error_hi))
+echo "edge_lo_mv = $&edge_lo_mv"
+echo "edge_hi_mv = $&edge_hi_mv"
+echo "edge_lo_error_mv = $&error_lo"
+echo "edge_hi_error_mv = $&error_hi"
+echo "edge_error_mv = $&edge_error_mv"
+.endc
+.end
