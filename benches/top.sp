@@ -21,6 +21,7 @@ cpass pass 0 5f
 
 .control
 save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.xb.x) v(xip.xafe.xfront.xcore.b) i(vdd)
++ v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
 tran 0.1n 3.6u 0 0.5n
 
 * idle supply current with the clock running
@@ -41,6 +42,16 @@ meas tran bleedleast min bleedvsd from=$&before to=$&settled
 meas tran loadleast min loadheadroom from=$&before to=$&settled
 let bleed_vsd_min_mv = bleedleast * 1000
 let rl_headroom_min_mv = loadleast * 1000
+
+* least level of the comparator's inputs and the far plates over the run
+meas tran inpleast min v(xip.xafe.xfront.inp)
+meas tran inmleast min v(xip.xafe.xfront.inm)
+meas tran faroutleast min v(xip.xafe.xfront.xsampler.far_out)
+meas tran farthrleast min v(xip.xafe.xfront.xsampler.far_thr)
+let inp_min_mv = inpleast * 1000
+let inm_min_mv = inmleast * 1000
+let far_out_min_mv = faroutleast * 1000
+let far_thr_min_mv = farthrleast * 1000
 
 * pass bit once the sequence is done
 meas tran passlevel find v(pass) at=2300n
@@ -78,5 +89,9 @@ echo "pass = $&pass"
 echo "job = $&job"
 echo "bleed_vsd_min_mv = $&bleed_vsd_min_mv"
 echo "rl_headroom_min_mv = $&rl_headroom_min_mv"
+echo "inp_min_mv = $&inp_min_mv"
+echo "inm_min_mv = $&inm_min_mv"
+echo "far_out_min_mv = $&far_out_min_mv"
+echo "far_thr_min_mv = $&far_thr_min_mv"
 .endc
 .end

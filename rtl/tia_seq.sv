@@ -1,9 +1,9 @@
 // Self-test sequencer of the TIA front end. While test_en is high it runs one
-// 17-cycle sequence: sample the dark output, hold, inject and settle, then
-// strobe the low and the high threshold, and it reports pass when the step
-// clears the low threshold but not the high one. Every output comes straight
-// from a flip-flop, and test_en low resets it at once, with release through
-// two flip-flops.
+// 18-cycle sequence: sample the dark output, hold, inject and settle, strobe
+// the low and the high threshold, and end the injection a cycle after the last
+// strobe. It reports pass when the step clears the low threshold but not the
+// high one. Every output comes straight from a flip-flop, and test_en low
+// resets it at once, with release through two flip-flops.
 
 module tia_seq (
     input  logic clk,
@@ -19,14 +19,15 @@ module tia_seq (
 
   // Step numbers: 0 idle (in reset), 1-4 sample, 5 hold, 6-13 inject,
   // 14-15 low threshold (strobe in 15), 16-17 high threshold (strobe in 17),
-  // 18 done.
+  // 18 end, 19 done.
   localparam logic [4:0] STEP_HOLD   = 5'd5;
   localparam logic [4:0] STEP_INJECT = 5'd6;
   localparam logic [4:0] STEP_LOW0   = 5'd14;
   localparam logic [4:0] STEP_LOW1   = 5'd15;
   localparam logic [4:0] STEP_HIGH0  = 5'd16;
   localparam logic [4:0] STEP_HIGH1  = 5'd17;
-  localparam logic [4:0] STEP_DONE   = 5'd18;
+  localparam logic [4:0] STEP_END    = 5'd18;
+  localparam logic [4:0] STEP_DONE   = 5'd19;
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -50,11 +51,14 @@ module tia_seq (
   // outputs of the next step
   logic sample_next, inject_next, sel_lo_next, sel_hi_next, strobe_next;
 
+  // The strobe falls a cycle before inject and sel_hi, so the comparator's last
+  // kickback lands while both far plates are still driven. Otherwise it leaves
+  // the floating inputs below ground.
   always_comb begin
     sample_next = (step_next != 5'd0) && (step_next < STEP_HOLD);
     inject_next = (step_next >= STEP_INJECT) && (step_next < STEP_DONE);
     sel_lo_next = (step_next == STEP_LOW0) || (step_next == STEP_LOW1);
-    sel_hi_next = (step_next == STEP_HIGH0) || (step_next == STEP_HIGH1);
+    sel_hi_next = (step_next >= STEP_HIGH0) && (step_next <= STEP_END);
     strobe_next = (step_next == STEP_LOW1) || (step_next == STEP_HIGH1);
   end
 

@@ -28,7 +28,7 @@ module tia_seq_tb;
 
   function automatic integer exp_step(input integer e);
     if (e < 3)        return 0;
-    else if (e >= 20) return 18;
+    else if (e >= 21) return 19;
     else              return e - 2;
   endfunction
 
@@ -41,6 +41,7 @@ module tia_seq_tb;
     if (s == 15)            return 5'b01101;  //   strobe
     if (s == 16)            return 5'b01010;  // high threshold
     if (s == 17)            return 5'b01011;  //   strobe
+    if (s == 18)            return 5'b01010;  // end, strobe already low
     return 5'b00000;                          // idle or done
   endfunction
 
@@ -64,7 +65,7 @@ module tia_seq_tb;
     integer     s;
     s         = test_en ? exp_step(edges) : 0;
     want      = exp_out(s);
-    want_pass = (s == 18) && lo_val && !hi_val;
+    want_pass = (s >= 18) && lo_val && !hi_val;
     checks    = checks + 1;
     // (reduction XOR is x if any bit is x or z; Icarus 13 gets $isunknown
     // of a concatenation wrong)
@@ -132,7 +133,7 @@ module tia_seq_tb;
 
   task automatic full_run(input logic lo, input logic hi, input string name);
     start(lo, hi);
-    repeat (30) @(posedge clk);  // 17-cycle sequence plus 10 cycles of done
+    repeat (30) @(posedge clk);  // 18-cycle sequence plus 9 cycles of done
     #1;
     $display("%-8s lo=%b hi=%b pass=%b  (after test_en: sample %0.0f, inject %0.0f, strobe_lo %0.0f, strobe_hi %0.0f, pass %0.0f ns)",
              name, lo, hi, pass, t_sample, t_inject, t_strobe_lo, t_strobe_hi,
@@ -147,8 +148,8 @@ module tia_seq_tb;
   endtask
 
   // Abort points in clk edges after test_en rose: sample, inject, low
-  // strobe cycle, high strobe cycle, done.
-  int abort_at[5] = '{4, 10, 17, 19, 25};
+  // strobe cycle, high strobe cycle, end, done.
+  int abort_at[6] = '{4, 10, 17, 19, 20, 25};
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -167,8 +168,8 @@ module tia_seq_tb;
     full_run(1'b0, 1'b1, "fail_both");
 
     // Abort at several points (during sample, inject, each strobe cycle,
-    // done), then restart and check a full passing run.
-    for (int k = 0; k < 5; k++) begin
+    // end, done), then restart and check a full passing run.
+    for (int k = 0; k < 6; k++) begin
       start(1'b1, 1'b0);
       repeat (abort_at[k]) @(posedge clk);
       stop();
