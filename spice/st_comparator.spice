@@ -5,21 +5,27 @@
 * enable buffer
 XMen1 enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMep1 enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMen2 enable_on enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMep2 enable_on enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* preamplifier bias, about 12 uA in the reference while enabled
+XMref pre_bias pre_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRref pre_bias ref_low vss sky130_fd_pr__res_high_po_0p35 l=60
+XMref_sw ref_low enable_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref_off pre_bias enable_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * preamplifier, on while enable is high
-* The latch's kickback must never reach the sampling capacitors, because their far
-* plates see unequal source impedances during a decision and turn a common kick
-* into an error of tens of millivolts. The preamplifier stays biased through the
-* whole test, so its input pair presents the same state on both sides at the edge.
-XMpre_sw pre_supply enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 20 uA from a 0.8 V drop
-XRtail pre_supply pre_tail vss sky130_fd_pr__res_high_po_0p35 l=40
-* WL = 32 um2 holds the pair's Vth mismatch near 2.7 mV sigma
-XMpre_p amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMpre_m amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* about 20 kOhm, outputs near 0.2 V
-XRload_p amp_p vss vss sky130_fd_pr__res_high_po_0p35 l=22
-XRload_m amp_m vss vss sky130_fd_pr__res_high_po_0p35 l=22
+* It keeps the latch's kickback off the sampling capacitors. Their far plates see
+* unequal source impedances during a decision, so a common kick on the inputs
+* becomes an edge error of tens of millivolts.
+* twice the reference, W/L = 32 stays saturated with 0.27 V across it at ss_cold
+XMpre_tail pre_tail pre_bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* WL = 64 um2 holds the pair's Vth mismatch near 1.9 mV sigma
+XMpre_p amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=129 ps=129
+XMpre_m amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=129 ps=129
+* about 36 kOhm, outputs near 0.4 V and a gain of 5 to 6
+XRload_p amp_p vss vss sky130_fd_pr__res_high_po_0p35 l=38
+XRload_m amp_m vss vss sky130_fd_pr__res_high_po_0p35 l=38
 
 * strobe buffer
 * tapered so the strobe pin sees a minimum gate, reset drives the tail and four reset switches
@@ -34,9 +40,9 @@ XMsp3 reset strobe_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 XMtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * latch input pair, crossed because the preamplifier inverts
-* WL = 8 um2, its offset is divided by the preamplifier's gain
-XMin_p drain_p amp_m tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMin_m drain_m amp_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* WL = 16 um2, its offset is divided by the preamplifier's gain
+XMin_p drain_p amp_m tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMin_m drain_m amp_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cross-coupled latch, latch_m rises when inp > inm
 XMlp_p latch_p latch_m drain_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
