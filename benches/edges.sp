@@ -5,22 +5,20 @@ Self-test decision edges referred to out, whole analog top, by bisection on an a
 .include benches/fixture.spice
 .include spice/tia_afe.spice
 
-* sequencer outputs at 20 MHz through 1 kOhm, 0.5 ns edges: sample 4 cycles,
-* hold 1, inject 8, low threshold 2 and high threshold 2, strobe in the second
-* cycle of each
-vsample samplesrc 0 pwl(0 0 50n 0 50.5n {vdd} 250n {vdd} 250.5n 0)
-vinject injectsrc 0 pwl(0 0 300n 0 300.5n {vdd} 950n {vdd} 950.5n 0)
-vsello sello_src 0 pwl(0 0 700n 0 700.5n {vdd} 800n {vdd} 800.5n 0)
-vselhi selhi_src 0 pwl(0 0 800n 0 800.5n {vdd} 950n {vdd} 950.5n 0)
-vstrobe strobesrc 0 pwl(0 0 750n 0 750.5n {vdd} 800n {vdd} 800.5n 0 850n 0 850.5n {vdd} 900n {vdd} 900.5n 0)
-rsample samplesrc sample 1k
-rinject injectsrc inject 1k
-rsello sello_src sel_lo 1k
-rselhi selhi_src sel_hi 1k
-rstrobe strobesrc strobe 1k
+* sequencer outputs through 1 kOhm with 0.5 ns edges, timed as tia_seq at 20 MHz
+vsample sample_drive 0 pwl(0 0 50n 0 50.5n {vdd} 250n {vdd} 250.5n 0)
+vinject inject_drive 0 pwl(0 0 300n 0 300.5n {vdd} 1000n {vdd} 1000.5n 0)
+vsel_lo sel_lo_drive 0 pwl(0 0 700n 0 700.5n {vdd} 800n {vdd} 800.5n 0)
+vsel_hi sel_hi_drive 0 pwl(0 0 800n 0 800.5n {vdd} 1000n {vdd} 1000.5n 0)
+vstrobe strobe_drive 0 pwl(0 0 750n 0 750.5n {vdd} 800n {vdd} 800.5n 0 850n 0 850.5n {vdd} 900n {vdd} 900.5n 0)
+rsample sample_drive sample 1k
+rinject inject_drive inject 1k
+rsel_lo sel_lo_drive sel_lo 1k
+rsel_hi sel_hi_drive sel_hi 1k
+rstrobe strobe_drive strobe 1k
 
-* photocurrent added while inject is high, moves the step at out
-iph photo 0 pulse(0 0 300n 0.5n 0.5n 650n 2u)
+* photocurrent added while inject is high, to move the step at out
+iph photo 0 pulse(0 0 300n 0.5n 0.5n 700n 2u)
 
 xafe vdd 0 in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
 ccomp comp 0 5f
@@ -58,7 +56,7 @@ let decision = -10
 let n = 0
 let k = 0
 
-* nominal run: the step without added photocurrent sets the search windows
+* the step without added photocurrent centres the search windows
 tran 0.1n 750n 0 0.5n
 meas tran dark find v(out) at=249n
 meas tran lifted find v(out) at=749n
@@ -82,7 +80,7 @@ while k < 2
   let n = 0
   while n < 8
     let mid = (low + high) / 2
-    alter @iph[pulse] = [ 0 $&mid 300n 0.5n 0.5n 650n 2u ]
+    alter @iph[pulse] = [ 0 $&mid 300n 0.5n 0.5n 700n 2u ]
     let dark = 0
     let lifted = 0
     let decision = -10
@@ -108,6 +106,8 @@ while k < 2
     echo "error: edge not bracketed"
     quit 1
   end
+
+  * edge halfway between the last steps on either side
   let edge[k] = 1e3 * (above + below) / 2
   let k = k + 1
 end
