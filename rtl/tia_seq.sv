@@ -51,9 +51,9 @@ module tia_seq (
   // outputs of the next step
   logic sample_next, inject_next, sel_lo_next, sel_hi_next, strobe_next;
 
-  // The strobe falls a cycle before inject and sel_hi, so the comparator's last
-  // kickback lands while both far plates are still driven. Otherwise it leaves
-  // the floating inputs below ground.
+  // The strobe falls a cycle before inject and sel_hi, so the comparator resets
+  // while both far plates of the sampler are still driven and no kick lands on
+  // a floating node.
   always_comb begin
     sample_next = (step_next != 5'd0) && (step_next < STEP_HOLD);
     inject_next = (step_next >= STEP_INJECT) && (step_next < STEP_DONE);

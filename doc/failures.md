@@ -35,7 +35,7 @@ Fix: a stage A pole near 150 MHz, and a bank of 4 fixed units and four binary bi
 ## The self-test pass bit dropped in some samples at ff_hot
 
 Seen in the first `signoff run` of tia.toml: 3 of the 8 mismatch samples at ff_hot gave pass = 0, with test steps of 268 to 280 mV against thresholds of 210 and 390 mV.
-Cause: not isolated. The comparator and sampler were still being sized at that run (the input pair then grew to 32/1 and the latch devices to L = 0.5), and the step and thresholds reach the comparator scaled by about 0.8 through the sampling capacitors.
+Cause: not isolated at the time. The comparator and sampler were still being sized at that run (the input pair then grew to 32/1 and the latch devices to L = 0.5), and the step and thresholds reach the comparator scaled by about 0.8 through the sampling capacitors. The edges bench later found the cause (see the entry on the decision edges below).
 Fix: with the final comparator and sampler, the second run set the pass bit in all 24 samples.
 
 ## The bandwidth expression reads high
@@ -43,3 +43,21 @@ Fix: with the final comparator and sampler, the second run set the pass bit in a
 Seen in the relief bench of the second `signoff run` (schematic): the expression (1 + L0)/(2 pi Rf Cin), with L0, Rf and Cin measured, reads 17 to 20 % above the measured bandwidth at code 0 and up to 92 % above at code 15 at ss_cold, against a limit of 20 %.
 Cause: the expression is first order. It leaves out the photodiode's 100 Ohm, whose time constant with the photodiode's 8 pF (0.8 ns) adds to the loop's own, and the relief loop's positive zero, which matters more as Cin falls. The first term alone is 2 pi f3 x 0.8 ns, which is 18 % at 35 MHz and 20 % at 40 MHz. A scratch run of the relief bench at tt with the 100 Ohm taken out of the photodiode model agreed within 0.1 % at code 0, 4.5 % at code 8 and 20 % at code 15.
 Fix: none yet. The row is pending, with this as its first attempt.
+
+## The self-test's decision edges sat up to 50 mV from the thresholds
+
+Seen in the first runs of the edges bench (schematic, no mismatch): the low and high edges, referred to the step at out, were 216.6 and 367.4 mV at tt and 259.5 and 420.2 mV at ff_hot, against 210 and 390 mV.
+Cause: the comparator's kickback. Between strobes the StrongARM's 32/1 input pair is off, and when the strobe rises its tail swings by about 0.7 V in half a nanosecond. Through the pair's gate capacitance this kicked inp up by 217 mV and inm by 237 mV at ff_hot. The far plates of the sampling capacitors are behind switches of a few kOhm, and the threshold side also has its 1 kOhm, so during the decision they rose with the kick (far_thr by 206 mV, far_out by 177 mV), and the difference landed on the comparator as an error. The sampled levels themselves were right: just before the strobe, inp - inm was 0.76 times the step's excess over 210 mV within 0.1 mV.
+Fix: a continuous preamplifier ahead of a smaller StrongARM, enabled by inject. Its input pair stays biased through the whole test, so nothing switches at the sampling capacitors during a decision. The edges then sat within 2.1 mV of the thresholds at all five corners.
+
+## The first preamplifier left 7 mV of edge spread at ss_cold
+
+Seen in the edges bench with 8 mismatch samples (schematic): the row held with 11.6 mV at worst, but the edges spread with a sigma of 6.1 to 6.9 mV at ss_cold, so three sigma did not fit the 20 mV budget. The comparator bench gave 5.3 mV of input-referred offset sigma there.
+Cause: the first preamplifier had a resistor tail and 20 kOhm loads, and its gain fell to 1.7 at ss_cold, where the tail current is lowest. The latch's own offset then came through nearly undivided. The kit also gives pfet_01v8_lvt about twice the Vth mismatch of pfet_01v8 (10.9 against 5.9 mV um), so the 32/1 pair alone gave about 4 mV.
+Fix: the tail is a mirror from a resistor reference, the loads are 36 kOhm for a gain of 5 to 6, the pair is 64/1 and the latch's pair 16/1. The comparator bench then gave 2.7 mV of offset sigma at ss_cold, and the edges bench's 40 samples over the five corners stayed within 4.4 mV of the thresholds.
+
+## The end of the self-test left the comparator's inputs below ground
+
+Seen at tt in the top bench of the first cut (schematic): after the last strobe, inp settled at -215 mV and the far plate on the out side at -175 mV, which forward-biases the junctions of the reset switches.
+Cause: the strobe, inject and the out switch all changed on the same clock edge. The kick of the StrongARM's input pair as it reset landed on inputs whose far plates were already floating.
+Fix: the preamplifier takes the StrongARM's pair off the sampling capacitors, and with it alone inp's least level was already 391 mV at tt. The sequencer also keeps inject and sel_hi for one cycle after the last strobe, so both far plates are still driven while the comparator resets. The top bench prints the least level of inp, inm and both far plates over the run, and with both changes these stay at 389 mV or above at every corner and in every mismatch sample.
