@@ -17,15 +17,14 @@ Rlo thr_lo_drive thr_lo 1k
 Vhi thr_hi_drive 0 0.79
 Rhi thr_hi_drive thr_hi 1k
 
-* sequence at 20 MHz from 100 ns: sample 4 cycles, 1 idle, inject 8, then sel_lo 2 and sel_hi 2
-* with the strobe in the second cycle of each
+* sequence as tia_seq runs it at 20 MHz, from 100 ns
 Vsample sample_drive 0 pwl(0 0 100n 0 100.5n {vdd} 300n {vdd} 300.5n 0)
 Rsample sample_drive sample 1k
-Vinject inject_drive 0 pwl(0 0 350n 0 350.5n {vdd} 950n {vdd} 950.5n 0)
+Vinject inject_drive 0 pwl(0 0 350n 0 350.5n {vdd} 1000n {vdd} 1000.5n 0)
 Rinject inject_drive inject 1k
 Vsel_lo sel_lo_drive 0 pwl(0 0 750n 0 750.5n {vdd} 850n {vdd} 850.5n 0)
 Rsel_lo sel_lo_drive sel_lo 1k
-Vsel_hi sel_hi_drive 0 pwl(0 0 850n 0 850.5n {vdd} 950n {vdd} 950.5n 0)
+Vsel_hi sel_hi_drive 0 pwl(0 0 850n 0 850.5n {vdd} 1000n {vdd} 1000.5n 0)
 Rsel_hi sel_hi_drive sel_hi 1k
 Vstrobe strobe_drive 0 pwl(0 0 800n 0 800.5n {vdd} 850n {vdd} 850.5n 0 900n 0 900.5n {vdd} 950n {vdd} 950.5n 0)
 Rstrobe strobe_drive strobe 1k
