@@ -50,4 +50,4 @@ The decision edges, referred to the step at out, are found by the edges bench, w
 | ff_hot_high | 210.9, 1.6 | 208.5 to 213.6 | 390.3, 1.5 | 388.2 to 393.0 |
 | tt_cold_high | 210.6, 1.1 | 209.4 to 212.4 | 390.5, 1.2 | 389.0 to 392.5 |
 
-These come from `signoff sim signoff/tia.toml edges --samples 8` on the schematic, with 8 mismatch samples at each corner. The worst edge is 4.4 mV from its threshold (ff_hot), against the 20 mV that the selftest_edges row allows. Eight samples give a rough sigma, so we also take the comparator bench's offset sigma of 2.7 mV at ss_cold over the sampler's gain of 0.65, which predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in 20 mV. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
+These come from `signoff sim signoff/tia.toml edges --samples 8` on the schematic, with 8 mismatch samples at each corner. The worst edge is 4.4 mV from its threshold (ff_hot), against the 20 mV that the selftest_edges row allows. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.4 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in 20 mV. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
