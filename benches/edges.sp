@@ -6,11 +6,11 @@ Self-test decision edges referred to out, whole analog top, by bisection on an a
 .include spice/tia_afe.spice
 
 * sequencer outputs through 1 kOhm with 0.5 ns edges, timed as tia_seq at 20 MHz
-vsample sample_drive 0 pwl(0 0 50n 0 50.5n {vdd} 250n {vdd} 250.5n 0)
-vinject inject_drive 0 pwl(0 0 300n 0 300.5n {vdd} 1000n {vdd} 1000.5n 0)
-vsel_lo sel_lo_drive 0 pwl(0 0 700n 0 700.5n {vdd} 800n {vdd} 800.5n 0)
-vsel_hi sel_hi_drive 0 pwl(0 0 800n 0 800.5n {vdd} 1000n {vdd} 1000.5n 0)
-vstrobe strobe_drive 0 pwl(0 0 750n 0 750.5n {vdd} 800n {vdd} 800.5n 0 850n 0 850.5n {vdd} 900n {vdd} 900.5n 0)
+vsample sample_drive 0 pwl(0 0 20n 0 20.5n {vdd} 220n {vdd} 220.5n 0)
+vinject inject_drive 0 pwl(0 0 270n 0 270.5n {vdd} 970n {vdd} 970.5n 0)
+vsel_lo sel_lo_drive 0 pwl(0 0 670n 0 670.5n {vdd} 770n {vdd} 770.5n 0)
+vsel_hi sel_hi_drive 0 pwl(0 0 770n 0 770.5n {vdd} 970n {vdd} 970.5n 0)
+vstrobe strobe_drive 0 pwl(0 0 720n 0 720.5n {vdd} 770n {vdd} 770.5n 0 820n 0 820.5n {vdd} 870n {vdd} 870.5n 0)
 rsample sample_drive sample 1k
 rinject inject_drive inject 1k
 rsel_lo sel_lo_drive sel_lo 1k
@@ -18,7 +18,7 @@ rsel_hi sel_hi_drive sel_hi 1k
 rstrobe strobe_drive strobe 1k
 
 * photocurrent added while inject is high, to move the step at out
-iph photo 0 pulse(0 0 300n 0.5n 0.5n 700n 2u)
+iph photo 0 pulse(0 0 270n 0.5n 0.5n 700n 2u)
 
 xafe vdd 0 in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
 ccomp comp 0 5f
@@ -32,11 +32,11 @@ let target = vector(2)
 let target[0] = 0.21
 let target[1] = 0.39
 let strobe_at = vector(2)
-let strobe_at[0] = 795n
-let strobe_at[1] = 895n
+let strobe_at[0] = 765n
+let strobe_at[1] = 865n
 let level_at = vector(2)
-let level_at[0] = 749n
-let level_at[1] = 849n
+let level_at[0] = 719n
+let level_at[1] = 819n
 let edge = vector(2)
 let half = supply / 2
 let nominal = 0
@@ -57,9 +57,9 @@ let n = 0
 let k = 0
 
 * the step without added photocurrent centres the search windows
-tran 0.1n 750n 0 0.5n
-meas tran dark find v(out) at=249n
-meas tran lifted find v(out) at=749n
+tran 0.1n 720n 0 0.5n
+meas tran dark find v(out) at=219n
+meas tran lifted find v(out) at=719n
 let nominal = lifted - dark
 if nominal < 0.1
   echo "error: no test step at out"
@@ -68,24 +68,24 @@ end
 let zt = nominal / 30u
 echo "nominal step $&nominal V"
 
-* bisection on the added photocurrent, 8 steps over +-60 mV at out
+* bisection on the added photocurrent, 7 steps over +-40 mV at out
 while k < 2
   let centre = (target[k] - nominal) / zt
-  let low = centre - 60m / zt
-  let high = centre + 60m / zt
+  let low = centre - 40m / zt
+  let high = centre + 40m / zt
   let below = 0
   let above = 0
   let until = strobe_at[k]
   let level = level_at[k]
   let n = 0
-  while n < 8
+  while n < 7
     let mid = (low + high) / 2
-    alter @iph[pulse] = [ 0 $&mid 300n 0.5n 0.5n 700n 2u ]
+    alter @iph[pulse] = [ 0 $&mid 270n 0.5n 0.5n 700n 2u ]
     let dark = 0
     let lifted = 0
     let decision = -10
     tran 0.1n $&until 0 0.5n
-    meas tran dark find v(out) at=249n
+    meas tran dark find v(out) at=219n
     meas tran lifted find v(out) at=$&level
     meas tran decision find v(comp) at=$&until
     if decision < -1
