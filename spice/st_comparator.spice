@@ -8,7 +8,7 @@ XMep1 enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 XMen2 enable_on enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMep2 enable_on enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* preamplifier bias, about 12 uA in the reference while enabled
+* preamplifier bias, about 10 uA in the reference while enabled
 XMref pre_bias pre_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRref pre_bias ref_low vss sky130_fd_pr__res_high_po_0p35 l=60
 XMref_sw ref_low enable_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -38,16 +38,16 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 
 The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV. pass is set when that step is above 210 mV and below 390 mV. Note that the step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
-The comparator's preamplifier is enabled by inject, so it draws its 35 uA only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe, and the comparator's inputs then stay above ground until the next test.
+The comparator's preamplifier is enabled by inject, so it draws its 32 uA (22 to 44 uA over the corners) only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe, and the comparator's inputs then stay above ground until the next test.
 
 The decision edges, referred to the step at out, are found by the edges bench, which adds a photocurrent during inject and bisects on it with the whole analog top in the loop:
 
 | Corner | Low edge, mean and sigma (mV) | Low edge, range (mV) | High edge, mean and sigma (mV) | High edge, range (mV) |
 |---|---|---|---|---|
-| tt | 210.7, 1.3 | 208.8 to 212.6 | 390.4, 1.3 | 388.6 to 392.3 |
-| ss_cold | 210.4, 1.7 | 208.8 to 213.8 | 390.5, 1.6 | 388.9 to 393.8 |
-| ff_hot | 210.7, 2.0 | 207.2 to 214.4 | 390.0, 1.8 | 387.3 to 393.5 |
-| ff_hot_high | 210.9, 1.6 | 208.5 to 213.6 | 390.3, 1.5 | 388.2 to 393.0 |
-| tt_cold_high | 210.6, 1.1 | 209.4 to 212.4 | 390.5, 1.2 | 389.0 to 392.5 |
+| tt | 210.6, 1.4 | 208.9 to 212.8 | 390.5, 1.3 | 388.9 to 392.6 |
+| ss_cold | 210.6, 1.6 | 208.8 to 213.8 | 390.5, 1.5 | 389.0 to 393.6 |
+| ff_hot | 210.7, 2.1 | 207.4 to 214.6 | 389.9, 1.8 | 387.3 to 393.4 |
+| ff_hot_high | 210.8, 1.6 | 208.4 to 213.5 | 390.4, 1.6 | 388.3 to 393.4 |
+| tt_cold_high | 210.6, 1.2 | 209.0 to 212.7 | 390.4, 1.2 | 388.8 to 392.1 |
 
-These come from `signoff sim signoff/tia.toml edges --samples 8` on the schematic, with 8 mismatch samples at each corner. The worst edge is 4.4 mV from its threshold (ff_hot), against the 20 mV that the selftest_edges row allows. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.4 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in 20 mV. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
+These come from `signoff sim signoff/tia.toml edges --samples 8` on the schematic, with 8 mismatch samples at each corner. The worst edge is 4.6 mV from its threshold (ff_hot), against the 20 mV that the selftest_edges row allows. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.3 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in 20 mV. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.

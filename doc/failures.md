@@ -54,7 +54,7 @@ Fix: a continuous preamplifier ahead of a smaller StrongARM, enabled by inject. 
 
 Seen in the edges bench with 8 mismatch samples (schematic): the row held with 11.6 mV at worst, but the edges spread with a sigma of 6.1 to 6.9 mV at ss_cold, so three sigma did not fit the 20 mV budget. The comparator bench gave 5.3 mV of input-referred offset sigma there.
 Cause: the first preamplifier had a resistor tail and 20 kOhm loads, and its gain fell to 1.7 at ss_cold, where the tail current is lowest. The latch's own offset then came through nearly undivided. The kit also gives pfet_01v8_lvt about twice the Vth mismatch of pfet_01v8 (10.9 against 5.9 mV um), so the 32/1 pair alone gave about 4 mV.
-Fix: the tail is a mirror from a resistor reference, the loads are 36 kOhm for a gain of 5 to 6, the pair is 64/1 and the latch's pair 16/1. The comparator bench then gave 2.7 mV of offset sigma at ss_cold, and the edges bench's 40 samples over the five corners stayed within 4.4 mV of the thresholds.
+Fix: the tail is a mirror from a resistor reference, the loads are 36 kOhm for a gain of 5 to 6, the pair is 64/1 and the latch's pair 16/1. The comparator bench then gave 2.7 mV of offset sigma at ss_cold, and the edges bench's 40 samples over the five corners stayed within 4.6 mV of the thresholds.
 
 ## The end of the self-test left the comparator's inputs below ground
 
