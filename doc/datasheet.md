@@ -38,7 +38,7 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 
 The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV. pass is set when that step is above 210 mV and below 390 mV. Note that the step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
-The comparator's preamplifier is enabled by inject, so it draws its 32 uA (22 to 44 uA over the corners) only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe, and the comparator's inputs then stay above ground until the next test.
+The comparator's preamplifier is enabled by inject, so it draws current only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe, and the comparator's inputs then stay above ground until the next test.
 
 The decision edges, referred to the step at out, are found by the edges bench, which adds a photocurrent during inject and bisects on it with the whole analog top in the loop:
 
