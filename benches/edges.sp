@@ -1,0 +1,126 @@
+Self-test decision edges referred to out, whole analog top, by bisection on an added photocurrent
+.options num_threads=1
+.param cf0=0 cf1=0 cf2=0 cf3=1
+.csparam supply = {vdd}
+.include benches/fixture.spice
+.include spice/tia_afe.spice
+
+* sequencer outputs through 1 kOhm with 0.5 ns edges, timed as tia_seq at 20 MHz
+vsample sample_drive 0 pwl(0 0 20n 0 20.5n {vdd} 220n {vdd} 220.5n 0)
+vinject inject_drive 0 pwl(0 0 270n 0 270.5n {vdd} 970n {vdd} 970.5n 0)
+vsel_lo sel_lo_drive 0 pwl(0 0 670n 0 670.5n {vdd} 770n {vdd} 770.5n 0)
+vsel_hi sel_hi_drive 0 pwl(0 0 770n 0 770.5n {vdd} 970n {vdd} 970.5n 0)
+vstrobe strobe_drive 0 pwl(0 0 720n 0 720.5n {vdd} 770n {vdd} 770.5n 0 820n 0 820.5n {vdd} 870n {vdd} 870.5n 0)
+rsample sample_drive sample 1k
+rinject inject_drive inject 1k
+rsel_lo sel_lo_drive sel_lo 1k
+rsel_hi sel_hi_drive sel_hi 1k
+rstrobe strobe_drive strobe 1k
+
+* photocurrent added while inject is high, to move the step at out
+iph photo 0 pulse(0 0 270n 0.5n 0.5n 700n 2u)
+
+xafe vdd 0 in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
+ccomp comp 0 5f
+
+.control
+save v(out) v(comp)
+
+* Every vector of the search is made before the first run, in the constant
+* plot, because a vector made in one run's plot is lost once the next run starts.
+let target = vector(2)
+let target[0] = 0.21
+let target[1] = 0.39
+let strobe_at = vector(2)
+let strobe_at[0] = 765n
+let strobe_at[1] = 865n
+let level_at = vector(2)
+let level_at[0] = 719n
+let level_at[1] = 819n
+let edge = vector(2)
+let half = supply / 2
+let nominal = 0
+let zt = 0
+let centre = 0
+let low = 0
+let high = 0
+let mid = 0
+let below = 0
+let above = 0
+let until = 0
+let level = 0
+let step = 0
+let dark = 0
+let lifted = 0
+let decision = -10
+let n = 0
+let k = 0
+
+* the step without added photocurrent centres the search windows
+tran 0.1n 720n 0 0.5n
+meas tran dark find v(out) at=219n
+meas tran lifted find v(out) at=719n
+let nominal = lifted - dark
+if nominal < 0.1
+  echo "error: no test step at out"
+  quit 1
+end
+let zt = nominal / 30u
+echo "nominal step $&nominal V"
+
+* bisection on the added photocurrent, 7 steps over +-40 mV at out
+while k < 2
+  let centre = (target[k] - nominal) / zt
+  let low = centre - 40m / zt
+  let high = centre + 40m / zt
+  let below = 0
+  let above = 0
+  let until = strobe_at[k]
+  let level = level_at[k]
+  let n = 0
+  while n < 7
+    let mid = (low + high) / 2
+    alter @iph[pulse] = [ 0 $&mid 270n 0.5n 0.5n 700n 2u ]
+    let dark = 0
+    let lifted = 0
+    let decision = -10
+    tran 0.1n $&until 0 0.5n
+    meas tran dark find v(out) at=219n
+    meas tran lifted find v(out) at=$&level
+    meas tran decision find v(comp) at=$&until
+    if decision < -1
+      echo "error: no decision read"
+      quit 1
+    end
+    let step = lifted - dark
+    if decision > half
+      let high = mid
+      let above = step
+    else
+      let low = mid
+      let below = step
+    end
+    let n = n + 1
+  end
+  if above = 0 | below = 0
+    echo "error: edge not bracketed"
+    quit 1
+  end
+
+  * edge halfway between the last steps on either side
+  let edge[k] = 1e3 * (above + below) / 2
+  let k = k + 1
+end
+
+let edge_lo_mv = edge[0]
+let edge_hi_mv = edge[1]
+let error_lo = edge_lo_mv - 210
+let error_hi = edge_hi_mv - 390
+let edge_error_mv = max(abs(error_lo), abs(error_hi))
+echo "edge_lo_mv = $&edge_lo_mv"
+echo "edge_hi_mv = $&edge_hi_mv"
+echo "edge_lo_error_mv = $&error_lo"
+echo "edge_hi_error_mv = $&error_hi"
+echo "edge_error_mv = $&edge_error_mv"
+.endc
+.end
