@@ -6,7 +6,7 @@ COSIM_SO := build/cosim/tia_seq_cosim.so
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1v7_hot_high
-CROSSING_BENCHES := ac trim relief stability startup inject sampler comparator top
+CROSSING_BENCHES := ac trim relief startup inject sampler comparator top
 
 .PHONY: all rtl-check logic cosim layout demo signoff unit test crossings clean
 all: rtl-check logic cosim
@@ -61,12 +61,18 @@ signoff: $(COSIM_SO) build/layout/tia_core.gds
 	@grep -v '^#' signoff/pending | grep .
 
 # each block's shortest bench at the crossings that the locked corners leave
-# out; a missed row is recorded in the table, not stopped on
+# out, with the phase margin's mismatch samples; a missed row is recorded in
+# the table, not stopped on
 crossings: $(COSIM_SO) build/layout/tia_core.gds
+	rm -rf build/crossings && mkdir -p build/crossings
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	    -j 4 --out build/crossings > build/crossings.log 2>&1
-	grep -E '^row ' build/crossings.log
-	tclsh doc/results.tcl build/crossings/spec/values.csv crossings doc/crossings.md \
+	    --samples 0 -j 6 --out build/crossings/once > build/crossings/once.log 2>&1
+	-signoff sim benches/crossings.toml stability --corner $(CROSSINGS) \
+	    -j 6 --out build/crossings/stability > build/crossings/stability.log 2>&1
+	grep -hE '^row ' build/crossings/once.log build/crossings/stability.log
+	{ cat build/crossings/once/spec/values.csv; \
+	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
+	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md \
 	    signoff/tia.limits.toml signoff/tia.toml
 
 unit:
