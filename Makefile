@@ -72,7 +72,7 @@ crossings: $(COSIM_SO) build/layout/tia_core.gds
 	grep -hE '^row ' build/crossings/once.log build/crossings/stability.log
 	{ cat build/crossings/once/spec/values.csv; \
 	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
-	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md \
+	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "core extracted" \
 	    signoff/tia.limits.toml signoff/tia.toml
 
 unit:

@@ -138,3 +138,106 @@ Cases from the second reading of the plan
        bandwidth and peaking limits. Until the core is drawn, those rows stand
        on the pending list under the layout's key.
      - Pending until the core is drawn.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at the crossings of the ranges and read against the
+changed plan. X1 to X3 were measured, F1 to F5 worked by hand. The figures in
+the last column come from the runs named there: schematic where it says so,
+otherwise with the core extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Over the crossings Ga ran from 22.5 to 38 and the transimpedance from
+       8.28 to 12.25 kOhm, so ff at 1.7 V, 85 C with high passives missed
+       12 kOhm, and tt at 1.9 V, -20 C with high passives gave 43.7 deg of
+       phase margin at code 15.
+     - serious
+     - Both points are locked corners now. Stage B's input carries only the
+       bleed, because a mirror returns RL's DC current, and the bleed comes
+       from a constant-gm reference whose gm device is a 1/50 copy of the
+       input with its resistor in RL's poly. A' is RL/RS = 1, so Ga is near
+       20 and the 2 um bank units keep r at 0.59 or less at the top code.
+       Ga now runs from 18.4 to 23.4 over the five corners and the five
+       crossings (schematic), which is 1.28 in (Ga - 1) against the 1.49
+       that the bank allows, but not the 10 % that the plan aimed at.
+     - Ga in the relief bench at every corner, phase_margin with 16 samples
+       at five corners, make crossings (doc/crossings.md).
+   * - X2
+     - The self-test's decision edges, referred to out, sat up to 50 mV from
+       210 and 390 mV and moved with the corner, so a part far outside its
+       transimpedance limits could pass at ss_cold.
+     - serious
+     - The strobe's kickback was the cause. A preamplifier (64/1 pfet pair,
+       gain 5 to 6), enabled by inject, now sits ahead of a 16/1 StrongARM,
+       so nothing switches at the sampling capacitors during a decision.
+     - The edges bench finds both edges at five corners with 8 samples, and
+       the project's own row selftest_edges holds each within 20 mV.
+   * - X3
+     - The last strobe, the end of inject and the opening of the out switch
+       fell on one edge, and inp and the sampler's far plate settled at
+       -0.21 and -0.17 V.
+     - minor
+     - The preamplifier keeps the StrongARM's pair off the sampling
+       capacitors, and the sequencer holds inject and sel_hi for one cycle
+       after the last strobe (18 cycles in all).
+     - The top bench prints inp_min_mv, inm_min_mv, far_out_min_mv and
+       far_thr_min_mv at every corner and sample.
+   * - F1
+     - Scaling Rf could meet 8.28 and 12.25 kOhm only within 1.4 %, and
+       lifting Ga at the fast, hot end would take the spread past 1.5.
+     - serious
+     - Rf is four units of res_high_po_2p85 in series (about 10.3 kOhm),
+       whose width term is small, and L0/(1 + L0) moves by 0.8 % over the
+       corners with the constant-gm stage B. The schematic gave 8.22 to
+       11.67 kOhm over the five corners and the five crossings, 2.7 and
+       2.8 % inside the bounds.
+     - transimpedance at five corners, core_transimpedance in the core's
+       own configuration, make crossings.
+   * - F2
+     - A part at the specification's limits gives steps of 240 to 360 mV,
+       30 mV from each threshold, against edges that moved by up to 60 mV.
+     - serious
+     - The 20 mV edge budget of X2, with the transimpedance centred as in F1.
+     - selftest_edges and selftest_pass at five corners with 8 samples.
+   * - F3
+     - Code 15 gave r = 0.88 at tt_cold_high while the weakest point needed
+       the top code for 37.6 MHz, so no bank fitted both ends.
+     - serious
+     - The smaller spread of Ga (X1). The trim now needs code 0 to 3 at the
+       locked corners and code 0 at ff, 1.7 V, 85 C with low passives, which
+       leaves 12 or more codes above.
+     - phase_margin and bandwidth at five corners, make crossings on the
+       extracted core.
+   * - F4
+     - Coupling from in to a acts as extra Cf times Ga - 1, and from in or
+       gate to b it is multiplied by 1 + B.
+     - serious
+     - Rf and stage B's input sit beside the input pin at the left edge, so
+       only out crosses the core. The in strap reaches the top plates on
+       metal5 over a row of vss dummies, with no a or bottom-plate wiring
+       under it. The extracted coupling from in to a is 3.5 fF, of which
+       about 2.9 fF is the fringe inside the four fixed units' own plates
+       (0.72 fF a unit with its top-plate connection, measured on a lone
+       unit), against a budget of 1 fF. From in and from gate to b nothing
+       is extracted (below 0.04 fF).
+     - The core bench prints in_a_ff, in_b_ff and gate_b_ff. The in-to-a
+       figure stands on the pending list.
+   * - F5
+     - The model's 10 % rests on the bandwidth expression, which the relief
+       row held only to 20 %, and the photodiode's 0.8 ns alone is 20 %.
+     - serious
+     - The relief bench builds the closed loop from the stages' own gains and
+       poles (two sections of stage B, the buffer, stage A), the input
+       node's capacitance and the photodiode's 100 Ohm and 8 pF as a node of
+       its own. No parameter is fitted to the bandwidth.
+     - relief_bw at every code and corner.

@@ -1,11 +1,13 @@
 # Results table from a signoff run's values.csv, written between two marker
 # lines of a Markdown file
 #
-#   tclsh doc/results.tcl VALUES_CSV RUN_NAME FILE CONFIG...
+#   tclsh doc/results.tcl VALUES_CSV RUN_NAME FILE NETLIST CONFIG...
 #
 # The table has a column for each corner in the order the run met them, with
 # the worst sample of each, and the worst of all. Limits come from the
-# configurations' [[spec]] tables.
+# configurations' [[spec]] tables. NETLIST says what was simulated (signoff
+# calls a run with any schematic block in it a schematic run, so an extracted
+# core among schematic blocks has to be named here).
 
 package require csv
 
@@ -59,11 +61,28 @@ proc limit_text {spec unit} {
     return "[join $parts {, }] $unit"
 }
 
+# The value nearest a bound, relative to that bound. A lower bound of zero
+# on an error is no bound to come near, so such a row is judged by its top.
 proc worst {spec values} {
-    if {[dict exists $spec max]} {
+    set low [expr {[dict exists $spec min] && [dict get $spec min] != 0}]
+    set high [dict exists $spec max]
+    if {$high && !$low} {
         return [tcl::mathfunc::max {*}$values]
     }
-    return [tcl::mathfunc::min {*}$values]
+    if {$low && !$high} {
+        return [tcl::mathfunc::min {*}$values]
+    }
+    set min [dict get $spec min]
+    set max [dict get $spec max]
+    set best {}
+    foreach value $values {
+        set room [expr {min(($value - $min) / abs($min), ($max - $value) / abs($max))}]
+        if {$best eq {} || $room < $best} {
+            set best $room
+            set chosen $value
+        }
+    }
+    return $chosen
 }
 
 proc meets {spec value} {
@@ -76,12 +95,12 @@ proc meets {spec value} {
     return 1
 }
 
-if {$argc < 4} {
-    fail "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME FILE CONFIG..."
+if {$argc < 5} {
+    fail "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME FILE NETLIST CONFIG..."
 }
-lassign $argv values_path run target
+lassign $argv values_path run target described
 set specs {}
-foreach config [lrange $argv 3 end] {
+foreach config [lrange $argv 4 end] {
     lappend specs {*}[read_specs $config]
 }
 set by_name {}
@@ -93,7 +112,6 @@ foreach spec $specs {
 set rows {}
 set corners {}
 set units {}
-set netlists {}
 set lines [split [string trim [read_file $values_path]] \n]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     fail "$values_path does not start with signoff's values header"
@@ -114,7 +132,6 @@ foreach line [lrange $lines 1 end] {
     dict lappend rows $row $value
     dict set units $row $unit
     lappend cell($row,$corner) $value
-    dict set netlists $row $netlist
 }
 if {[dict size $rows] == 0} {
     fail "$values_path holds no values"
@@ -141,7 +158,7 @@ dict for {row values} $rows {
     if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
         append status ", stretch"
     }
-    append line " [format %.4g $overall] | [dict get $netlists $row] | $status |"
+    append line " [format %.4g $overall] | $described | $status |"
     append table $line \n
 }
 

@@ -42,7 +42,67 @@ Fix: with the final comparator and sampler, the second run set the pass bit in a
 
 Seen in the relief bench of the second `signoff run` (schematic): the expression (1 + L0)/(2 pi Rf Cin), with L0, Rf and Cin measured, reads 17 to 20 % above the measured bandwidth at code 0 and up to 92 % above at code 15 at ss_cold, against a limit of 20 %.
 Cause: the expression is first order. It leaves out the photodiode's 100 Ohm, whose time constant with the photodiode's 8 pF (0.8 ns) adds to the loop's own, and the relief loop's positive zero, which matters more as Cin falls. The first term alone is 2 pi f3 x 0.8 ns, which is 18 % at 35 MHz and 20 % at 40 MHz. A scratch run of the relief bench at tt with the 100 Ohm taken out of the photodiode model agreed within 0.1 % at code 0, 4.5 % at code 8 and 20 % at code 15.
-Fix: none yet. The row is pending, with this as its first attempt.
+Fix: the relief bench now builds the closed loop from each stage's own gain and pole (see the next note), with the photodiode's node as a state of its own.
+
+## The second bandwidth expression read 12 % high at every code
+
+Seen in the relief bench at tt (schematic, first cut): with the photodiode's 100 Ohm and 8 pF, a one-pole L(s) and a one-pole Ga(s) added to the expression, it still read 12 % above the measured bandwidth at code 0 and 17 % at code 15.
+Cause: Cp was read at 5 MHz from the input admittance, where the forward path's lag already shows as a negative capacitance of about L0/(2 pi f_L Rf), near 1 pF. The one-pole L(s) then counted that lag a second time. A one-pole fit of stage B also had too little phase in the band (8.0 degrees at 35 MHz against 6.6 from its -3 dB point), because the cascode's source adds a second pole.
+Fix: the lag's share at 5 MHz is taken out of Cp before it goes into the expression, and stage B is two measured sections (input device into the cascode's source, and cascode into node b), each with its own gain and pole, beside the buffer and stage A. The expression then agreed within 7.0 % at every code and corner on the schematic.
+
+## Stage B's gain followed the supply and the temperature
+
+Seen over the crossings of the first cut (schematic): Ga ran from 22.5 (ff, 1.7 V, 85 C, low passives) to 38.0 (tt, 1.9 V, -20 C, high passives), and stage B's gain B alone from 16.7 to 24.9 once the reference was changed.
+Cause: about half of the input device's current came through RL, as (vdd - b)/RL, which follows the supply and both threshold drops that set b. The reference's gm device was also a regular nfet_01v8 at another density, so the bleed's current did not set the input's gm.
+Fix: a mirror returns a copy of RL's DC current out of the cascode's source, so the input carries the bleed alone. The reference's gm device is a 1/50 copy of the input (same device, length and density) and its gm resistor is three units of RL's 5.73 um poly.
+
+## The new reference ran 30 % low at ss, 1.7 V, -20 C
+
+Seen in a scratch operating-point run (schematic): the degenerated side's drain sat at 0.24 V against the diode's 0.64 V.
+Cause: the short nfet_01v8_lvt's threshold moves with its drain voltage, so the two sides of the beta multiplier no longer matched.
+Fix: two level diodes hold the degenerated device's drain at the reference diode's level.
+
+## Stage A's gain fell at the fast, hot end
+
+Seen at ff, 1.7 V, 85 C with low passives (schematic): A' dropped to 1.20 against RL/RS = 2, and at L = 0.15 it sat about 20 % under the resistor ratio at every corner.
+Cause: stage A's current followed the now temperature-dependent bias up to 0.78 mA, which left XMA with about 50 mV of Vds. At L = 0.15 its output conductance also fed back through RS.
+Fix: lower density with a larger RS, and L = 0.3 for XMA.
+
+## The bank could not hold r below 0.6 with Ga of 30 to 40
+
+Seen in the relief bench (schematic): with Ga above 30, the 15 units of the four bits alone took code 15 at tt_cold_high to an input capacitance of 0.78 pF, r about 0.9, even with no fixed units.
+Cause: the bank's step is the 2 um unit of the plan (9.3 fF typical), so with the unit kept only Ga could scale the relief down.
+Fix: A' = RL/RS = 1, for Ga near 20, with 4 fixed units. The top code then keeps r at 0.59 with high cap and the highest Ga.
+
+## Stage B lost up to 23 % of its signal current at the cascode's source
+
+Seen in the relief bench's stage gains (schematic): the gain from the input to node x fell at the fast, hot corners.
+Cause: the input device's output conductance grows with its current and takes signal current from the cascode, which carries only RL's current.
+Fix: the input is 800 um at L = 0.18 and the cascode L = 0.3, which cut the loss to 13 % at the same gate capacitance.
+
+## A low-frequency shelf in the transimpedance
+
+Seen in the trim bench (schematic): 0.21 dB more transimpedance at 0.1 MHz than at 1 MHz, read as peaking.
+Cause: the gate filters of the RL current return had corners near 500 kHz, so the return followed the signal below that.
+Fix: 500 um filter resistors of 0.35 um poly, for 0.07 dB.
+
+## Layout: risers shorted rails of different rows
+
+Seen in the first LVS runs of the drawn core: vdd, vss, out and pbias merged, then a shorted to vss, then x to ncas.
+Cause: metal3 risers from the rows above and below a channel overlapped over the channel, and fixed-unit and dummy tracks of the bank shared a height.
+Fix: each channel is split into rails for the row below and rails for the row above, every bottom-plate net of the bank has a track height of its own, and the risers were moved apart.
+
+## Layout: the bank's MIM rules
+
+Seen in the first DRC runs of the drawn core: capm.2b and capm.11 (spacing of bottom plates and of the MIM to unrelated metal3), and via3 rules where metal4 was painted over a top plate.
+Cause: the units were placed at the generator's own pitch, and the top plates were strapped on metal4 directly.
+Fix: a unit pitch of 5.2 by 3.7 um with the top-plate exits 2 um below each capacitor, and via4 placed beside each plate on a metal4 extension.
+
+## Probes lost in the extracted core
+
+Seen in the relief and top benches on the extracted core: "no such vector" for stage B's inner node.
+Cause: the extracted core is flat, so the net x of instance xb is the core's own net xb_x.
+Fix: the benches probe xb_x.
 
 ## The self-test's decision edges sat up to 50 mV from the thresholds
 
