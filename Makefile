@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1v7_hot_high
 CROSSING_BENCHES := ac trim relief startup inject sampler comparator top
 
-.PHONY: all rtl-check logic cosim layout demo signoff unit test crossings clean
+.PHONY: all rtl-check logic cosim layout demo signoff unit test crossings results clean
 all: rtl-check logic cosim
 
 rtl-check:
@@ -74,6 +74,14 @@ crossings: $(COSIM_SO) build/layout/tia_core.gds
 	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
 	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "core extracted" \
 	    signoff/tia.limits.toml signoff/tia.toml
+
+# the README's results tables, from the values of the last signoff run of
+# each configuration
+results:
+	tclsh doc/results.tcl build/signoff/tia/spec/values.csv tia README.md \
+	    "core extracted" signoff/tia.limits.toml signoff/tia.toml
+	tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core README.md \
+	    "core extracted" signoff/tia_core.toml
 
 unit:
 	tclsh tests/run.tcl

@@ -133,11 +133,11 @@ Cases from the second reading of the plan
        runs its layout checks and the stability bench. A core whose wiring
        takes ss_cold from 38 to 33 MHz would ship with nothing pending.
      - serious
-     - The core's own configuration will run ac and trim at all three corners
-       with the extracted core inside tia_afe, against the same transimpedance,
-       bandwidth and peaking limits. Until the core is drawn, those rows stand
-       on the pending list under the layout's key.
-     - Pending until the core is drawn.
+     - The core is drawn, and tia.toml lists it with its layout in place of
+       its five blocks, so ac, trim, stability, relief, edges and top all run
+       on the extracted core at the five corners. The core's own
+       configuration holds DRC, LVS and its transimpedance at code 8.
+     - Every row of tia.toml, and core_transimpedance in tia_core.toml.
 
 Review of the first cut
 -----------------------

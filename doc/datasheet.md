@@ -1,6 +1,6 @@
 # TIA front end datasheet
 
-The front end takes the photocurrent of a 1 mm PIN photodiode and gives a single-ended output for the limiting amplifier. Light raises the output. In the dark the output sits at the input's level, which is the Vgs of the input transistor (0.51 V at ff_hot, 0.60 V at tt and 0.66 V at ss_cold in the top bench of the signoff run, schematic). The measured figures are in the README's results table.
+The front end takes the photocurrent of a 1 mm PIN photodiode and gives a single-ended output for the limiting amplifier. Light raises the output. In the dark the output sits at the input's level, which is the Vgs of the input transistor (0.62 V at tt and 0.67 V at ss_cold in the top and edges benches through `signoff sim`, core extracted). The measured figures are in the README's results table.
 
 ## Pins
 
@@ -18,7 +18,7 @@ The front end takes the photocurrent of a 1 mm PIN photodiode and gives a single
 
 ## Cf trim
 
-The code on cf[3:0] adds 0 to 15 units of about 9 fF to a fixed 8 units in the relief capacitor. A higher code relieves more of the input capacitance, so the bandwidth rises with the code and the phase margin falls. Every code from 0 to 15 is allowed.
+The code on cf[3:0] adds 0 to 15 units of about 9 fF to a fixed 4 units in the relief capacitor. A higher code relieves more of the input capacitance, so the bandwidth rises with the code and the phase margin falls. Every code from 0 to 15 is allowed.
 
 The trim rule picks the lowest code that gives at least 40 MHz with at most 1.0 dB of peaking. If no code does, it takes the code of largest bandwidth with at most 1.5 dB of peaking. The trim bench applies this rule at each corner, and its chosen code is the one that the bandwidth, peaking and noise figures belong to.
 
