@@ -11,15 +11,8 @@ foreach source [lsort [glob -directory [file join [file dirname $here] meas] *.t
 set bench::name core
 interp alias {} fail {} bench::fail
 
-set folder [file normalize [bench::need SIGNOFF_DIR]]
-set header [file normalize [bench::need SIGNOFF_HEADER]]
-set netlist [file normalize [bench::need SIGNOFF_NETLIST]]
-set corner [bench::need SIGNOFF_CORNER]
-foreach path [list $header $netlist] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
+set inputs [bench::inputs]
+dict with inputs {}
 
 # coupling at the input, which the relief multiplies
 set channel [open $netlist r]

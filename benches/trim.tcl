@@ -8,7 +8,6 @@ foreach source [lsort [glob -directory [file join [file dirname $here] meas] *.t
 
 set bench::name trim
 interp alias {} fail {} bench::fail
-interp alias {} need {} bench::need
 
 proc write_deck {path text} {
     set channel [open $path w]
@@ -16,16 +15,9 @@ proc write_deck {path text} {
     close $channel
 }
 
-set folder [file normalize [need SIGNOFF_DIR]]
-set header [file normalize [need SIGNOFF_HEADER]]
-set netlist [file normalize [need SIGNOFF_NETLIST]]
-set corner [need SIGNOFF_CORNER]
-foreach path [list $header $netlist [file join $root benches fixture.spice] \
-        [file join $root benches frontend.spice]] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
+set inputs [bench::inputs [file join $root benches fixture.spice] \
+        [file join $root benches frontend.spice]]
+dict with inputs {}
 
 # The trim pins are driven at the supply the header sets.
 set channel [open $header r]

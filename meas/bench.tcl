@@ -17,3 +17,20 @@ proc bench::need {variable} {
     }
     return $env($variable)
 }
+
+# What a command bench gets from signoff: its folder, the header and netlist
+# to include, and its corner. Each file, and any other that the bench names,
+# must be readable.
+proc bench::inputs {args} {
+    set inputs [dict create \
+        folder [file normalize [bench::need SIGNOFF_DIR]] \
+        header [file normalize [bench::need SIGNOFF_HEADER]] \
+        netlist [file normalize [bench::need SIGNOFF_NETLIST]] \
+        corner [bench::need SIGNOFF_CORNER]]
+    foreach path [list [dict get $inputs header] [dict get $inputs netlist] {*}$args] {
+        if {![file readable $path]} {
+            bench::fail "cannot read $path"
+        }
+    }
+    return $inputs
+}
