@@ -167,9 +167,10 @@ otherwise with the core extracted from its layout.
        from a constant-gm reference whose gm device is a 1/50 copy of the
        input with its resistor in RL's poly. A' is RL/RS = 1, so Ga is near
        20 and the 2 um bank units keep r at 0.59 or less at the top code.
-       Ga now runs from 18.4 to 23.4 over the five corners and the five
-       crossings (schematic), which is 1.28 in (Ga - 1) against the 1.49
-       that the bank allows, but not the 10 % that the plan aimed at.
+       Ga at code 8 now runs from 16.7 to 22.3 over the five corners and the
+       five crossings with the core extracted (18.4 to 23.4 on the
+       schematic), which is 1.35 in (Ga - 1) against the 1.49 that the bank
+       allows, but not the 10 % that the plan aimed at.
      - Ga in the relief bench at every corner, phase_margin with 16 samples
        at five corners, make crossings (doc/crossings.md).
    * - X2
@@ -213,9 +214,11 @@ otherwise with the core extracted from its layout.
      - Code 15 gave r = 0.88 at tt_cold_high while the weakest point needed
        the top code for 37.6 MHz, so no bank fitted both ends.
      - serious
-     - The smaller spread of Ga (X1). The trim now needs code 0 to 3 at the
-       locked corners and code 0 at ff, 1.7 V, 85 C with low passives, which
-       leaves 12 or more codes above.
+     - The smaller spread of Ga (X1). With the core extracted the trim picks
+       code 0 to 2 at the locked corners and code 0 to 4 at the crossings
+       (code 0 at ff, 1.7 V, 85 C with low passives, 42.2 MHz), which leaves
+       11 or more codes above, and the worst phase margin over every code is
+       60.1 deg.
      - phase_margin and bandwidth at five corners, make crossings on the
        extracted core.
    * - F4

@@ -162,6 +162,18 @@ dict for {row values} $rows {
     append table $line \n
 }
 
+# rows of the configurations with no value in this run
+foreach spec $specs {
+    set row [dict get $spec name]
+    if {[dict exists $rows $row]} continue
+    set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+    set status "not measured"
+    if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+        append status ", stretch"
+    }
+    append table "| $row | [string trim [limit_text $spec $unit]] |[string repeat " |" [llength $corners]] | | $status |\n"
+}
+
 # between the markers
 set begin "<!-- results of $run: begin (written by doc/results.tcl) -->"
 set end "<!-- results of $run: end -->"

@@ -81,3 +81,11 @@ test results-no-markers {
     write_file $target "no markers here\n"
     expect_error {exec tclsh $script [file join $cases results_values.csv] case $target schematic $limits} {*no markers*}
 }
+
+test results-unmeasured-row {
+    set values [file join $scratch partial.csv]
+    write_file $values "row,where,value,unit,netlist\nmargin,tt,50.0,deg,schematic\n"
+    set text [table_for $values]
+    expect_equal [lindex [row_of $text gain] end] "not measured"
+    expect_equal [lindex [row_of $text margin] end] met
+}

@@ -28,14 +28,40 @@ The core (stages A and B, the buffer, Rf and the Cf bank) is drawn in layout/tia
 | ff_hot_high | ff | 1.7 V | 85 C | high |
 | tt_cold_high | tt | 1.9 V | -20 C | high |
 
-The whole front end, from `signoff run signoff/tia.toml` in CI:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
+| bandwidth | at least 35.0 MHz | 42.12 | 40.12 | 45.37 | 40.15 | 43.45 | 40.12 | core extracted | met |
+| peaking | at most 1.5 dB | 0.026 | 0.012 | 0.046 | 0.008 | 0.009 | 0.046 | core extracted | met |
+| noise | at most 70.0 nA | 13.22 | 12.11 | 14.6 | 14.53 | 11.95 | 14.6 | core extracted | met |
+| phase_margin | at least 45.0 deg | 67.92 | 63.96 | 72.86 | 63.18 | 60.48 | 60.48 | core extracted | met |
+| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | core extracted | met |
+| selftest_match | at most 3.0 % | 0.5098 | 1.096 | 0.07832 | 0.7065 | 0.7392 | 1.096 | core extracted | met |
+| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
+| function_typical | at least 1.0 | 1 | | | | | 1 | core extracted | met |
+| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
+| startup | at least 5.0 uA | 19.06 | 12.95 | 28.45 | 21.17 | 14.35 | 12.95 | core extracted | met |
+| relief_cin | at least 0.0, at most 10.0 % | 2.991 | 3.07 | 2.659 | 3.55 | 4.766 | 4.766 | core extracted | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.467 | 3.31 | 4.985 | 5.163 | 5.882 | 5.882 | core extracted | met |
+| selftest_edges | at most 20.0 mV | 5.22 | 5.254 | 4.604 | 4.258 | 4.524 | 5.254 | core extracted | met |
+| model_agreement | at least 0.0, at most 10.0 % | | | | | | | | not measured |
+| eye | at least 70.0 % | | | | | | | | not measured, stretch |
+| logic_bench | at most 0.0 | | | | | | | | not measured |
+| logic_reset | at most 0.0 | | | | | | | | not measured |
+| flow_setup | at least 0.0 ns | | | | | | | | not measured |
+| flow_hold | at least 0.0 ns | | | | | | | | not measured |
+| flow_violations | at most 0.0 | | | | | | | | not measured |
 <!-- results of tia: end -->
 
-The core alone, with the bias block, the bench photodiode and the limiting amplifier's load, from `signoff run signoff/tia_core.toml` in the same CI run, which also holds the layout to zero DRC errors and an LVS match:
+The core alone, with the bias block, the bench photodiode and the limiting amplifier's load, from `signoff run signoff/tia_core.toml` in the same run. That run also holds the layout to zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match, and gives the core's area as 54348 um2 (about 200 by 270 um).
 
 <!-- results of tia_core: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
 <!-- results of tia_core: end -->
 
 Rows that are missed, and the parts not built yet, stand in [signoff/pending](signoff/pending) with their reasons. The behavioural model, the sequencer's own sign-off bench and its placed layout are still to come. The crossings of the ranges that the corners leave out are recorded in [doc/crossings.md](doc/crossings.md).

@@ -1,6 +1,6 @@
 # Crossings of the operating ranges
 
-The five locked corners leave out some legal combinations of process, supply, temperature and passives. We run each block's shortest bench once at five of them, with `make crossings`, before the corners count as closed. Two of these points sit nearest their limits: ss at 1.7 V and -20 C with low passives gives the lowest transimpedance, and ff at 1.7 V and 85 C with low passives gives the weakest relief, so the trim needs its highest code there.
+The five locked corners leave out some legal combinations of process, supply, temperature and passives. We run each block's shortest bench once at five of them, with `make crossings`, before the corners count as closed. Two of these points sat nearest their limits in the first cut: ss at 1.7 V and -20 C with low passives gives the lowest transimpedance, and ff at 1.7 V and 85 C with low passives gave the weakest relief, where the trim needed its top code. Both are run again on the extracted core after every change of Ga, Rf, the bank or the layout.
 
 | Point | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -30,3 +30,5 @@ The table below is written by doc/results.tcl from the values of the last `make 
 | relief_bw | at least 0.0, at most 20.0 % | 4.408 | 6.368 | 3.687 | 3.559 | 3.874 | 6.368 | core extracted | met |
 | phase_margin | at least 45.0 deg | 74.15 | 60.07 | 74.69 | 74.53 | 64.03 | 60.07 | core extracted | met |
 <!-- results of crossings: end -->
+
+Every row holds at the five points. The lowest transimpedance is 8.20 kOhm at ss_1v7_cold_low, 2.4 % above its bound, and the highest 11.54 kOhm at ss_1v7_hot_high. The trim bench picks code 0 at four of the points and code 4 at ss_1v7_hot_high, and ff_1v7_hot_low reaches 42.2 MHz at code 0, so the weak end no longer leans on the top code. The relief bench gives Ga at code 8 from 16.7 (ss_1v7_cold_low) to 22.3 (ff_1v9_cold_high).
