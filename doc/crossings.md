@@ -31,4 +31,4 @@ The table below is written by doc/results.tcl from the values of the last `make 
 | phase_margin | at least 45.0 deg | 74.15 | 60.07 | 74.69 | 74.53 | 64.03 | 60.07 | core extracted | met |
 <!-- results of crossings: end -->
 
-Every row holds at the five points. The lowest transimpedance is 8.20 kOhm at ss_1v7_cold_low, 2.4 % above its bound, and the highest 11.54 kOhm at ss_1v7_hot_high. The trim bench picks code 0 at four of the points and code 4 at ss_1v7_hot_high, and ff_1v7_hot_low reaches 42.2 MHz at code 0, so the weak end no longer leans on the top code. The relief bench gives Ga at code 8 from 16.7 (ss_1v7_cold_low) to 22.3 (ff_1v9_cold_high).
+Every row in the table holds at the five points. The self-test's pass bit and its decision edges, which are judged over mismatch samples, are not run there. The lowest transimpedance is 8.20 kOhm at ss_1v7_cold_low, 2.4 % above its bound, and the highest 11.54 kOhm at ss_1v7_hot_high. The trim bench picks code 0 at four of the points and code 4 at ss_1v7_hot_high, and ff_1v7_hot_low reaches 42.2 MHz at code 0, so the weak end no longer leans on the top code. The relief bench gives Ga at code 8 from 16.7 (ss_1v7_cold_low) to 22.3 (ff_1v9_cold_high).

@@ -50,4 +50,4 @@ The decision edges, referred to the step at out, are found by the edges bench, w
 | ff_hot_high | 210.8, 1.6 | 208.4 to 213.5 | 390.4, 1.6 | 388.3 to 393.4 |
 | tt_cold_high | 210.6, 1.2 | 209.0 to 212.7 | 390.4, 1.2 | 388.8 to 392.1 |
 
-These come from `signoff sim signoff/tia.toml edges --samples 8` on the schematic, with 8 mismatch samples at each corner. The worst edge is 4.6 mV from its threshold (ff_hot), against the 20 mV that the selftest_edges row allows. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.3 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in 20 mV. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
+These come from `signoff sim signoff/tia.toml edges --samples 8` with the core as a schematic, with 8 mismatch samples at each corner. With the core extracted, the same samples in the CI run of `signoff run signoff/tia.toml` put the worst edge 5.3 mV from its threshold (ss_cold, sample 2). The worst edge is 4.6 mV from its threshold (ff_hot), against the 20 mV that the selftest_edges row allows. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.3 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in 20 mV. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
