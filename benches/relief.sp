@@ -17,6 +17,8 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * bench photodiode, as fixture.spice draws it
 let rs = 100
 let cd = 8p
+
+* fixed units of tia_cf_bank, always on
 let fixed_units = 4
 
 alter vunit acmag = 1
@@ -143,10 +145,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let rfcode = {$results}.rf[$code]
   let cfcode = {$results}.cf[$code]
   let w5 = 2 * pi * 5e6
-  let s5 = j(w5)
-  let stageb5 = {$results}.inputgain[$code] * {$results}.cascodegain[$code] / (1 + s5 / (2 * pi * {$results}.inputpole[$code])) / (1 + s5 / (2 * pi * {$results}.cascodepole[$code]))
-  let l5 = stageb5 * {$results}.buffergain[$code] / (1 + s5 / (2 * pi * {$results}.bufferpole[$code]))
-  let c0 = {$results}.cp[$code] - cd / (1 + (w5 * rs * cd)^2) - imag(l5) / (w5 * rfcode)
+  let lag = imag(lofs)
+  meas ac lag5 find lag at=5e6
+  let c0 = {$results}.cp[$code] - cd / (1 + (w5 * rs * cd)^2) - lag5 / (w5 * rfcode)
   let yin = s * c0 + (1 + lofs) / rfcode + s * cfcode * (1 - gaofs)
   let zofs = abs(lofs / (yin * (1 + s * rs * cd) + s * cd))
   meas ac zexpr find zofs at=1e6
