@@ -35,6 +35,11 @@ $(COSIM_SO): $(COSIM_SV)
 	! grep -n 'march=native' build/cosim/vlnggen.log
 	mv build/cosim/.so $@
 
+# the sequencer through the stock OpenROAD flow, as the flow bench runs it
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl build/flow
+
 # Core layout from the Magic script. Magic exits 0 after a Tcl error, so the
 # log is searched and the GDS must be new.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,0 +1,6 @@
+# Timing repair after the clock tree, against the propagated clock
+
+set ::clock_tree_built 1
+read_sdc $::env(SEQUENCER_SDC)
+repair_timing_helper
+detailed_placement
