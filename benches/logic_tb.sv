@@ -1,0 +1,138 @@
+// Self-checking bench of the sequencer with the behavioural model in the loop
+`timescale 1ns / 1ps
+
+module logic_tb #(
+    parameter real RF = 10.3e3,  // feedback resistor of the front end
+    parameter bit LOW = 1'b1,    // its test step clears the low threshold
+    parameter bit HIGH = 1'b0    // and the high one
+);
+
+  localparam real PERIOD = 50.0;  // 20 MHz
+  localparam bit WANT_PASS = LOW && !HIGH;
+
+  logic clk = 1'b0;
+  logic test_en;
+  logic comp;
+  logic sample, inject, sel_lo, sel_hi, strobe, pass;
+  real  iph = 0.0;
+  real  iref = 10e-6;
+  real  out;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  tia_seq sequencer (.*);
+
+  tia_model #(
+      .RF(RF),
+      .DT(10e-12)
+  ) front_end (.*);
+
+  logic_check check (
+      .want_pass(WANT_PASS),
+      .*
+  );
+
+  // The front end must decide as the case says, or the case tests nothing.
+  integer decision_failures = 0;
+  bit high_threshold;
+
+  always @(posedge strobe) high_threshold = sel_hi;
+
+  always @(negedge strobe) begin
+    if (test_en === 1'b1 && comp !== (high_threshold ? HIGH : LOW)) begin
+      decision_failures = decision_failures + 1;
+      $display("mismatch at %t: the front end decided %b at the %s threshold, the case needs %b",
+               $realtime, comp, high_threshold ? "high" : "low", high_threshold ? HIGH : LOW);
+    end
+  end
+
+  // test_en rises rise_at ns after a clock edge, and falls fall_at ns after
+  // the edge that ends the given count of cycles (in the same cycle for 0)
+  task automatic run(input real rise_at, input integer cycles, input real fall_at);
+    @(posedge clk);
+    #(rise_at) test_en = 1'b1;
+    if (cycles == 0) begin
+      #(fall_at - rise_at);
+    end else begin
+      repeat (cycles) @(posedge clk);
+      #(fall_at);
+    end
+    test_en = 1'b0;
+  endtask
+
+  // whole sequence and three cycles of done
+  task automatic full_run(input string name);
+    @(posedge clk);
+    #(7.0) test_en = 1'b1;
+    repeat (23) @(posedge clk);
+    #(20.0);
+    $display("%s: pass %b, want %b", name, pass, WANT_PASS);
+    if (pass !== WANT_PASS) begin
+      check.failures = check.failures + 1;
+      $display("mismatch at %t: %s ended with pass %b", $realtime, name, pass);
+    end
+    test_en = 1'b0;
+    repeat (2) @(posedge clk);
+  endtask
+
+  // Aborts in sample, hold, inject, each threshold cycle and after done, as
+  // a count of cycles after test_en rose (two release the reset).
+  localparam integer ABORTS = 8;
+  integer abort_cycles[ABORTS] = '{4, 7, 11, 16, 17, 18, 19, 24};
+
+  // Offsets of test_en from a rising clock edge (ns), from 2 ps before it to
+  // 2 ps after it.
+  real offsets[$];
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+    #1 test_en = 1'b0;
+    repeat (2) @(posedge clk);
+
+    full_run("full run");
+
+    for (int k = 0; k < ABORTS; k++) begin
+      run(13.0, abort_cycles[k], 31.0);
+      repeat (2) @(posedge clk);
+      full_run($sformatf("rerun after an abort at cycle %0d", abort_cycles[k]));
+    end
+
+    if ($test$plusargs("toggles")) begin
+      offsets.push_back(0.0);
+      offsets.push_back(0.002);
+      for (int ns = 1; ns < 50; ns++) offsets.push_back(ns);
+      offsets.push_back(PERIOD - 0.002);
+
+      // Each offset is taken once for a rise and once for a fall, and the
+      // falls land in every step.
+      for (int k = 0; k < offsets.size(); k++) begin
+        run(offsets[k], 3 + k % 20, offsets[(k + offsets.size() / 2) % offsets.size()]);
+        repeat (1 + k % 3) @(posedge clk);
+      end
+
+      // pulses shorter than a cycle, one of them across an edge
+      run(0.0, 0, 0.002);
+      repeat (2) @(posedge clk);
+      run(10.0, 0, 40.0);
+      repeat (2) @(posedge clk);
+      run(PERIOD - 0.002, 1, 0.002);
+      repeat (2) @(posedge clk);
+
+      full_run("full run after the toggles");
+    end
+
+    $display("checks = %0d", check.checks);
+    $display("failures = %0d", check.failures + decision_failures);
+    $display("unknown_outputs = %0d", check.unknown_outputs);
+    $finish;
+  end
+
+  // Limit in simulated time, so that a bench that hangs still ends. It prints
+  // no summary, which fails the run.
+  initial begin
+    #200000;
+    $display("the bench ran past 200 us of simulated time");
+    $finish;
+  end
+
+endmodule
