@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1v7_hot_high
 CROSSING_BENCHES := ac trim relief startup inject sampler comparator top
 
-.PHONY: all rtl-check logic cosim layout demo signoff unit test crossings results clean
+.PHONY: all rtl-check logic cosim layout demo signoff unit test crossings results characterise clean
 all: rtl-check logic cosim
 
 rtl-check:
@@ -75,13 +75,47 @@ crossings: $(COSIM_SO) build/layout/tia_core.gds
 	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "core extracted" \
 	    signoff/tia.limits.toml signoff/tia.toml
 
-# the README's results tables, from the values of the last signoff run of
-# each configuration
+CORNERS := tt ss_cold ff_hot ff_hot_high tt_cold_high
+TRIM_LOGS = $(foreach corner,$(CORNERS),$(corner)=build/signoff/tia/spec/trim/$(corner)/command.log)
+TRIM_FIGURES := {cf_code {Trimmed Cf code}} {bw_mhz {Bandwidth (MHz)}} \
+    {peaking_db {Peaking (dB)}} {inoise_na {Input noise, 1 kHz to 35 MHz (nA)}}
+
+# the results tables of the README and the datasheet, from the values and
+# trim logs of the last signoff run of each configuration
 results:
-	tclsh doc/results.tcl build/signoff/tia/spec/values.csv tia README.md \
-	    "core extracted" signoff/tia.limits.toml signoff/tia.toml
-	tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core README.md \
-	    "core extracted" signoff/tia_core.toml
+	for file in README.md doc/datasheet.md; do \
+	    tclsh doc/results.tcl build/signoff/tia/spec/values.csv tia $$file \
+	        "core extracted" signoff/tia.limits.toml signoff/tia.toml || exit 1; \
+	    tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core $$file \
+	        "core extracted" signoff/tia_core.toml || exit 1; \
+	done
+	tclsh doc/figures.tcl doc/datasheet.md trim "$(TRIM_FIGURES)" $(TRIM_LOGS)
+
+# the datasheet's receiver figures, each corner at the code that the last
+# signoff run's trim bench chose for it
+RECEIVER_FIGURES := {supply_db_1mhz {Supply gain at 1 MHz (dB)}} \
+    {supply_db_35mhz {Supply gain at 35 MHz (dB)}} \
+    {linear_ua {Photocurrent at 1 dB compression (uA)}} \
+    {linear_swing_mv {Output swing at 1 dB compression (mV)}} \
+    {overload_out_v {Output during a 500 uA overload (V)}} \
+    {recovery_ns {Recovery to 10 mV after the overload (ns)}}
+
+# A run with --at names its folder after the value too, so each corner has
+# its own --out and the one log under it is taken.
+characterise: build/layout/tia_core.gds
+	@logs=""; \
+	for corner in $(CORNERS); do \
+	    trim=build/signoff/tia/spec/trim/$$corner/command.log; \
+	    code=$$(sed -n 's/^cf_code = //p' $$trim 2>/dev/null | tail -n 1); \
+	    test -n "$$code" || { echo "no trimmed code in $$trim: run make test first"; exit 1; }; \
+	    echo "== receiver at $$corner, code $$code"; \
+	    signoff sim signoff/tia.toml receiver --corner $$corner --samples 0 --at code=$$code \
+	        --out build/receiver/$$corner || exit 1; \
+	    log=$$(echo build/receiver/$$corner/spec/receiver/*/run.log); \
+	    test -f "$$log" || { echo "no run log under build/receiver/$$corner"; exit 1; }; \
+	    logs="$$logs $$corner=$$log"; \
+	done; \
+	tclsh doc/figures.tcl doc/datasheet.md receiver "$(RECEIVER_FIGURES)" $$logs
 
 unit:
 	tclsh tests/run.tcl
