@@ -80,6 +80,11 @@ TRIM_LOGS = $(foreach corner,$(CORNERS),$(corner)=build/signoff/tia/spec/trim/$(
 TRIM_FIGURES := {cf_code {Trimmed Cf code}} {bw_mhz {Bandwidth (MHz)}} \
     {peaking_db {Peaking (dB)}} {inoise_na {Input noise, 1 kHz to 35 MHz (nA)}}
 
+KEY_ENTRIES := {transimpedance {Transimpedance before trim (code 8)}} \
+    {bandwidth {Bandwidth at the trimmed code}} {peaking {Peaking at the trimmed code}} \
+    {noise {Input noise, 1 kHz to 35 MHz}} {supply_current {Supply current}} \
+    {figure:tia_core.area_um2 {Area of the core} um2}
+
 # the results tables of the README and the datasheet, from the values and
 # trim logs of the last signoff run of each configuration
 results:
@@ -88,6 +93,10 @@ results:
 	        "core extracted" signoff/tia.limits.toml signoff/tia.toml || exit 1; \
 	    tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core $$file \
 	        "core extracted" signoff/tia_core.toml || exit 1; \
+	done
+	for file in README.md doc/datasheet.md; do \
+	    tclsh doc/keys.tcl $$file tia build/signoff/tia/spec/values.csv \
+	        build/signoff/tia_core/report.json "$(KEY_ENTRIES)" || exit 1; \
 	done
 	tclsh doc/figures.tcl doc/datasheet.md trim "$(TRIM_FIGURES)" $(TRIM_LOGS)
 

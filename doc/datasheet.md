@@ -1,26 +1,71 @@
 # TIA front end datasheet
 
-The front end takes the photocurrent of a 1 mm PIN photodiode and gives a single-ended output for the limiting amplifier. Light raises the output. In the dark the output sits at the input's level, which is the Vgs of the input transistor (0.62 V at tt and 0.67 V at ss_cold in the top and edges benches through `signoff sim`, core extracted). The measured figures are in the README's results table.
+The front end turns the photocurrent of a 1 mm PIN photodiode into a single-ended voltage for the limiting amplifier of a plastic-optical-fibre receiver. It gives about 10 kOhm of transimpedance over at least 35 MHz, and a self-test lets a tester check the transimpedance path without light.
+
+## How it works
+
+The photodiode puts about 9 pF on the input, which a plain shunt-feedback stage can't drive to 35 MHz with 10 kOhm. We use the capacitance-relieved TIA ("The capacitance-relieved TIA for large-area integrated photodiodes", Analog Integrated Circuits and Signal Processing, section 3.2). The outer loop is the usual one: stage B (an inverting cascoded common-source stage) and a source follower drive out, and Rf (about 10.3 kOhm) feeds it back to the input, so the midband transimpedance is Rf L0/(1 + L0) with a loop gain L0 near 24. Inside it, stage A inverts stage B's output, which gives node a a copy of the input with a positive gain Ga near 20. A small trimmed capacitor Cf from a to the input then draws the current that the input capacitance would have drawn, so the input sees Cp + Cf(1 - Ga) instead of Cp + Cf.
+
+For example, at tt the relief bench measures Cp = 7.77 pF at code 0, where Cf is 37 fF and Ga is 19.5, so the input sees 7.22 pF and the bandwidth is 42.1 MHz. At code 15 (Cf = 176 fF) the input sees 4.26 pF and the bandwidth is 64.5 MHz. These figures are from the relief bench at tt in the CI run of commit 9a4b3b3 on a clean clone, core extracted. The relief multiplies any coupling from the input to node a by Ga - 1, so Cf is a bank of MIM units that a 4-bit code trims for each part.
+
+Light raises the output. In the dark, out sits at the input's level, the Vgs of stage B's input device: 0.620 V at tt, 0.666 V at ss_cold, 0.576 V at ff_hot, 0.557 V at ff_hot_high and 0.642 V at tt_cold_high (top bench, same run, core extracted).
+
+## Key parameters
+
+Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values are over the five corners below, with the core extracted from its layout.
+
+<!-- keys of tia: begin (written by doc/keys.tcl) -->
+<!-- keys of tia: end -->
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | -20 C | high |
+| ff_hot | ff | 1.9 V | 85 C | low |
+| ff_hot_high | ff | 1.7 V | 85 C | high |
+| tt_cold_high | tt | 1.9 V | -20 C | high |
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.8 V, 1.7 to 1.9 V |
-| in | input | photodiode cathode (pad) |
-| out | output | to the limiting amplifier, about 150 fF |
-| clk | input | bench clock, 20 MHz |
-| iref | input | reference current, 10 uA sunk by the IP |
-| thr_com, thr_lo, thr_hi | input | threshold levels: thr_lo - thr_com = 210 mV, thr_hi - thr_com = 390 mV, thr_com near 0.4 V |
-| test_en | input | high runs the self-test, low holds the sequencer in reset |
-| cf[3:0] | input | static Cf trim code |
-| pass | output | self-test result, valid once the sequence is done and while test_en stays high |
+| Pin | Direction | Function | Allowed range |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V | 1.7 to 1.9 V |
+| in | input | photodiode cathode (pad) | photocurrent 0 to the linear range below; the IP sets the DC level (0.56 to 0.67 V) |
+| out | output | to the limiting amplifier | load about 150 fF; dark level as above, rising with light |
+| clk | input | bench clock | 0 and vdd levels, 20 MHz or slower, because the injected step settles in 8 cycles |
+| iref | input | reference current sunk by the IP | 10 uA; the test step is three times iref, so an error of iref moves the step by the same share |
+| thr_com | input | common level of the thresholds | 0.4 V, the only level simulated |
+| thr_lo, thr_hi | input | threshold levels | thr_com + 210 mV and thr_com + 390 mV |
+| test_en | input | high runs the self-test, low holds the sequencer in reset (asynchronous) | 0 and vdd levels |
+| cf[3:0] | input | static Cf trim code | 0 and vdd levels, every code 0 to 15 |
+| pass | output | self-test result | valid once the sequence is done and while test_en stays high |
+
+## Electrical characteristics
+
+Each table in this section is written by a generator from the run that it names, so a figure can't drift from its run. A corner's column holds the worst of its mismatch samples where a row has them.
+
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone, core extracted:
+
+<!-- results of tia: begin (written by doc/results.tcl) -->
+<!-- results of tia: end -->
+
+The core alone, from `signoff run signoff/tia_core.toml` in the same run:
+
+<!-- results of tia_core: begin (written by doc/results.tcl) -->
+<!-- results of tia_core: end -->
+
+![Transimpedance at each corner's trimmed code](plots/response.png)
+
+![Input-referred noise density at each corner's trimmed code](plots/noise.png)
 
 ## Cf trim
 
-The code on cf[3:0] adds 0 to 15 units of about 9 fF to a fixed 4 units in the relief capacitor. A higher code relieves more of the input capacitance, so the bandwidth rises with the code and the phase margin falls. Every code from 0 to 15 is allowed.
+The code on cf[3:0] adds 0 to 15 units of about 9.3 fF to 4 fixed units in the relief capacitor. A higher code relieves more of the input capacitance, so the bandwidth rises with the code and the phase margin falls. Every code from 0 to 15 is allowed, because the phase margin row holds every code at every corner with mismatch.
 
-The trim rule picks the lowest code that gives at least 40 MHz with at most 1.0 dB of peaking. If no code does, it takes the code of largest bandwidth with at most 1.5 dB of peaking. The trim bench applies this rule at each corner, and its chosen code is the one that the bandwidth, peaking and noise figures belong to.
+The trim rule picks the lowest code that gives at least 40 MHz with at most 1.0 dB of peaking. If no code does, it takes the code of largest bandwidth with at most 1.5 dB of peaking. The trim bench applies this rule at each corner, and the bandwidth, peaking and noise figures belong to the code that it chose. In the same CI run:
+
+<!-- figures of trim: begin (written by doc/figures.tcl) -->
+<!-- figures of trim: end -->
 
 ## Self-test
 
@@ -36,9 +81,13 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 | End | 1 | inject, sel_hi |
 | Done | until test_en falls | pass |
 
-The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV. pass is set when that step is above 210 mV and below 390 mV. Note that the step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
+The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 9a4b3b3, core extracted). pass is set when that step is above 210 mV and below 390 mV. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
-The comparator's preamplifier is enabled by inject, so it draws current only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe, and the comparator's inputs then stay above ground until the next test.
+The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after it has settled. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
+
+The comparator's preamplifier is enabled by inject, so it draws current only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe.
+
+![Self-test at tt](plots/selftest.png)
 
 The decision edges, referred to the step at out, are found by the edges bench, which adds a photocurrent during inject and bisects on it with the whole analog top in the loop:
 
@@ -50,4 +99,27 @@ The decision edges, referred to the step at out, are found by the edges bench, w
 | ff_hot_high | 210.8, 1.6 | 208.4 to 213.5 | 390.4, 1.6 | 388.3 to 393.4 |
 | tt_cold_high | 210.6, 1.2 | 209.0 to 212.7 | 390.4, 1.2 | 388.8 to 392.1 |
 
-These come from `signoff sim signoff/tia.toml edges --samples 8` with the core as a schematic, with 8 mismatch samples at each corner. With the core extracted, the same samples in the CI run of `signoff run signoff/tia.toml` put the worst edge 5.3 mV from its threshold (ss_cold, sample 2). The worst edge is 4.6 mV from its threshold (ff_hot), against the 20 mV that the selftest_edges row allows. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.3 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in 20 mV. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
+These come from `signoff sim signoff/tia.toml edges --samples 8` with the core as a schematic, with 8 mismatch samples at each corner. With the core extracted, the selftest_edges row of the CI run above gives the worst distance of an edge from its threshold. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`, core as a schematic) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.3 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in the 20 mV that the row allows. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
+
+## Receiver characteristics
+
+These go beyond the specification's rows. `make characterise` runs the receiver bench at each corner, at the code that the CI run's trim bench chose for it, with the core extracted. Supply gain is the output's response to the supply, in dB. Linear range is the photocurrent at which the DC transimpedance (out over the photocurrent) has fallen 1 dB. The overload is 500 uA for 200 ns with 1 ns edges, and recovery is the time from its end until out is back within 10 mV (1 uA of photocurrent) of its dark level.
+
+<!-- figures of receiver: begin (written by doc/figures.tcl) -->
+<!-- figures of receiver: end -->
+
+Note that the supply rejection is only what the outer loop gives. A supply ripple reaches node b through stage B's load, and the buffer passes it to out, so below the loop's bandwidth it is divided by 1 + L0 and near 35 MHz it reaches out almost undivided. The supply must therefore be filtered for this block. At tt, 1 mV of supply at 35 MHz is about 0.1 uA of photocurrent.
+
+## Behavioural model
+
+model/tia_model.sv is a real-number model of the front end for Icarus. It steps the node equations of the photodiode, the input, stage B, the buffer and stage A, with the input-referred noise of .noise added to the photocurrent from a seeded generator. In test mode it sinks the mirror's step, holds the sampled dark level, and decides against the two edges above. The model bench takes every parameter from block runs at its corner (each stage measured in place on the extracted core, Rf from its own units, Cf from one MIM unit, Cp from the input's admittance and the noise from .noise), and never from the whole circuit's response. Its bandwidth is then compared with the transistors' in the same run (model_agreement in the results table).
+
+The eye row is the model's 127-bit PRBS7 eye at 100 Mb/s and 2 uA peak, with the noise of .noise. The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
+
+![Model eye at tt](plots/eye.png)
+
+## Layout
+
+The core (stages A and B, the buffer, Rf and the Cf bank) is drawn by layout/tia_core.tcl from the kit's device generators. The input, stage B's input device and Rf sit at the left edge with the bank's top plates next to them, and stage A and the buffer to the right. The bank's units are placed common-centroid with dummies. The bias block, the test mirror, the sampler and the comparator are schematics with estimated wire loads.
+
+![Core layout](plots/layout.png)
