@@ -24,6 +24,11 @@ save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.xb_x) v(x
 + v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
 tran 0.1n 3.6u 0 0.5n
 
+* Waveforms for the datasheet's plot, into the run's folder. They are written
+* here because the let of pass below replaces the pass node's vector.
+set filetype=ascii
+write top.raw v(out) v(xip.inject) v(pass)
+
 * idle supply current with the clock running
 meas tran idle avg i(vdd) from=200n to=1200n
 let idd_ma = -idle * 1000
