@@ -9,6 +9,7 @@ CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1
 CROSSING_BENCHES := ac trim relief startup inject sampler comparator top
 
 .PHONY: all rtl-check logic cosim layout demo signoff unit test crossings results clean
+.PHONY: plots plots-response plots-selftest plots-layout plots-eye
 all: rtl-check logic cosim
 
 rtl-check:
@@ -82,6 +83,37 @@ results:
 	    "core extracted" signoff/tia.limits.toml signoff/tia.toml
 	tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core README.md \
 	    "core extracted" signoff/tia_core.toml
+
+# datasheet plots into doc/plots, each from runs of its own under build/plots
+PLOT_CORNERS := tt,ss_cold,ff_hot,ff_hot_high,tt_cold_high
+LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+plots: plots-response plots-selftest plots-layout
+	$(MAKE) --no-print-directory plots-eye
+
+plots-response: build/layout/tia_core.gds
+	signoff sim signoff/tia.toml trim --corner $(PLOT_CORNERS) --samples 0 -j 2 \
+	    --out build/plots/trim
+	tclsh doc/plots.tcl response build/plots/trim doc/plots/response.png
+	tclsh doc/plots.tcl noise build/plots/trim doc/plots/noise.png
+
+plots-selftest: $(COSIM_SO) build/layout/tia_core.gds
+	signoff sim signoff/tia.toml top --corner tt --samples 0 --out build/plots/top
+	tclsh doc/plots.tcl selftest build/plots/top doc/plots/selftest.png
+
+plots-layout: build/layout/tia_core.gds
+	rm -rf build/plots/layout && mkdir -p build/plots/layout
+	klayout -zz -r doc/plots_layout.py -rd gds=build/layout/tia_core.gds \
+	    -rd lyp=$(LAYER_COLOURS) -rd png=build/plots/layout/tia_core.png
+	tclsh doc/plots.tcl layout build/plots/layout/tia_core.png doc/plots/layout.png
+
+# The eye comes from the model bench, and this target stops with a message
+# while tia.toml has none.
+plots-eye:
+	@grep -qE '^name *= *"model"' signoff/tia.toml \
+	    || { echo "plots-eye: signoff/tia.toml has no model bench, so there is no eye to plot"; exit 1; }
+	signoff sim signoff/tia.toml model --corner tt --out build/plots/model
+	tclsh doc/plots.tcl eye build/plots/model doc/plots/eye.png
 
 unit:
 	tclsh tests/run.tcl
