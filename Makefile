@@ -9,7 +9,6 @@ CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1
 CROSSING_BENCHES := ac trim relief startup inject sampler comparator top
 
 .PHONY: all rtl-check logic cosim layout demo signoff unit test crossings results clean
-.PHONY: plots plots-response plots-selftest plots-layout plots-eye
 all: rtl-check logic cosim
 
 rtl-check:
@@ -84,9 +83,19 @@ results:
 	tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core README.md \
 	    "core extracted" signoff/tia_core.toml
 
+unit:
+	tclsh tests/run.tcl
+
+# the Tcl tests run even when sign-off fails, and close the log
+test: rtl-check logic $(COSIM_SO)
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	    tclsh tests/run.tcl || status=1; exit $$status
+
 # datasheet plots into doc/plots, each from runs of its own under build/plots
 PLOT_CORNERS := tt,ss_cold,ff_hot,ff_hot_high,tt_cold_high
 LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: plots plots-response plots-selftest plots-layout plots-eye
 
 plots: plots-response plots-selftest plots-layout
 	$(MAKE) --no-print-directory plots-eye
@@ -114,14 +123,6 @@ plots-eye:
 	    || { echo "plots-eye: signoff/tia.toml has no model bench, so there is no eye to plot"; exit 1; }
 	signoff sim signoff/tia.toml model --corner tt --out build/plots/model
 	tclsh doc/plots.tcl eye build/plots/model doc/plots/eye.png
-
-unit:
-	tclsh tests/run.tcl
-
-# the Tcl tests run even when sign-off fails, and close the log
-test: rtl-check logic $(COSIM_SO)
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
-	    tclsh tests/run.tcl || status=1; exit $$status
 
 clean:
 	rm -rf build
