@@ -134,5 +134,38 @@ test: rtl-check logic $(COSIM_SO)
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	    tclsh tests/run.tcl || status=1; exit $$status
 
+# datasheet plots into doc/plots, each from runs of its own under build/plots
+PLOT_CORNERS := tt,ss_cold,ff_hot,ff_hot_high,tt_cold_high
+LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: plots plots-response plots-selftest plots-layout plots-eye
+
+plots: plots-response plots-selftest plots-layout
+	$(MAKE) --no-print-directory plots-eye
+
+plots-response: build/layout/tia_core.gds
+	signoff sim signoff/tia.toml trim --corner $(PLOT_CORNERS) --samples 0 -j 2 \
+	    --out build/plots/trim
+	tclsh doc/plots.tcl response build/plots/trim doc/plots/response.png
+	tclsh doc/plots.tcl noise build/plots/trim doc/plots/noise.png
+
+plots-selftest: $(COSIM_SO) build/layout/tia_core.gds
+	signoff sim signoff/tia.toml top --corner tt --samples 0 --out build/plots/top
+	tclsh doc/plots.tcl selftest build/plots/top doc/plots/selftest.png
+
+plots-layout: build/layout/tia_core.gds
+	rm -rf build/plots/layout && mkdir -p build/plots/layout
+	klayout -zz -r doc/plots_layout.py -rd gds=build/layout/tia_core.gds \
+	    -rd lyp=$(LAYER_COLOURS) -rd png=build/plots/layout/tia_core.png
+	tclsh doc/plots.tcl layout build/plots/layout/tia_core.png doc/plots/layout.png
+
+# The eye comes from the model bench, and this target stops with a message
+# while tia.toml has none.
+plots-eye:
+	@grep -qE '^name *= *"model"' signoff/tia.toml \
+	    || { echo "plots-eye: signoff/tia.toml has no model bench, so there is no eye to plot"; exit 1; }
+	signoff sim signoff/tia.toml model --corner tt --out build/plots/model
+	tclsh doc/plots.tcl eye build/plots/model doc/plots/eye.png
+
 clean:
 	rm -rf build
