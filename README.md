@@ -16,6 +16,13 @@ The input capacitance is too large for a plain shunt-feedback stage to reach 35 
  beta multiplier --> bias of stage B, stage A and the buffer
 ```
 
+## Key parameters
+
+Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are over the five corners of the results below, with the core extracted from its layout.
+
+<!-- keys of tia: begin (written by doc/keys.tcl) -->
+<!-- keys of tia: end -->
+
 ## Results
 
 The core (stages A and B, the buffer, Rf and the Cf bank) is drawn in layout/tia_core.tcl and simulated as extracted from its layout, with its wiring capacitance. The bias block, the test mirror, the sampler and the comparator are schematics with estimated wire loads. Each table below is written by doc/results.tcl from the values of the signoff run that it names. A corner's column holds the worst of its mismatch samples where the row has them, and Worst is the value nearest the limit.
@@ -69,11 +76,19 @@ Rows that are missed, and the parts not built yet, stand in [signoff/pending](si
 ## Commands
 
 ```
-make demo       # the whole front end at tt, with the sequencer in the loop: pass bit, test step, output levels
-make layout     # the core's layout from layout/tia_core.tcl into build/layout/ (Magic)
-make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
-make test       # what CI runs: RTL checks, the sequencer bench, signoff run on every configuration, Tcl tests
+sudo apt-get install tcl tcllib make g++ patch rsync   # set-up: what .ci/run installs; the tools below must be on the machine
+make test                                                # what CI runs: RTL checks, signoff run on every configuration, Tcl tests
 ```
+
+Longer runs are make targets of their own, and their results are recorded where the table says:
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| make demo | the whole front end at tt, with the sequencer in the loop | its log |
+| make crossings | each block's shortest bench at the crossings of the ranges | doc/crossings.md |
+| make results | the tables of this README and the datasheet, from the last `make test` | README.md, doc/datasheet.md |
+| make characterise | supply gain, linear range and overload recovery at each corner's trimmed code | doc/datasheet.md |
+| make plots | the datasheet's plots | doc/plots/ |
 
 ## Tools
 
@@ -87,6 +102,7 @@ The project needs these on the machine:
 | Icarus Verilog | the sequencer's self-checking bench |
 | tclsh with tcllib | the trim bench, the measurement procedures and their tests |
 | Magic 8.3 | draws the core from the kit's device generators; signoff also runs it for DRC and extraction |
+| gnuplot with pngcairo | the datasheet's plots (`make plots` only, so CI does not install it) |
 | Netgen, KLayout | run by signoff for the core's LVS and DRC |
 | sky130A under PDK_ROOT | device models, and the generators and rule decks for the core's layout |
 
