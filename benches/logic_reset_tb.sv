@@ -25,6 +25,7 @@ module logic_reset_tb;
       .*
   );
 
+  integer failures = 0;
   real rise_at, fall_at;
 
   initial begin
@@ -53,7 +54,7 @@ module logic_reset_tb;
       repeat (step + 2) @(posedge clk);
       #(fall_at);
       if (sequencer.step !== step) begin
-        check.failures = check.failures + 1;
+        failures = failures + 1;
         $display("mismatch at %t: the sequencer is in step %0d, not %0d, as test_en falls",
                  $realtime, sequencer.step, step);
       end
@@ -69,14 +70,14 @@ module logic_reset_tb;
     #(20.0);
     $display("full run: pass %b, want 1", pass);
     if (pass !== 1'b1) begin
-      check.failures = check.failures + 1;
+      failures = failures + 1;
       $display("mismatch at %t: the full run ended with pass %b", $realtime, pass);
     end
     test_en = 1'b0;
     repeat (3) @(posedge clk);
 
     $display("checks = %0d", check.checks);
-    $display("failures = %0d", check.failures);
+    $display("failures = %0d", check.failures + failures);
     $display("unknown_outputs = %0d", check.unknown_outputs);
     $finish;
   end

@@ -32,15 +32,17 @@ module logic_tb #(
       .*
   );
 
+  // failures that the bench finds itself
+  integer failures = 0;
+
   // The front end must decide as the case says, or the case tests nothing.
-  integer decision_failures = 0;
   bit high_threshold;
 
   always @(posedge strobe) high_threshold = sel_hi;
 
   always @(negedge strobe) begin
     if (test_en === 1'b1 && comp !== (high_threshold ? HIGH : LOW)) begin
-      decision_failures = decision_failures + 1;
+      failures = failures + 1;
       $display("mismatch at %t: the front end decided %b at the %s threshold, the case needs %b",
                $realtime, comp, high_threshold ? "high" : "low", high_threshold ? HIGH : LOW);
     end
@@ -68,7 +70,7 @@ module logic_tb #(
     #(20.0);
     $display("%s: pass %b, want %b", name, pass, WANT_PASS);
     if (pass !== WANT_PASS) begin
-      check.failures = check.failures + 1;
+      failures = failures + 1;
       $display("mismatch at %t: %s ended with pass %b", $realtime, name, pass);
     end
     test_en = 1'b0;
@@ -80,8 +82,8 @@ module logic_tb #(
   localparam integer ABORTS = 8;
   integer abort_cycles[ABORTS] = '{4, 7, 11, 16, 17, 18, 19, 24};
 
-  // Offsets of test_en from a rising clock edge (ns), from 2 ps before it to
-  // 2 ps after it.
+  // Offsets of test_en from a rising clock edge (ns): at the edge, 2 ps after
+  // it, every ns, and 2 ps before the next edge.
   real offsets[$];
 
   initial begin
@@ -122,7 +124,7 @@ module logic_tb #(
     end
 
     $display("checks = %0d", check.checks);
-    $display("failures = %0d", check.failures + decision_failures);
+    $display("failures = %0d", check.failures + failures);
     $display("unknown_outputs = %0d", check.unknown_outputs);
     $finish;
   end
