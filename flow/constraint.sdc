@@ -10,8 +10,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# comp settles within the decision delay after strobe, which is 5 ns
-# after the edge that raised it, and is taken at the next edge
+# comp settles 5 ns (the comparator's decision delay) after strobe rises and
+# is taken at the next edge, so 10 ns also covers strobe's own output delay
 set_input_delay -clock clk -max 10.0 [get_ports comp]
 set_input_delay -clock clk -min 0.0 [get_ports comp]
 

@@ -25,6 +25,18 @@ proc flow::worst_slacks {text} {
     return $slacks
 }
 
+# What check_setup printed between the lines "check_setup begin" and
+# "check_setup end", as a list of lines; empty when the constraints are clean
+proc flow::setup_warnings {text} {
+    set lines [lmap line [split $text \n] {string trim $line}]
+    set begin [lsearch -exact $lines "check_setup begin"]
+    set end [lsearch -exact $lines "check_setup end"]
+    if {$begin < 0 || $end < $begin} {
+        error "no check_setup report in the timing log"
+    }
+    return [lsearch -all -inline -not -exact [lrange $lines $begin+1 $end-1] ""]
+}
+
 # A detailed-routing metric of logs/5_2_route.json, which must be a count.
 # An optional metric that is absent gives an empty string.
 proc flow::route_metric {text name {optional 0}} {

@@ -68,8 +68,15 @@ dict for {corner lib} $corners {
     } message]} {
         fail "timing at the $corner corner failed ($message); see $log"
     }
-    if {[catch {flow::worst_slacks [read_text $log]} slacks]} {
+    set text [read_text $log]
+    if {[catch {flow::setup_warnings $text} warnings]} {
+        fail "$corner corner: $warnings; see $log"
+    }
+    if {[catch {flow::worst_slacks $text} slacks]} {
         fail "$corner corner: $slacks; see $log"
+    }
+    if {[llength $warnings] > 0} {
+        fail "$corner corner: check_setup finds [join $warnings {, }]; see $log"
     }
     puts [format "corner %s: worst setup slack %.4f ns, worst hold slack %.4f ns" \
         $corner [dict get $slacks max] [dict get $slacks min]]

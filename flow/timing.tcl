@@ -14,5 +14,10 @@ read_db [file join $results 6_final.odb]
 read_sdc [file join $results 6_final.sdc]
 read_spef [file join $results 6_final.spef]
 
+# constraints, which must leave nothing unchecked
+puts "check_setup begin"
+check_setup -verbose
+puts "check_setup end"
+
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

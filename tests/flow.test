@@ -54,3 +54,15 @@ test flow-drc-report-bad {
     expect_error {flow::drc_violations "violation type: Short\n\tsrcs: net:a\n"} "*ends inside a violation*"
     expect_error {flow::drc_violations "violation type: Short\n\tsrcs: net:a\n\tbbox garbled\n"} "*line 3 *not a box line*"
 }
+
+test flow-setup-warnings {
+    expect_equal [flow::setup_warnings "read\ncheck_setup begin\ncheck_setup end\nworst slack max 1\n"] {}
+    set log "check_setup begin\nWarning: There is 1 input port missing set_input_delay.\n  test_en\n\ncheck_setup end\n"
+    expect_equal [flow::setup_warnings $log] {{Warning: There is 1 input port missing set_input_delay.} test_en}
+}
+
+test flow-setup-warnings-bad {
+    expect_error {flow::setup_warnings "worst slack max 1\n"} "*no check_setup report*"
+    expect_error {flow::setup_warnings "check_setup begin\nWarning: cut short"} "*no check_setup report*"
+    expect_error {flow::setup_warnings "check_setup end\ncheck_setup begin\n"} "*no check_setup report*"
+}
