@@ -71,7 +71,7 @@ The core alone, with the bias block, the bench photodiode and the limiting ampli
 | core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
 <!-- results of tia_core: end -->
 
-Rows that are missed, and the parts not built yet, stand in [signoff/pending](signoff/pending) with their reasons. The behavioural model, the sequencer's own sign-off bench and its placed layout are still to come. The crossings of the ranges that the corners leave out are recorded in [doc/crossings.md](doc/crossings.md).
+Rows that are missed, and the parts not built yet, stand in [signoff/pending](signoff/pending) with their reasons. The crossings of the ranges that the corners leave out are recorded in [doc/crossings.md](doc/crossings.md).
 
 ## Commands
 
@@ -99,11 +99,12 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, and the sequencer through d_cosim |
 | Verilator | builds the sequencer for d_cosim (`ngspice vlnggen`) |
-| Icarus Verilog | the sequencer's self-checking bench |
+| Icarus Verilog | the sequencer's self-checking benches and the behavioural model |
 | tclsh with tcllib | the trim bench, the measurement procedures and their tests |
 | Magic 8.3 | draws the core from the kit's device generators; signoff also runs it for DRC and extraction |
 | gnuplot with pngcairo | the datasheet's plots (`make plots` only, so CI does not install it) |
 | Netgen, KLayout | run by signoff for the core's LVS and DRC |
+| OpenROAD-flow-scripts in FLOW_HOME, with OpenROAD and Yosys | the sequencer's placed and routed layout on sky130_fd_sc_hd, by the flow bench |
 | sky130A under PDK_ROOT | device models, and the generators and rule decks for the core's layout |
 
 `.ci/run` installs the Debian packages it uses and checks that the others are present.

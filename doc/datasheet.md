@@ -78,10 +78,10 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 | Inject and settle | 8 | inject |
 | Low threshold | 2 | inject, sel_lo, strobe in the second cycle |
 | High threshold | 2 | inject, sel_hi, strobe in the second cycle |
-| End | 1 | inject, sel_hi |
-| Done | until test_en falls | pass |
+| End | 1 | inject, sel_hi, and pass once it is set |
+| Done | until test_en falls | pass, if set |
 
-The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 9a4b3b3, core extracted). pass is set when that step is above 210 mV and below 390 mV. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
+The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 9a4b3b3, core extracted). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
 The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after it has settled. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
 
