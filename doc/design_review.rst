@@ -244,3 +244,48 @@ otherwise with the core extracted from its layout.
        node's capacitance and the photodiode's 100 Ohm and 8 pF as a node of
        its own. No parameter is fitted to the bandwidth.
      - relief_bw at every code and corner.
+
+Findings while characterising the front end
+-------------------------------------------
+
+These came from the receiver bench, the sequencer's own benches and the
+datasheet's plots, after the specification's rows were met. None of them
+moves a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A ripple on vdd reaches node b through stage B's load, and the
+       follower passes it to out. The outer loop divides it by 1 + L0 only
+       well inside the band: the supply gain at tt is -24.7 dB at 1 MHz and
+       -1.6 dB at 35 MHz, which is about 0.1 uA of photocurrent for each mV
+       of ripple at 35 MHz (receiver bench at tt, code 0, core extracted).
+     - major for a receiver on a noisy supply; no row reads it
+     - None in this release. The datasheet says that the supply must be
+       filtered for this block. A load referred to a filtered rail, or a
+       replica that cancels the ripple at b, is the fix for a later release.
+     - make characterise, recorded in the datasheet's receiver table.
+   * - M2
+     - The self-test judges the settled step, so a part with a broken Cf
+       bank, a stage A that does not relieve, or a bandwidth below the
+       specification still passes it.
+     - minor, by design
+     - The datasheet says what the self-test covers (the midband
+       transimpedance of the whole path) and what it does not.
+     - The datasheet's self-test section.
+   * - M3
+     - The datasheet's sequence table showed pass only after the end cycle,
+       while the RTL sets it at the edge that ends the high strobe's cycle,
+       so a tester reading pass in the end cycle would have been told it was
+       not yet valid.
+     - minor
+     - The table follows the RTL, and the logic bench checks pass against it
+       in every cycle.
+     - logic_bench.
