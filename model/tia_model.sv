@@ -108,7 +108,7 @@ module tia_model #(
     if (NOISE_WHITE > 0.0) i_noise = SIGMA_WHITE * gaussian();
     if (NOISE_RISE > 0.0) begin
       rise_now = SIGMA_RISE * gaussian();
-      i_noise = i_noise + (rise_now - rise_last);
+      i_noise = i_noise + (rise_now - rise_last) / DT;
       rise_last = rise_now;
     end
     i_inject = inject ? MIRROR * iref : 0.0;
