@@ -1,0 +1,526 @@
+# Behavioural model against the transistors: block runs, noise fit, Icarus sweep and eye
+
+set root [pwd]
+set here [file dirname [file normalize [info script]]]
+foreach source [lsort [glob -directory [file join [file dirname $here] meas] *.tcl]] {
+    source $source
+}
+
+set bench::name model
+interp alias {} fail {} bench::fail
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set fixture [file join $root benches fixture.spice]
+set testbench [file join $root benches model_tb.sv]
+set model [file join $root model tia_model.sv]
+set rf_cell [file join $root spice tia_rf.spice]
+set inputs [bench::inputs $fixture [file join $root benches frontend.spice] \
+        $testbench $model $rf_cell]
+dict with inputs {}
+
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on the PATH"
+    }
+}
+
+# The trim pins are driven at the supply the header sets.
+if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} [read_file $header] -> vdd]
+        || ![string is double -strict $vdd]} {
+    fail "no .param vdd in $header"
+}
+
+# photodiode as the fixture draws it
+set fixture_text [read_file $fixture]
+if {![regexp -line -nocase {^cpd\s+photo\s+0\s+(\S+)\s*$} $fixture_text -> text]
+        || [catch {netlist::number $text} photo_cap]} {
+    fail "no photodiode capacitance (cpd photo 0) in $fixture"
+}
+if {![regexp -line -nocase {^rpd\s+photo\s+in\s+(\S+)\s*$} $fixture_text -> text]
+        || [catch {netlist::number $text} photo_res]} {
+    fail "no photodiode resistance (rpd photo in) in $fixture"
+}
+
+set pi [expr {acos(-1.0)}]
+set midband_freq 1e6
+set relief_freq 5e6
+set noise_start 1e3
+set noise_stop 35e6
+set sweep_stop 40e6
+set fit_start 1e6
+set fixed_units 4
+set dt 5e-12
+set check_dt 2e-12
+set seed 12345
+set ui_ns 10.0
+set phase_step_ns 0.05
+
+# circuit as benches/ac.sp places it
+proc circuit {code photo_ac} {
+    global root header netlist
+    set params {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend params "cf$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return [string cat \
+        ".include $header\n" \
+        ".include $netlist\n" \
+        ".param [join $params]\n" \
+        ".include [file join $root benches fixture.spice]\n" \
+        ".include [file join $root benches frontend.spice]\n" \
+        "iph photo 0 dc 0 ac $photo_ac\n"]
+}
+
+proc run_deck {deck} {
+    global folder
+    if {[catch {ngspice::run $deck $folder} log]} {
+        fail $log
+    }
+    return $log
+}
+
+# Numbers that a deck echoes as "part NAME VALUE".
+proc echoed {log name} {
+    if {![regexp -line "^part $name (\\S+)\\s*\$" $log -> value]
+            || ![string is double -strict $value]} {
+        fail "the deck's log has no number for $name"
+    }
+    return $value
+}
+
+# transistors: AC sweep of every code
+
+set codes_deck [file join $folder model_codes.sp]
+set codes_raw [file join $folder model_codes.raw]
+
+# appendwrite adds to whatever file is there, so an old one goes first.
+file delete -force $codes_raw
+write_file $codes_deck [string cat \
+    "Cf code sweep of the front end at $corner\n" \
+    ".options num_threads=1\n" \
+    [circuit 0 1] \
+    "\n" \
+    ".control\n" \
+    "set filetype=ascii\n" \
+    "set appendwrite\n" \
+    "let code = 0\n" \
+    "while code < 16\n" \
+    "  let level0 = (code - 2 * floor(code / 2)) * $vdd\n" \
+    "  let level1 = (floor(code / 2) - 2 * floor(code / 4)) * $vdd\n" \
+    "  let level2 = (floor(code / 4) - 2 * floor(code / 8)) * $vdd\n" \
+    "  let level3 = floor(code / 8) * $vdd\n" \
+    "  alter vcf0 dc = \$&level0\n" \
+    "  alter vcf1 dc = \$&level1\n" \
+    "  alter vcf2 dc = \$&level2\n" \
+    "  alter vcf3 dc = \$&level3\n" \
+    "  ac dec 40 1e5 1e9\n" \
+    "  write [file tail $codes_raw] v(out)\n" \
+    "  echo \"code \$&code plot \$curplot\"\n" \
+    "  let code = code + 1\n" \
+    "end\n" \
+    ".endc\n" \
+    ".end\n"]
+set log [run_deck $codes_deck]
+
+# Every code must have run its own analysis, or a failed one could leave the
+# previous code's plot to be written again.
+set seen {}
+foreach {line number name} [regexp -all -line -inline {^code (\d+) plot (\S+)$} $log] {
+    lappend seen $name
+}
+if {[llength $seen] != 16 || [llength [lsort -unique $seen]] != 16} {
+    fail "the code sweep ran [llength [lsort -unique $seen]] distinct analyses, not 16"
+}
+if {[catch {raw::read $codes_raw} plots]} {
+    fail $plots
+}
+if {[llength $plots] != 16} {
+    fail "$codes_raw holds [llength $plots] plots, not 16"
+}
+
+set rows {}
+set code 0
+foreach plot $plots {
+    if {[catch {
+        set freqs [raw::scale $plot]
+        set mags [raw::magnitude $plot v(out)]
+        set midband [meas::value_at $freqs $mags $midband_freq]
+        set bandwidth [meas::bandwidth $freqs $mags $midband]
+        set peaking [meas::peaking_db $freqs $mags $midband]
+    } message]} {
+        fail "code $code: $message"
+    }
+    lappend rows [dict create code $code zt $midband bw $bandwidth peaking $peaking]
+    incr code
+}
+if {[llength [lsort -unique [lmap row $rows {format %.6g [dict get $row bw]}]]] == 1} {
+    fail "every code gave the same bandwidth; the Cf trim pins had no effect"
+}
+
+set choice [meas::trim_code $rows]
+set chosen [dict get $choice code]
+set row [lindex $rows $chosen]
+set bw_transistors [dict get $row bw]
+if {[dict get $choice rule] eq "least_peaking"} {
+    puts "chosen code $chosen: no code peaks 1.5 dB or less, so this is the code of least peaking"
+} else {
+    puts "chosen code $chosen by the trim rule ([dict get $choice rule])"
+}
+puts [format "transistors (core extracted, the rest schematic) at code %d: zt %.4f kOhm, bw %.3f MHz, peaking %.3f dB" \
+    $chosen [expr {[dict get $row zt] / 1e3}] [expr {$bw_transistors / 1e6}] [dict get $row peaking]]
+
+# stages in place, dark output and input noise at the chosen code
+
+set stages_deck [file join $folder model_stages.sp]
+set stages_raw [file join $folder model_stages.raw]
+set noise_raw [file join $folder model_noise.raw]
+file delete -force $stages_raw $noise_raw
+set b xafe.xfront.xcore.b
+set a xafe.xfront.xcore.a
+write_file $stages_deck [string cat \
+    "Stages in place, dark output and input noise at Cf code $chosen at $corner\n" \
+    ".options num_threads=1 klu=0\n" \
+    [circuit $chosen 0] \
+    "itest 0 in dc 0 ac 1\n" \
+    "\n" \
+    ".control\n" \
+    "set filetype=ascii\n" \
+    "op\n" \
+    "let dark = v(out)\n" \
+    "echo \"part dark_v \$&dark\"\n" \
+    "ac dec 40 1e5 30e9\n" \
+    "write [file tail $stages_raw] v(in) v(out) v($b) v($a)\n" \
+    "alter itest acmag = 0\n" \
+    "alter iph acmag = 1\n" \
+    "noise v(out) iph dec 100 $noise_start $sweep_stop 1\n" \
+    "setplot noise1\n" \
+    "write [file tail $noise_raw] inoise_spectrum\n" \
+    ".endc\n" \
+    ".end\n"]
+set log [run_deck $stages_deck]
+set dark [echoed $log dark_v]
+
+# The stages' gains are read at 1 MHz, and stage A's at 5 MHz, above its
+# coupling corner. Cin and Ga come from the same run at 5 MHz.
+if {[catch {
+    set plot [lindex [raw::read $stages_raw] 0]
+    set freqs [raw::scale $plot]
+    set v_in [raw::vector $plot v(in)]
+    set v_out [raw::vector $plot v(out)]
+    set v_b [raw::vector $plot v($b)]
+    set v_a [raw::vector $plot v($a)]
+    set ratio_b [lmap x $v_b y $v_in {loop::Divide $x $y}]
+    set ratio_buffer [lmap x $v_out y $v_b {loop::Divide $x $y}]
+    set ratio_a [lmap x $v_a y $v_b {loop::Divide $x $y}]
+    set ratio_ga [lmap x $v_a y $v_in {loop::Divide $x $y}]
+    set size {{ratios} {lmap ratio $ratios {expr {hypot([lindex $ratio 0], [lindex $ratio 1])}}}}
+    lassign [meas::stage_pole $freqs [apply $size $ratio_b] $midband_freq] gain_b pole_b
+    lassign [meas::stage_pole $freqs [apply $size $ratio_buffer] $midband_freq] gain_buffer pole_buffer
+    lassign [meas::stage_pole $freqs [apply $size $ratio_a] $relief_freq] gain_a pole_a
+    set capacitance [lmap f $freqs value $v_in {
+        lassign [loop::Divide {1.0 0.0} $value] re im
+        expr {$im / (2 * $pi * $f)}
+    }]
+    set cin [meas::value_at $freqs $capacitance $relief_freq]
+    set ga [meas::value_at $freqs [lmap ratio $ratio_ga {lindex $ratio 0}] $relief_freq]
+} message]} {
+    fail $message
+}
+
+# Rf and one bank unit, each on its own
+
+set parts_deck [file join $folder model_parts.sp]
+write_file $parts_deck [string cat \
+    "Feedback resistor and one Cf bank unit on their own at $corner\n" \
+    ".options num_threads=1\n" \
+    ".include $header\n" \
+    ".include $rf_cell\n" \
+    "xrf rfa rfb 0 tia_rf\n" \
+    "vrfa rfa 0 dc 0 ac 0\n" \
+    "vrfb rfb 0 dc 0 ac 0\n" \
+    "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n" \
+    "vunit unit 0 dc 0 ac 0\n" \
+    "\n" \
+    ".control\n" \
+    "alter vrfa acmag = 1\n" \
+    "ac lin 1 $midband_freq $midband_freq\n" \
+    "let rf = real(1 / i(vrfb))\n" \
+    "echo \"part rf_ohm \$&rf\"\n" \
+    "alter vrfa acmag = 0\n" \
+    "alter vunit acmag = 1\n" \
+    "ac lin 1 $relief_freq $relief_freq\n" \
+    "let unitcap = imag(-i(vunit)) / (2 * pi * $relief_freq)\n" \
+    "echo \"part unit_f \$&unitcap\"\n" \
+    ".endc\n" \
+    ".end\n"]
+set log [run_deck $parts_deck]
+set rf [echoed $log rf_ohm]
+set unit_cap [echoed $log unit_f]
+if {$rf <= 0 || $unit_cap <= 0} {
+    fail "Rf ($rf Ohm) and the bank unit ($unit_cap F) must both be positive"
+}
+
+# Cp at the code, and C0 with the photodiode's network and the forward
+# path's lag at 5 MHz taken out, as the relief bench does:
+#   C0 = Cp - Cd/(1 + (w5 Rs Cd)^2) - imag(L(j w5))/(w5 Rf)
+set cf [expr {($fixed_units + $chosen) * $unit_cap}]
+set cp [expr {$cin + $cf * ($ga - 1.0)}]
+set w5 [expr {2 * $pi * $relief_freq}]
+set poles [loop::Times [list 1.0 [expr {$relief_freq / $pole_b}]] \
+    [list 1.0 [expr {$relief_freq / $pole_buffer}]]]
+lassign [loop::Divide [list [expr {$gain_b * $gain_buffer}] 0.0] $poles] lag_re lag_im
+set junction [expr {$photo_cap / (1.0 + ($w5 * $photo_res * $photo_cap) ** 2)}]
+set c0 [expr {$cp - $junction - $lag_im / ($w5 * $rf)}]
+if {$c0 <= 0} {
+    fail "C0 comes out at $c0 F, not a capacitance"
+}
+
+# noise fit above the flicker corner, which the model leaves out
+if {[catch {
+    set plot [lindex [raw::read $noise_raw] 0]
+    set noise_freqs [raw::scale $plot]
+    set density [raw::real $plot inoise_spectrum]
+    set fit [meas::noise_fit $noise_freqs $density $fit_start $noise_stop]
+    set white [dict get $fit white]
+    set rise [dict get $fit rise]
+    set whole_error [meas::noise_fit_error $noise_freqs $density $white $rise \
+        $noise_start $noise_stop]
+    set noise_rms [meas::integrate_density $noise_freqs $density $noise_start $noise_stop]
+} message]} {
+    fail $message
+}
+set fitted_rms [expr {sqrt($white ** 2 * ($noise_stop - $noise_start)
+    + $rise ** 2 * ($noise_stop ** 3 - $noise_start ** 3) / 3.0)}]
+
+# parameters
+
+set parameters [list \
+    RF $rf Ohm "four res_high_po_2p85 units of tia_rf alone, 1 MHz" \
+    GAIN_B $gain_b V/V "|v(b)/v(in)| at 1 MHz, in place" \
+    POLE_B $pole_b Hz "its -3 dB point" \
+    GAIN_BUF $gain_buffer V/V "|v(out)/v(b)| at 1 MHz, in place" \
+    POLE_BUF $pole_buffer Hz "its -3 dB point" \
+    GAIN_A $gain_a V/V "|v(a)/v(b)| at 5 MHz, in place" \
+    POLE_A $pole_a Hz "its -3 dB point" \
+    CF $cf F "(4 + $chosen) units of [format %.4g [expr {$unit_cap * 1e15}]] fF, one unit alone" \
+    C0 $c0 F "Cp less the photodiode and the forward path's lag at 5 MHz" \
+    RPD $photo_res Ohm "the bench photodiode of benches/fixture.spice" \
+    CPD $photo_cap F "the bench photodiode of benches/fixture.spice" \
+    NOISE_WHITE $white A/rtHz "noise fit" \
+    NOISE_RISE $rise A/Hz^1.5 "noise fit" \
+    DARK $dark V "v(out) at the operating point"]
+
+proc include_text {parameters dt seed} {
+    global corner chosen
+    set text "// tia_model parameters measured at $corner, Cf code $chosen\n"
+    foreach {name value unit source} $parameters {
+        append text "localparam real $name = [format %.10g $value];\n"
+    }
+    append text "localparam real DT = $dt;\n"
+    append text "localparam integer SEED = $seed;\n"
+    return $text
+}
+
+set table "# tia_model parameters at $corner, Cf code $chosen, core extracted\n"
+append table [format "# %-12s %-14s %-10s %s\n" name value unit source]
+foreach {name value unit source} $parameters {
+    append table [format "%-14s %-14.6g %-10s %s\n" $name $value $unit $source]
+}
+append table [format "%-14s %-14.6g %-10s %s\n" DT $dt s "time step"]
+append table [format "%-14s %-14d %-10s %s\n" SEED $seed "" "noise seed"]
+append table [format "# measured alongside: Cin %.6g F and Ga %.6g at 5 MHz, Cp %.6g F\n" $cin $ga $cp]
+write_file [file join $folder model_params.txt] $table
+write_file [file join $folder model_params.svh] [include_text $parameters $dt $seed]
+set check_folder [file join $folder dt_check]
+file mkdir $check_folder
+write_file [file join $check_folder model_params.svh] [include_text $parameters $check_dt $seed]
+
+puts "model parameters (transistors at $corner, core extracted, code $chosen):"
+puts [format "  RF %.2f Ohm (tia_rf alone), CF %.2f fF (%d units of %.3f fF)" \
+    $rf [expr {$cf * 1e15}] [expr {$fixed_units + $chosen}] [expr {$unit_cap * 1e15}]]
+puts [format "  stage B %.4f, pole %.2f MHz; buffer %.4f, pole %.1f MHz; stage A %.4f, pole %.2f MHz" \
+    $gain_b [expr {$pole_b / 1e6}] $gain_buffer [expr {$pole_buffer / 1e6}] \
+    $gain_a [expr {$pole_a / 1e6}]]
+puts [format "  at 5 MHz: Cin %.4f pF, Ga %.4f, Cp %.4f pF; C0 %.4f pF; photodiode %.4g Ohm, %.4g pF; dark out %.4f V" \
+    [expr {$cin * 1e12}] $ga [expr {$cp * 1e12}] [expr {$c0 * 1e12}] \
+    $photo_res [expr {$photo_cap * 1e12}] $dark]
+puts [format "  noise fit %.3g to %.3g MHz (%d points): W %.4g pA/rtHz, K %.4g A/Hz^1.5, largest error %.3f dB" \
+    [expr {$fit_start / 1e6}] [expr {$noise_stop / 1e6}] [dict get $fit points] \
+    [expr {$white * 1e12}] $rise [dict get $fit worst_db]]
+puts [format "  the fit's largest error from %.3g kHz on is %.2f dB, from flicker noise, which the model leaves out" \
+    [expr {$noise_start / 1e3}] $whole_error]
+puts [format "  noise 1 kHz to 35 MHz: %.3f nA from .noise, %.3f nA from the fit" \
+    [expr {$noise_rms * 1e9}] [expr {$fitted_rms * 1e9}]]
+
+# model in Icarus
+
+proc compile {top include_folder} {
+    global testbench model
+    set binary [file join $include_folder $top.vvp]
+    set log [file join $include_folder $top.compile.log]
+    file delete -force $binary
+    if {[catch {exec iverilog -g2012 -Wall -s $top -I $include_folder -o $binary \
+            $testbench $model >& $log}]} {
+        fail "iverilog failed on $top; see $log"
+    }
+    return $binary
+}
+
+proc start {binary} {
+    set here [pwd]
+    cd [file dirname $binary]
+    set channel [open "|vvp -n [file tail $binary] 2>@1" r]
+    cd $here
+    return $channel
+}
+
+proc finish {channel binary} {
+    set text [read $channel]
+    set log [file rootname $binary].log
+    write_file $log $text
+    if {[catch {close $channel} message]} {
+        fail "vvp failed on [file tail $binary] ([lindex [split [string trim $message] \n] end]); see $log"
+    }
+    return $text
+}
+
+# the tones of a sweep's log as {frequency magnitude}
+proc sweep_tones {text log} {
+    if {![regexp -line {^sweep amplitude \S+ tones (\d+) dt_ps \d+$} $text -> count]
+            || ![regexp -line {^sweep done$} $text]} {
+        fail "the sweep's log is incomplete; see $log"
+    }
+    set tones {}
+    foreach {line f magnitude phase} [regexp -all -line -inline {^tone (\S+) (\S+) (\S+)$} $text] {
+        lappend tones [list $f $magnitude]
+    }
+    if {[llength $tones] != $count} {
+        fail "the sweep printed [llength $tones] tones, not $count; see $log"
+    }
+    return $tones
+}
+
+# The sweep at the check's shorter step runs beside the sweep and the eye.
+set sweep [compile model_sweep_tb $folder]
+set eye_binary [compile model_eye_tb $folder]
+set check [compile model_sweep_tb $check_folder]
+set started [clock milliseconds]
+set check_channel [start $check]
+set sweep_text [finish [start $sweep] $sweep]
+set eye_text [finish [start $eye_binary] $eye_binary]
+set check_text [finish $check_channel $check]
+set icarus_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# the model's own bandwidth from its sine sweeps
+set tones [sweep_tones $sweep_text [file rootname $sweep].log]
+if {[catch {meas::tone_bandwidth $tones $midband_freq} bw_model]} {
+    fail "model sweep: $bw_model"
+}
+if {[catch {meas::tone_bandwidth [sweep_tones $check_text [file rootname $check].log] \
+        $midband_freq} bw_check]} {
+    fail "model sweep at the shorter step: $bw_check"
+}
+if {![regexp -line {^natural (\S+) q (\S+)$} $sweep_text -> natural q]} {
+    fail "the sweep's log has no natural frequency and Q"
+}
+set bw_error [expr {100.0 * abs($bw_model - $bw_transistors) / $bw_transistors}]
+set step_effect [expr {100.0 * abs($bw_model - $bw_check) / $bw_check}]
+if {$step_effect > 0.5} {
+    fail [format "the model's bandwidth moves by %.2f%% from DT %g to %g ps; shorten DT" \
+        $step_effect [expr {$check_dt * 1e12}] [expr {$dt * 1e12}]]
+}
+
+# eye
+if {![regexp -line {^eye ui (\S+) peak (\S+) bits (\d+) lead (\d+) tail (\d+) sample (\S+) seed (\d+) dt_ps (\d+)$} \
+            $eye_text -> ui peak bit_count lead tail sample eye_seed eye_dt_ps]
+        || ![regexp -line {^pattern ([01]+)$} $eye_text -> pattern]
+        || ![regexp -line {^eye done$} $eye_text]} {
+    fail "the eye's log is incomplete; see [file rootname $eye_binary].log"
+}
+set bits [split $pattern ""]
+if {[llength $bits] != 127 || [llength [lsearch -all $bits 1]] != 64} {
+    fail "the pattern is not PRBS7 (127 bits, 64 ones): $pattern"
+}
+if {abs($ui * 1e9 - $ui_ns) > 1e-9} {
+    fail "the eye ran at a unit interval of $ui s, not $ui_ns ns"
+}
+set times {}
+set eye_values {}
+set clean_values {}
+set step_values {}
+set number 0
+foreach line [split [string trim [read_file [file join $folder model_eye_trace.txt]]] \n] {
+    incr number
+    if {[llength $line] != 4 || [catch {
+        foreach value $line {
+            meas::CheckNumbers "model_eye_trace.txt" $value
+        }
+    }]} {
+        fail "model_eye_trace.txt line $number is garbled: '$line'"
+    }
+    lassign $line t eye_value clean_value step_value
+    lappend times $t
+    lappend eye_values $eye_value
+    lappend clean_values $clean_value
+    lappend step_values $step_value
+}
+set phases {}
+for {set k 0} {$k * $phase_step_ns < $ui_ns} {incr k} {
+    lappend phases [expr {$k * $phase_step_ns}]
+}
+if {[catch {
+    set levels [meas::step_levels $times $step_values 0.0]
+    set latency [dict get $levels latency]
+    set eye [meas::eye_opening $times $eye_values $bits 0.0 $ui_ns $latency \
+        [dict get $levels base] [dict get $levels step] $phases]
+    set clean [meas::eye_opening $times $clean_values $bits 0.0 $ui_ns $latency \
+        [dict get $levels base] [dict get $levels step] $phases]
+    set traces [meas::eye_traces $times $eye_values [llength $bits] 0.0 $ui_ns $latency \
+        [dict get $eye phase]]
+} message]} {
+    fail "eye: $message"
+}
+set eye_pct [expr {100.0 * [dict get $eye opening]}]
+
+set text ""
+foreach trace $traces {
+    foreach point $trace {
+        append text [format "%.4f %.6f\n" {*}$point]
+    }
+    append text "\n"
+}
+write_file [file join $folder eye.txt] $text
+
+puts [format "model in Icarus, DT %d ps, SEED %d: %.1f s for both sweeps and the eye" \
+    $eye_dt_ps $eye_seed $icarus_seconds]
+puts [format "model's natural frequency %.3f MHz and Q %.4f (localparams WN and Q, without the photodiode's 100 Ohm)" \
+    [expr {$natural / 1e6}] $q]
+puts [format "model's sine sweep: %d tones from 1 to %.1f MHz (10 a decade to 10 MHz, 40 a decade above), each settled for 50 ns and demodulated over whole periods of at least 50 ns" \
+    [llength $tones] [expr {[lindex [lsort -real -index 0 $tones] end 0] / 1e6}]]
+puts [format "model's bandwidth %.3f MHz at DT %g ps and %.3f MHz at DT %g ps, %.3f%% apart" \
+    [expr {$bw_model / 1e6}] [expr {$dt * 1e12}] [expr {$bw_check / 1e6}] \
+    [expr {$check_dt * 1e12}] $step_effect]
+puts [format "bandwidth: model %.3f MHz, transistors (core extracted) %.3f MHz at code %d" \
+    [expr {$bw_model / 1e6}] [expr {$bw_transistors / 1e6}] $chosen]
+puts [format "model's settled 2 uA step %.4f mV, latency %.3f ns (noiseless step in the same run)" \
+    [expr {[dict get $levels step] * 1e3}] $latency]
+puts [format "model's eye: PRBS7 at 100 Mb/s, 0 and 2 uA, %d lead-in bits; best phase %.2f ns after the latency;\
+              %.2f%% with the noise, %.2f%% without it" \
+    $lead [dict get $eye phase] $eye_pct [expr {100.0 * [dict get $clean opening]}]]
+puts "cf_code = $chosen"
+puts [format "bw_model_mhz = %.4f" [expr {$bw_model / 1e6}]]
+puts [format "bw_transistors_mhz = %.4f" [expr {$bw_transistors / 1e6}]]
+puts [format "bw_error_pct = %.3f" $bw_error]
+puts [format "eye_pct = %.3f" $eye_pct]
