@@ -91,6 +91,14 @@ proc run_deck {deck} {
     return $log
 }
 
+# |x/y| of two complex sweeps
+proc ratio_sizes {numerators denominators} {
+    lmap x $numerators y $denominators {
+        lassign [loop::Divide $x $y] re im
+        expr {hypot($re, $im)}
+    }
+}
+
 # Numbers that a deck echoes as "part NAME VALUE".
 proc echoed {log name} {
     if {![regexp -line "^part $name (\\S+)\\s*\$" $log -> value]
@@ -183,6 +191,9 @@ puts [format "transistors (core extracted, the rest schematic) at code %d: zt %.
 
 # stages in place, dark output and input noise at the chosen code
 
+# The AC sweep runs to 30 GHz, because the buffer's ratio falls to -3 dB only
+# near 10 GHz. The noise sweep runs on to 40 MHz, because ngspice ends on the
+# last grid point below its stop frequency.
 set stages_deck [file join $folder model_stages.sp]
 set stages_raw [file join $folder model_stages.raw]
 set noise_raw [file join $folder model_noise.raw]
@@ -221,14 +232,10 @@ if {[catch {
     set v_out [raw::vector $plot v(out)]
     set v_b [raw::vector $plot v($b)]
     set v_a [raw::vector $plot v($a)]
-    set ratio_b [lmap x $v_b y $v_in {loop::Divide $x $y}]
-    set ratio_buffer [lmap x $v_out y $v_b {loop::Divide $x $y}]
-    set ratio_a [lmap x $v_a y $v_b {loop::Divide $x $y}]
+    lassign [meas::stage_pole $freqs [ratio_sizes $v_b $v_in] $midband_freq] gain_b pole_b
+    lassign [meas::stage_pole $freqs [ratio_sizes $v_out $v_b] $midband_freq] gain_buffer pole_buffer
+    lassign [meas::stage_pole $freqs [ratio_sizes $v_a $v_b] $relief_freq] gain_a pole_a
     set ratio_ga [lmap x $v_a y $v_in {loop::Divide $x $y}]
-    set size {{ratios} {lmap ratio $ratios {expr {hypot([lindex $ratio 0], [lindex $ratio 1])}}}}
-    lassign [meas::stage_pole $freqs [apply $size $ratio_b] $midband_freq] gain_b pole_b
-    lassign [meas::stage_pole $freqs [apply $size $ratio_buffer] $midband_freq] gain_buffer pole_buffer
-    lassign [meas::stage_pole $freqs [apply $size $ratio_a] $relief_freq] gain_a pole_a
     set capacitance [lmap f $freqs value $v_in {
         lassign [loop::Divide {1.0 0.0} $value] re im
         expr {$im / (2 * $pi * $f)}
