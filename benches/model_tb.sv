@@ -1,5 +1,4 @@
-// Testbenches of the behavioural model, run by benches/model.tcl with the
-// parameters that it measured (model_params.svh in the run folder).
+// Model testbenches, run by benches/model.tcl with the model_params.svh that it writes
 `timescale 1ns / 1ps
 
 // Sine sweep: one tone at a time on the noiseless model, settled, then
