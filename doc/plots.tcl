@@ -127,7 +127,7 @@ proc plots::stamp {png source} {
 
 # Data and commands go to build/plots/gnuplot, each with a line naming
 # the command that wrote it.
-proc plots::draw {name data commands png source} {
+proc plots::draw {name data commands png source {terminal {pngcairo size 640,400 font 'sans,10'}}} {
     global root argv
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not installed, and make plots needs it"
@@ -140,7 +140,7 @@ proc plots::draw {name data commands png source} {
         plots::write $data_path [string cat $header $data]
     }
     plots::write $script_path [string cat $header \
-        "set terminal pngcairo size 640,400 font 'sans,10'\n" \
+        "set terminal $terminal\n" \
         "set output '[file normalize $png]'\n" \
         "data = '$data_path'\n" \
         "set termoption noenhanced\n" \
@@ -264,7 +264,8 @@ proc plots::selftest {out png} {
         "unset multiplot\n"] $png "the top run in $folder"
 }
 
-# PRBS7 eye of the behavioural model
+# PRBS7 eye of the behavioural model. Its 127 noisy traces are drawn by the
+# png terminal, without antialiasing, which keeps the file small.
 proc plots::eye {out png} {
     set folder [plots::run_folder $out model tt]
     set traces [plots::read_eye [file join $folder eye.txt]]
@@ -280,8 +281,8 @@ proc plots::eye {out png} {
         "set xrange \[0:20\]\n" \
         "set xlabel 'time (ns)'\n" \
         "set ylabel 'out (V)'\n" \
-        "plot data using 1:2 with lines lw 0.7 lc rgb '#1f5fa0' notitle\n"] \
-        $png "the model run in $folder"
+        "plot data using 1:2 with lines lc rgb '#1f5fa0' notitle\n"] \
+        $png "the model run in $folder" {png size 640,400}
 }
 
 # the core's layout picture, framed with axes in um
