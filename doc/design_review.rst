@@ -243,7 +243,10 @@ otherwise with the core extracted from its layout.
        poles (two sections of stage B, the buffer, stage A), the input
        node's capacitance and the photodiode's 100 Ohm and 8 pF as a node of
        its own. No parameter is fitted to the bandwidth.
-     - relief_bw at every code and corner.
+     - relief_bw at every code and corner, and model_agreement at tt: the
+       model bench builds the model from block runs with the same
+       equations, and its bandwidth from its own simulated response is
+       compared with the transistors' in the same run.
 
 Findings while characterising the front end
 -------------------------------------------

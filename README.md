@@ -114,10 +114,12 @@ The project needs these on the machine:
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; tia_afe is the analog top and tia_ip adds the sequencer |
-| benches/ | ngspice decks, the trim and core benches (Tcl), and the crossings configuration |
-| rtl/ | the sequencer, its d_cosim wrapper and its bench |
-| meas/ | Tcl measurement procedures used by the trim bench |
+| benches/ | ngspice decks, the command benches (trim, core, model, logic) with their Icarus testbenches, and the crossings configuration |
+| rtl/ | the sequencer, its d_cosim wrapper and its own bench |
+| model/ | the real-number model of the front end, for Icarus |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
+| meas/ | Tcl measurement procedures of the command benches |
 | signoff/ | the configurations (tia.toml for the whole front end, tia_core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | datasheet, design review, failure notes, crossings and the results tables' generator |
+| doc/ | datasheet, design review, failure notes, crossings, plots, and the generators of their tables and plots |
 | layout/ | the Magic script that draws the core |
 | tests/ | Tcl tests, their cases, and the planted faults |

@@ -54,6 +54,8 @@ The core alone, from `signoff run signoff/tia_core.toml` in the same run:
 <!-- results of tia_core: begin (written by doc/results.tcl) -->
 <!-- results of tia_core: end -->
 
+The plots in this datasheet are drawn by `make plots` from the runs that doc/plots/README.md names.
+
 ![Transimpedance at each corner's trimmed code](plots/response.png)
 
 ![Input-referred noise density at each corner's trimmed code](plots/noise.png)

@@ -121,3 +121,21 @@ Fix: the tail is a mirror from a resistor reference, the loads are 36 kOhm for a
 Seen at tt in the top bench of the first cut (schematic): after the last strobe, inp settled at -215 mV and the far plate on the out side at -175 mV, which forward-biases the junctions of the reset switches.
 Cause: the strobe, inject and the out switch all changed on the same clock edge. The kick of the StrongARM's input pair as it reset landed on inputs whose far plates were already floating.
 Fix: the preamplifier takes the StrongARM's pair off the sampling capacitors, and with it alone inp's least level was already 391 mV at tt. The sequencer also keeps inject and sel_hi for one cycle after the last strobe, so both far plates are still driven while the comparator resets. The top bench prints the least level of inp, inm and both far plates over the run, and with both changes these stay at 389 mV or above at every corner and in every mismatch sample.
+
+## The model's rising noise came out near zero
+
+Seen when the model bench first integrated the model's output noise: the part of the input noise that rises with frequency was missing.
+Cause: the model took the difference of successive samples of a white sequence without dividing by the time step, so the rising density came out as (K f DT)^2 in place of (K f)^2.
+Fix: the difference is divided by DT, as the model's own comment says. A 10 us dark run of the model then gave 0.605 mV rms at out against 0.604 mV from the fitted density.
+
+## The receiver bench ran every corner at code 0
+
+Seen in the first run with `--at code=2`: the deck's run file held signoff's `.param code=2.0` followed by the deck's own default `.param code=0`, and ngspice keeps the last one.
+Cause: a default for a parameter in the deck overrides the value that the run sets.
+Fix: the receiver deck has no default for code, so a run without `--at code=N` fails, and make characterise passes each corner's trimmed code.
+
+## The self-test plot showed pass flat at zero
+
+Seen in the first self-test plot from the top bench: pass never rose, although the bench printed pass = 1.
+Cause: the top bench's `let pass = ...` replaces the pass vector with one value, and the waveform file was written after it.
+Fix: the top bench writes out, inject and pass right after the transient, and the plot generator refuses a waveform cut to one value.
