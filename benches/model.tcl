@@ -36,12 +36,6 @@ foreach tool {ngspice iverilog vvp} {
     }
 }
 
-# The trim pins are driven at the supply the header sets.
-if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} [read_file $header] -> vdd]
-        || ![string is double -strict $vdd]} {
-    fail "no .param vdd in $header"
-}
-
 # photodiode as the fixture draws it
 set fixture_text [read_file $fixture]
 if {![regexp -line -nocase {^cpd\s+photo\s+0\s+(\S+)\s*$} $fixture_text -> text]
@@ -67,20 +61,9 @@ set seed 12345
 set ui_ns 10.0
 set phase_step_ns 0.05
 
-# circuit as benches/ac.sp places it
 proc circuit {code photo_ac} {
     global root header netlist
-    set params {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend params "cf$bit=[expr {($code >> $bit) & 1}]"
-    }
-    return [string cat \
-        ".include $header\n" \
-        ".include $netlist\n" \
-        ".param [join $params]\n" \
-        ".include [file join $root benches fixture.spice]\n" \
-        ".include [file join $root benches frontend.spice]\n" \
-        "iph photo 0 dc 0 ac $photo_ac\n"]
+    return [sweep::circuit $root $header $netlist $code $photo_ac]
 }
 
 proc run_deck {deck} {
@@ -109,72 +92,8 @@ proc echoed {log name} {
 }
 
 # transistors: AC sweep of every code
-
-set codes_deck [file join $folder model_codes.sp]
-set codes_raw [file join $folder model_codes.raw]
-
-# appendwrite adds to whatever file is there, so an old one goes first.
-file delete -force $codes_raw
-write_file $codes_deck [string cat \
-    "Cf code sweep of the front end at $corner\n" \
-    ".options num_threads=1\n" \
-    [circuit 0 1] \
-    "\n" \
-    ".control\n" \
-    "set filetype=ascii\n" \
-    "set appendwrite\n" \
-    "let code = 0\n" \
-    "while code < 16\n" \
-    "  let level0 = (code - 2 * floor(code / 2)) * $vdd\n" \
-    "  let level1 = (floor(code / 2) - 2 * floor(code / 4)) * $vdd\n" \
-    "  let level2 = (floor(code / 4) - 2 * floor(code / 8)) * $vdd\n" \
-    "  let level3 = floor(code / 8) * $vdd\n" \
-    "  alter vcf0 dc = \$&level0\n" \
-    "  alter vcf1 dc = \$&level1\n" \
-    "  alter vcf2 dc = \$&level2\n" \
-    "  alter vcf3 dc = \$&level3\n" \
-    "  ac dec 40 1e5 1e9\n" \
-    "  write [file tail $codes_raw] v(out)\n" \
-    "  echo \"code \$&code plot \$curplot\"\n" \
-    "  let code = code + 1\n" \
-    "end\n" \
-    ".endc\n" \
-    ".end\n"]
-set log [run_deck $codes_deck]
-
-# Every code must have run its own analysis, or a failed one could leave the
-# previous code's plot to be written again.
-set seen {}
-foreach {line number name} [regexp -all -line -inline {^code (\d+) plot (\S+)$} $log] {
-    lappend seen $name
-}
-if {[llength $seen] != 16 || [llength [lsort -unique $seen]] != 16} {
-    fail "the code sweep ran [llength [lsort -unique $seen]] distinct analyses, not 16"
-}
-if {[catch {raw::read $codes_raw} plots]} {
-    fail $plots
-}
-if {[llength $plots] != 16} {
-    fail "$codes_raw holds [llength $plots] plots, not 16"
-}
-
-set rows {}
-set code 0
-foreach plot $plots {
-    if {[catch {
-        set freqs [raw::scale $plot]
-        set mags [raw::magnitude $plot v(out)]
-        set midband [meas::value_at $freqs $mags $midband_freq]
-        set bandwidth [meas::bandwidth $freqs $mags $midband]
-        set peaking [meas::peaking_db $freqs $mags $midband]
-    } message]} {
-        fail "code $code: $message"
-    }
-    lappend rows [dict create code $code zt $midband bw $bandwidth peaking $peaking]
-    incr code
-}
-if {[llength [lsort -unique [lmap row $rows {format %.6g [dict get $row bw]}]]] == 1} {
-    fail "every code gave the same bandwidth; the Cf trim pins had no effect"
+if {[catch {sweep::codes $root $folder $header $netlist $corner model_codes $midband_freq} rows]} {
+    fail $rows
 }
 
 set choice [meas::trim_code $rows]

@@ -19,112 +19,25 @@ set inputs [bench::inputs [file join $root benches fixture.spice] \
         [file join $root benches frontend.spice]]
 dict with inputs {}
 
-# The trim pins are driven at the supply the header sets.
-set channel [open $header r]
-set header_text [read $channel]
-close $channel
-if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $header_text -> vdd]
-        || ![string is double -strict $vdd]} {
-    fail "no .param vdd in $header"
-}
-
 set midband_freq 1e6
 set noise_start 1e3
 set noise_stop 35e6
 set sweep_stop 40e6
 
-# circuit as benches/ac.sp places it
 proc circuit {code} {
     global root header netlist
-    set params {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend params "cf$bit=[expr {($code >> $bit) & 1}]"
-    }
-    return [string cat \
-        ".include $header\n" \
-        ".include $netlist\n" \
-        ".param [join $params]\n" \
-        ".include [file join $root benches fixture.spice]\n" \
-        ".include [file join $root benches frontend.spice]\n" \
-        "iph photo 0 dc 0 ac 1\n"]
+    return [sweep::circuit $root $header $netlist $code 1]
 }
 
 # AC sweep of every code
-set ac_deck [file join $folder trim_ac.sp]
-set ac_raw [file join $folder trim_ac.raw]
-
-# appendwrite adds to whatever file is there, so an old one goes first.
-file delete -force $ac_raw
-write_deck $ac_deck [string cat \
-    "Cf trim sweep over codes 0 to 15 at $corner\n" \
-    ".options num_threads=1\n" \
-    [circuit 0] \
-    "\n" \
-    ".control\n" \
-    "set filetype=ascii\n" \
-    "set appendwrite\n" \
-    "let code = 0\n" \
-    "while code < 16\n" \
-    "  let level0 = (code - 2 * floor(code / 2)) * $vdd\n" \
-    "  let level1 = (floor(code / 2) - 2 * floor(code / 4)) * $vdd\n" \
-    "  let level2 = (floor(code / 4) - 2 * floor(code / 8)) * $vdd\n" \
-    "  let level3 = floor(code / 8) * $vdd\n" \
-    "  alter vcf0 dc = \$&level0\n" \
-    "  alter vcf1 dc = \$&level1\n" \
-    "  alter vcf2 dc = \$&level2\n" \
-    "  alter vcf3 dc = \$&level3\n" \
-    "  ac dec 40 1e5 1e9\n" \
-    "  write [file tail $ac_raw] v(out)\n" \
-    "  echo \"trim code \$&code plot \$curplot\"\n" \
-    "  let code = code + 1\n" \
-    "end\n" \
-    ".endc\n" \
-    ".end\n"]
-if {[catch {ngspice::run $ac_deck $folder} log]} {
-    fail $log
+if {[catch {sweep::codes $root $folder $header $netlist $corner trim_ac $midband_freq} rows]} {
+    fail $rows
 }
-
-# Every code must have run its own analysis, or a failed one could leave the
-# previous code's plot to be written again.
-set seen {}
-foreach {line number name} [regexp -all -line -inline {^trim code (\d+) plot (\S+)$} $log] {
-    lappend seen $name
-}
-if {[llength $seen] != 16 || [llength [lsort -unique $seen]] != 16} {
-    fail "the sweep ran [llength [lsort -unique $seen]] distinct analyses, not 16; see [file rootname $ac_deck].log"
-}
-
-if {[catch {raw::read $ac_raw} plots]} {
-    fail $plots
-}
-if {[llength $plots] != 16} {
-    fail "$ac_raw holds [llength $plots] plots, not 16"
-}
-
-# figures per code
-set rows {}
-set code 0
-foreach plot $plots {
-    if {[catch {
-        set freqs [raw::scale $plot]
-        set mags [raw::magnitude $plot v(out)]
-        set midband [meas::value_at $freqs $mags $midband_freq]
-        set bandwidth [meas::bandwidth $freqs $mags $midband]
-        set peaking [meas::peaking_db $freqs $mags $midband]
-    } message]} {
-        fail "code $code: $message"
+foreach row $rows {
+    dict with row {
+        puts [format "code %2d: zt %6.3f kOhm, bw %7.2f MHz, peaking %5.2f dB (largest at %.3g MHz)" \
+            $code [expr {$zt / 1e3}] [expr {$bw / 1e6}] $peaking [expr {$top / 1e6}]]
     }
-    lappend rows [dict create code $code zt $midband bw $bandwidth peaking $peaking]
-    set top [lindex [lsort -real -decreasing -indices $mags] 0]
-    puts [format "code %2d: zt %6.3f kOhm, bw %7.2f MHz, peaking %5.2f dB (largest at %.3g MHz)" \
-        $code [expr {$midband / 1e3}] [expr {$bandwidth / 1e6}] $peaking \
-        [expr {[lindex $freqs $top] / 1e6}]]
-    incr code
-}
-
-# A sweep in which the code changes nothing means the trim pins never moved.
-if {[llength [lsort -unique [lmap row $rows {format %.6g [dict get $row bw]}]]] == 1} {
-    fail "every code gave the same bandwidth; the Cf trim pins had no effect"
 }
 
 # trim rule

@@ -6,19 +6,8 @@
 # FIGURES is a Tcl list of {name heading} pairs. Each figure is the last
 # "name = number" line of the corner's log, and every figure must be there.
 
-proc fail {message} {
-    puts stderr "figures: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set generator figures
+source [file join [file dirname [file normalize [info script]]] markers.tcl]
 
 proc figure {text name path} {
     set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\\s*\$" $text]
@@ -64,17 +53,7 @@ foreach entry $figures {
     append table $line \n
 }
 
-set begin "<!-- figures of $name: begin (written by doc/figures.tcl) -->"
-set end "<!-- figures of $name: end -->"
-set text [read_file $target]
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    fail "$target has no markers for $name"
+if {[catch {markers::replace $target figures $name figures $table} message]} {
+    fail $message
 }
-set text [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
-    $table [string range $text $last end]]
-set channel [open $target w]
-puts -nonewline $channel $text
-close $channel
 puts "figures: [llength $figures] figures at [llength $corners] corners written into $target"

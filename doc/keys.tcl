@@ -12,19 +12,8 @@
 package require csv
 package require json
 
-proc fail {message} {
-    puts stderr "keys: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set generator keys
+source [file join [file dirname [file normalize [info script]]] markers.tcl]
 
 proc number {value where} {
     if {![string is double -strict $value]} {
@@ -101,17 +90,7 @@ foreach entry $entries {
     append table "| $heading | $least | $typical | $greatest | [dict get $units $source] |\n"
 }
 
-set begin "<!-- keys of $name: begin (written by doc/keys.tcl) -->"
-set end "<!-- keys of $name: end -->"
-set text [read_file $target]
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    fail "$target has no markers for $name"
+if {[catch {markers::replace $target keys $name keys $table} message]} {
+    fail $message
 }
-set text [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
-    $table [string range $text $last end]]
-set channel [open $target w]
-puts -nonewline $channel $text
-close $channel
 puts "keys: [llength $entries] parameters written into $target"

@@ -11,19 +11,8 @@
 
 package require csv
 
-proc fail {message} {
-    puts stderr "results: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set generator results
+source [file join [file dirname [file normalize [info script]]] markers.tcl]
 
 # [[spec]] tables, flat keys only, which is all a row holds
 proc read_specs {path} {
@@ -174,18 +163,7 @@ foreach spec $specs {
     append table "| $row | [string trim [limit_text $spec $unit]] |[string repeat " |" [llength $corners]] | | $status |\n"
 }
 
-# between the markers
-set begin "<!-- results of $run: begin (written by doc/results.tcl) -->"
-set end "<!-- results of $run: end -->"
-set text [read_file $target]
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    fail "$target has no markers for $run"
+if {[catch {markers::replace $target results $run results $table} message]} {
+    fail $message
 }
-set text [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
-    $table [string range $text $last end]]
-set channel [open $target w]
-puts -nonewline $channel $text
-close $channel
 puts "results: [dict size $rows] rows at [llength $corners] corners written into $target"
