@@ -77,7 +77,7 @@ crossings: $(COSIM_SO) build/layout/tia_core.gds
 	grep -hE '^row ' build/crossings/once.log build/crossings/stability.log
 	{ cat build/crossings/once/spec/values.csv; \
 	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
-	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "core extracted" \
+	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{core extracted}" \
 	    signoff/tia.limits.toml signoff/tia.toml
 
 CORNERS := tt ss_cold ff_hot ff_hot_high tt_cold_high
@@ -90,14 +90,20 @@ KEY_ENTRIES := {transimpedance {Transimpedance before trim (code 8)}} \
     {noise {Input noise, 1 kHz to 35 MHz}} {supply_current {Supply current}} \
     {figure:tia_core.area_um2 {Area of the core} um2}
 
+# what each row ran on, where it is not the front end with its core extracted
+TIA_NETLISTS := {core extracted} {model_agreement=model against the core extracted} \
+    {eye=model} {logic_bench=RTL with the model} {logic_reset=RTL with the model} \
+    {flow_setup=sequencer placed and routed} {flow_hold=sequencer placed and routed} \
+    {flow_violations=sequencer placed and routed}
+
 # the results tables of the README and the datasheet, from the values and
 # trim logs of the last signoff run of each configuration
 results:
 	for file in README.md doc/datasheet.md; do \
 	    tclsh doc/results.tcl build/signoff/tia/spec/values.csv tia $$file \
-	        "core extracted" signoff/tia.limits.toml signoff/tia.toml || exit 1; \
+	        "$(TIA_NETLISTS)" signoff/tia.limits.toml signoff/tia.toml || exit 1; \
 	    tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core $$file \
-	        "core extracted" signoff/tia_core.toml || exit 1; \
+	        "{core extracted}" signoff/tia_core.toml || exit 1; \
 	done
 	for file in README.md doc/datasheet.md; do \
 	    tclsh doc/keys.tcl $$file tia build/signoff/tia/spec/values.csv \

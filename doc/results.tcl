@@ -53,9 +53,9 @@ proc limit_text {spec unit} {
 # The value nearest a bound, relative to that bound. A lower bound of zero
 # on an error is no bound to come near, so such a row is judged by its top.
 proc worst {spec values} {
-    set low [expr {[dict exists $spec min] && [dict get $spec min] != 0}]
+    set low [dict exists $spec min]
     set high [dict exists $spec max]
-    if {$high && !$low} {
+    if {$high && (!$low || [dict get $spec min] == 0)} {
         return [tcl::mathfunc::max {*}$values]
     }
     if {$low && !$high} {
@@ -87,7 +87,17 @@ proc meets {spec value} {
 if {$argc < 5} {
     fail "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME FILE NETLIST CONFIG..."
 }
-lassign $argv values_path run target described
+lassign $argv values_path run target netlist_words
+if {[catch {lrange $netlist_words 1 end} overrides]} {
+    fail "NETLIST is not a Tcl list: $netlist_words"
+}
+set described_of {}
+foreach override $overrides {
+    if {![regexp {^([^=]+)=(.+)$} $override -> row words]} {
+        fail "not ROW=WORDS in NETLIST: $override"
+    }
+    dict set described_of $row $words
+}
 set specs {}
 foreach config [lrange $argv 4 end] {
     lappend specs {*}[read_specs $config]
@@ -146,6 +156,10 @@ dict for {row values} $rows {
     set status [expr {[meets $spec $overall] ? "met" : "missed"}]
     if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
         append status ", stretch"
+    }
+    set described [lindex $netlist_words 0]
+    if {[dict exists $described_of $row]} {
+        set described [dict get $described_of $row]
     }
     append line " [format %.4g $overall] | $described | $status |"
     append table $line \n

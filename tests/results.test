@@ -39,6 +39,7 @@ test results-worst-per-corner {
     expect_equal [lindex [row_of $text margin] 5] 48 "worst of all"
     expect_equal [lindex [row_of $text error] 5] 7.5 "an error's worst is its largest"
     expect_equal [lindex [row_of $text gain] 5] 8.3 "nearest bound, relative to it"
+    expect_equal [lindex [row_of $text slack] 5] 0.12 "a lone lower bound of zero is judged by the least"
     expect_equal [string match "before\n*after\n" $text] 1 "text outside the markers"
     expect_equal [string first old $text] -1 "old table replaced"
 }
@@ -50,6 +51,16 @@ test results-worst-both-orders {
     set text [table_for $reversed]
     expect_equal [lindex [row_of $text margin] end-2] 48 "worst of all, reversed"
     expect_equal [lindex [row_of $text gain] end-2] 8.3 "gain, reversed"
+    expect_equal [lindex [row_of $text slack] end-2] 0.12 "slack, reversed"
+}
+
+test results-netlist-per-row {
+    set target [file join $scratch target.md]
+    write_file $target "<!-- results of case: begin (written by doc/results.tcl) -->\n<!-- results of case: end -->\n"
+    exec tclsh $script [file join $cases results_values.csv] case $target {{core extracted} {slack=placed and routed}} $limits
+    set text [read_file $target]
+    expect_equal [lindex [row_of $text slack] end-1] "placed and routed"
+    expect_equal [lindex [row_of $text gain] end-1] "core extracted"
 }
 
 test results-missed-row {

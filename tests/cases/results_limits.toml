@@ -18,3 +18,9 @@ name = "margin"
 figure = "stability.margin"
 min = 45.0
 unit = "deg"
+
+[[spec]]
+name = "slack"
+figure = "flow.slack"
+min = 0.0
+unit = "ns"

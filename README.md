@@ -21,6 +21,14 @@ The input capacitance is too large for a plain shunt-feedback stage to reach 35 
 Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are over the five corners of the results below, with the core extracted from its layout.
 
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
+| Parameter | Least | Typical (tt) | Greatest | Unit |
+|---|---|---|---|---|
+| Transimpedance before trim (code 8) | 8.75 | 9.892 | 11.66 | kOhm |
+| Bandwidth at the trimmed code | 40.12 | 42.12 | 45.37 | MHz |
+| Peaking at the trimmed code | 0.008 | 0.026 | 0.046 | dB |
+| Input noise, 1 kHz to 35 MHz | 11.95 | 13.22 | 14.6 | nA |
+| Supply current |  | 5.082 |  | mA |
+| Area of the core | | 54348 | | um2 |
 <!-- keys of tia: end -->
 
 ## Results
@@ -35,7 +43,7 @@ The core (stages A and B, the buffer, Rf and the Cf bank) is drawn in layout/tia
 | ff_hot_high | ff | 1.7 V | 85 C | high |
 | tt_cold_high | tt | 1.9 V | -20 C | high |
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 492ca8d:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
@@ -53,14 +61,14 @@ The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a c
 | startup | at least 5.0 uA | 19.06 | 12.95 | 28.45 | 21.17 | 14.35 | 12.95 | core extracted | met |
 | relief_cin | at least 0.0, at most 10.0 % | 2.991 | 3.07 | 2.659 | 3.55 | 4.766 | 4.766 | core extracted | met |
 | relief_bw | at least 0.0, at most 20.0 % | 3.467 | 3.31 | 4.985 | 5.163 | 5.882 | 5.882 | core extracted | met |
+| model_agreement | at least 0.0, at most 10.0 % | 1.179 | | | | | 1.179 | model against the core extracted | met |
+| eye | at least 70.0 % | 73.88 | | | | | 73.88 | model | met, stretch |
+| logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
+| logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
+| flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
+| flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
+| flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
 | selftest_edges | at most 20.0 mV | 5.22 | 5.254 | 4.604 | 4.258 | 4.524 | 5.254 | core extracted | met |
-| model_agreement | at least 0.0, at most 10.0 % | | | | | | | | not measured |
-| eye | at least 70.0 % | | | | | | | | not measured, stretch |
-| logic_bench | at most 0.0 | | | | | | | | not measured |
-| logic_reset | at most 0.0 | | | | | | | | not measured |
-| flow_setup | at least 0.0 ns | | | | | | | | not measured |
-| flow_hold | at least 0.0 ns | | | | | | | | not measured |
-| flow_violations | at most 0.0 | | | | | | | | not measured |
 <!-- results of tia: end -->
 
 The core alone, with the bias block, the bench photodiode and the limiting amplifier's load, from `signoff run signoff/tia_core.toml` in the same run. That run also holds the layout to zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match, and gives the core's area as 54348 um2 (about 200 by 270 um).

@@ -6,7 +6,7 @@ The front end turns the photocurrent of a 1 mm PIN photodiode into a single-ende
 
 The photodiode puts about 9 pF on the input, which a plain shunt-feedback stage can't drive to 35 MHz with 10 kOhm. We use the capacitance-relieved TIA ("The capacitance-relieved TIA for large-area integrated photodiodes", Analog Integrated Circuits and Signal Processing, section 3.2). The outer loop is the usual one: stage B (an inverting cascoded common-source stage) and a source follower drive out, and Rf (about 10.3 kOhm) feeds it back to the input, so the midband transimpedance is Rf L0/(1 + L0) with a loop gain L0 near 24. Inside it, stage A inverts stage B's output, which gives node a a copy of the input with a positive gain Ga near 20. A small trimmed capacitor Cf from a to the input then draws the current that the input capacitance would have drawn, so the input sees Cp + Cf(1 - Ga) instead of Cp + Cf.
 
-For example, at tt the relief bench measures Cp = 7.77 pF at code 0, where Cf is 37 fF and Ga is 19.5, so the input sees 7.22 pF and the bandwidth is 42.1 MHz. At code 15 (Cf = 176 fF) the input sees 4.26 pF and the bandwidth is 64.5 MHz. These figures are from the relief bench at tt in the CI run of commit 9a4b3b3 on a clean clone, core extracted. The relief multiplies any coupling from the input to node a by Ga - 1, so Cf is a bank of MIM units that a 4-bit code trims for each part.
+For example, at tt the relief bench measures Cp = 7.77 pF at code 0, where Cf is 37 fF and Ga is 19.5, so the input sees 7.22 pF and the bandwidth is 42.1 MHz. At code 15 (Cf = 176 fF) the input sees 4.26 pF and the bandwidth is 64.5 MHz. These figures are from the relief bench at tt in the CI run of commit 492ca8d on a clean clone, core extracted. The relief multiplies any coupling from the input to node a by Ga - 1, so Cf is a bank of MIM units that a 4-bit code trims for each part.
 
 Light raises the output. In the dark, out sits at the input's level, the Vgs of stage B's input device: 0.620 V at tt, 0.666 V at ss_cold, 0.576 V at ff_hot, 0.557 V at ff_hot_high and 0.642 V at tt_cold_high (top bench, same run, core extracted).
 
@@ -15,6 +15,14 @@ Light raises the output. In the dark, out sits at the input's level, the Vgs of 
 Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values are over the five corners below, with the core extracted from its layout.
 
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
+| Parameter | Least | Typical (tt) | Greatest | Unit |
+|---|---|---|---|---|
+| Transimpedance before trim (code 8) | 8.75 | 9.892 | 11.66 | kOhm |
+| Bandwidth at the trimmed code | 40.12 | 42.12 | 45.37 | MHz |
+| Peaking at the trimmed code | 0.008 | 0.026 | 0.046 | dB |
+| Input noise, 1 kHz to 35 MHz | 11.95 | 13.22 | 14.6 | nA |
+| Supply current |  | 5.082 |  | mA |
+| Area of the core | | 54348 | | um2 |
 <!-- keys of tia: end -->
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
@@ -44,14 +52,40 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 
 Each table in this section is written by a generator from the run that it names, so a figure can't drift from its run. A corner's column holds the worst of its mismatch samples where a row has them.
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone, core extracted:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 492ca8d, core extracted:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
+| bandwidth | at least 35.0 MHz | 42.12 | 40.12 | 45.37 | 40.15 | 43.45 | 40.12 | core extracted | met |
+| peaking | at most 1.5 dB | 0.026 | 0.012 | 0.046 | 0.008 | 0.009 | 0.046 | core extracted | met |
+| noise | at most 70.0 nA | 13.22 | 12.11 | 14.6 | 14.53 | 11.95 | 14.6 | core extracted | met |
+| phase_margin | at least 45.0 deg | 67.92 | 63.96 | 72.86 | 63.18 | 60.48 | 60.48 | core extracted | met |
+| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | core extracted | met |
+| selftest_match | at most 3.0 % | 0.5098 | 1.096 | 0.07832 | 0.7065 | 0.7392 | 1.096 | core extracted | met |
+| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
+| function_typical | at least 1.0 | 1 | | | | | 1 | core extracted | met |
+| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
+| startup | at least 5.0 uA | 19.06 | 12.95 | 28.45 | 21.17 | 14.35 | 12.95 | core extracted | met |
+| relief_cin | at least 0.0, at most 10.0 % | 2.991 | 3.07 | 2.659 | 3.55 | 4.766 | 4.766 | core extracted | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.467 | 3.31 | 4.985 | 5.163 | 5.882 | 5.882 | core extracted | met |
+| model_agreement | at least 0.0, at most 10.0 % | 1.179 | | | | | 1.179 | model against the core extracted | met |
+| eye | at least 70.0 % | 73.88 | | | | | 73.88 | model | met, stretch |
+| logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
+| logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
+| flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
+| flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
+| flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
+| selftest_edges | at most 20.0 mV | 5.22 | 5.254 | 4.604 | 4.258 | 4.524 | 5.254 | core extracted | met |
 <!-- results of tia: end -->
 
 The core alone, from `signoff run signoff/tia_core.toml` in the same run:
 
 <!-- results of tia_core: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
 <!-- results of tia_core: end -->
 
 The plots in this datasheet are drawn by `make plots` from the runs that doc/plots/README.md names.
@@ -67,6 +101,12 @@ The code on cf[3:0] adds 0 to 15 units of about 9.3 fF to 4 fixed units in the r
 The trim rule picks the lowest code that gives at least 40 MHz with at most 1.0 dB of peaking. If no code does, it takes the code of largest bandwidth with at most 1.5 dB of peaking. The trim bench applies this rule at each corner, and the bandwidth, peaking and noise figures belong to the code that it chose. In the same CI run:
 
 <!-- figures of trim: begin (written by doc/figures.tcl) -->
+| Figure | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high |
+|---|---|---|---|---|---|
+| Trimmed Cf code | 0 | 2 | 0 | 2 | 0 |
+| Bandwidth (MHz) | 42.12 | 40.12 | 45.37 | 40.15 | 43.45 |
+| Peaking (dB) | 0.026 | 0.012 | 0.046 | 0.008 | 0.009 |
+| Input noise, 1 kHz to 35 MHz (nA) | 13.22 | 12.11 | 14.6 | 14.53 | 11.95 |
 <!-- figures of trim: end -->
 
 ## Self-test
@@ -83,7 +123,7 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 | End | 1 | inject, sel_hi, and pass once it is set |
 | Done | until test_en falls | pass, if set |
 
-The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 9a4b3b3, core extracted). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
+The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 492ca8d, core extracted). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
 The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after it has settled. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
 
@@ -105,9 +145,17 @@ These come from `signoff sim signoff/tia.toml edges --samples 8` with the core a
 
 ## Receiver characteristics
 
-These go beyond the specification's rows. `make characterise` runs the receiver bench at each corner, at the code that the CI run's trim bench chose for it, with the core extracted. Supply gain is the output's response to the supply, in dB. Linear range is the photocurrent at which the DC transimpedance (out over the photocurrent) has fallen 1 dB. The overload is 500 uA for 200 ns with 1 ns edges, and recovery is the time from its end until out is back within 10 mV (1 uA of photocurrent) of its dark level.
+These go beyond the specification's rows. `make characterise` runs the receiver bench at each corner, at the code that the CI run's trim bench chose for it, with the core extracted. The table below is from `make characterise` after the CI run of 492ca8d. Supply gain is the output's response to the supply, in dB. Linear range is the photocurrent at which the DC transimpedance (out over the photocurrent) has fallen 1 dB. The overload is 500 uA for 200 ns with 1 ns edges, and recovery is the time from its end until out is back within 10 mV (1 uA of photocurrent) of its dark level.
 
 <!-- figures of receiver: begin (written by doc/figures.tcl) -->
+| Figure | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high |
+|---|---|---|---|---|---|
+| Supply gain at 1 MHz (dB) | -24.74 | -24.05 | -25.25 | -24.42 | -25.15 |
+| Supply gain at 35 MHz (dB) | -1.584 | -0.7123 | -2.531 | -0.6906 | -1.328 |
+| Photocurrent at 1 dB compression (uA) | 69.42 | 44.99 | 100 | 60.04 | 68.23 |
+| Output swing at 1 dB compression (mV) | 631.3 | 453.9 | 803.4 | 642.9 | 692.9 |
+| Output during a 500 uA overload (V) | 1.256 | 1.131 | 1.38 | 1.194 | 1.334 |
+| Recovery to 10 mV after the overload (ns) | 135.6 | 180.4 | 103.2 | 148.2 | 143.6 |
 <!-- figures of receiver: end -->
 
 Note that the supply rejection is only what the outer loop gives. A supply ripple reaches node b through stage B's load, and the buffer passes it to out, so below the loop's bandwidth it is divided by 1 + L0 and near 35 MHz it reaches out almost undivided. The supply must therefore be filtered for this block. At tt, 1 mV of supply at 35 MHz is about 0.1 uA of photocurrent.
