@@ -40,16 +40,17 @@ $(COSIM_SO): $(COSIM_SV)
 flow:
 	tclsh flow/run.tcl build/flow
 
-# Core layout from the Magic script. Magic exits 0 after a Tcl error, so the
-# log is searched and the GDS must be new.
+# Block layouts from their Magic scripts, which share layout/draw.tcl. Magic
+# exits 0 after a Tcl error, so each log is searched and each GDS must be new.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/tia_core.gds
-build/layout/tia_core.gds: layout/tia_core.tcl
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl \
-	    > build/layout/magic.log 2>&1 < /dev/null
-	! grep -n 'Error parsing' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	    > build/layout/$*.log 2>&1 < /dev/null
+	! grep -n 'Error parsing' build/layout/$*.log
 	test -f $@
 
 # whole front end at tt, with the sequencer in the loop
@@ -57,7 +58,7 @@ demo: $(COSIM_SO)
 	signoff sim signoff/tia.toml top --corner tt --samples 0
 	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma) = ' build/signoff/tia.sim.top/spec/top/tt/run.log
 
-signoff: $(COSIM_SO) build/layout/tia_core.gds
+signoff: $(COSIM_SO) $(LAYOUTS)
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -68,7 +69,7 @@ signoff: $(COSIM_SO) build/layout/tia_core.gds
 # each block's shortest bench at the crossings that the locked corners leave
 # out, with the phase margin's mismatch samples; a missed row is recorded in
 # the table, not stopped on
-crossings: $(COSIM_SO) build/layout/tia_core.gds
+crossings: $(COSIM_SO) $(LAYOUTS)
 	rm -rf build/crossings && mkdir -p build/crossings
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	    --samples 0 -j 6 --out build/crossings/once > build/crossings/once.log 2>&1
@@ -122,7 +123,7 @@ RECEIVER_FIGURES := {supply_db_1mhz {Supply gain at 1 MHz (dB)}} \
 
 # A run with --at names its folder after the value too, so each corner has
 # its own --out and the one log under it is taken.
-characterise: build/layout/tia_core.gds
+characterise: $(LAYOUTS)
 	@logs=""; \
 	for corner in $(CORNERS); do \
 	    trim=build/signoff/tia/spec/trim/$$corner/command.log; \
@@ -154,17 +155,17 @@ LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 plots: plots-response plots-selftest plots-layout
 	$(MAKE) --no-print-directory plots-eye
 
-plots-response: build/layout/tia_core.gds
+plots-response: $(LAYOUTS)
 	signoff sim signoff/tia.toml trim --corner $(PLOT_CORNERS) --samples 0 -j 2 \
 	    --out build/plots/trim
 	tclsh doc/plots.tcl response build/plots/trim doc/plots/response.png
 	tclsh doc/plots.tcl noise build/plots/trim doc/plots/noise.png
 
-plots-selftest: $(COSIM_SO) build/layout/tia_core.gds
+plots-selftest: $(COSIM_SO) $(LAYOUTS)
 	signoff sim signoff/tia.toml top --corner tt --samples 0 --out build/plots/top
 	tclsh doc/plots.tcl selftest build/plots/top doc/plots/selftest.png
 
-plots-layout: build/layout/tia_core.gds
+plots-layout: $(LAYOUTS)
 	rm -rf build/plots/layout && mkdir -p build/plots/layout
 	klayout -zz -r doc/plots_layout.py -rd gds=build/layout/tia_core.gds \
 	    -rd lyp=$(LAYER_COLOURS) -rd png=build/plots/layout/tia_core.png

@@ -1,0 +1,332 @@
+# Drawing helpers shared by the block scripts, in um
+#
+# A block script sets top to its cell's name and sources this file. Generated
+# devices are saved in a cells folder of the block's own, so that blocks can
+# be drawn at the same time.
+
+set out build/layout
+set cells $out/cells/$top
+file delete -force $cells
+file mkdir $cells
+addpath [pwd]/$cells
+drc off
+snap internal
+load $top -force
+
+proc u {value} {return [expr {round($value * 200)}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# horizontal and vertical wires of a given width, centred on the line
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# A via is painted with its surround, on metal pads 0.05 um larger
+array set viasize {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+array set viabelow {mcon li via1 metal1 via2 metal2 via3 metal3 via4 metal4}
+array set viaabove {mcon metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+proc via {type x y} {
+    set h [expr {$::viasize($type) / 2.0}]
+    set p [expr {$h + 0.05}]
+    if {$type eq "via4"} {set p [expr {$h + 0.25}]}
+    if {$type ne "mcon"} {
+        rect $::viabelow($type) [expr {$x - $h - 0.05}] [expr {$y - $h - 0.05}] \
+            [expr {$x + $h + 0.05}] [expr {$y + $h + 0.05}]
+    }
+    rect $::viaabove($type) [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# vias from one metal up to another at one point
+set metals {li metal1 metal2 metal3 metal4 metal5}
+set viaup {li mcon metal1 via1 metal2 via2 metal3 via3 metal4 via4}
+proc stack {x y from to} {
+    set first [lsearch $::metals $from]
+    set last [lsearch $::metals $to]
+    for {set i $first} {$i < $last} {incr i} {
+        via [dict get $::viaup [lindex $::metals $i]] $x $y
+        set layer [lindex $::metals [expr {$i + 1}]]
+        if {$i + 1 < $last && $layer in {metal3 metal4}} {
+            rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+# ring sides of abutted devices joined on metal1 across the seams
+proc seam {first last args} {
+    foreach side $args {
+        hwire metal1 [get $first x1] [get $last x2] [get $first $side] 0.23
+    }
+}
+
+# Generated devices. Each is placed by the lower left of its FIXED_BBOX, and
+# its diffusion contacts and gate contacts are read back from the saved cell
+# so that straps can find the stripes and pads of any size.
+proc device {name model x y args} {
+    set key [list $model {*}$args]
+    if {[info exists ::made($key)]} {
+        lassign $::made($key) cell fixed
+    } else {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+        load $cell
+        set fixed [property FIXED_BBOX]
+        save $::cells/$cell
+        set ::made($key) [list $cell $fixed]
+    }
+    load $::top
+    box [u $x] [u $y] [u $x] [u $y]
+    getcell $cell
+    identify $name
+
+    set dx [expr {$x - [lindex $fixed 0] * 0.005}]
+    set dy [expr {$y - [lindex $fixed 1] * 0.005}]
+    set geometry [dict create \
+        x1 $x y1 $y \
+        x2 [expr {$x + ([lindex $fixed 2] - [lindex $fixed 0]) * 0.005}] \
+        y2 [expr {$y + ([lindex $fixed 3] - [lindex $fixed 1]) * 0.005}] \
+        cx $dx cy $dy stripes {} pads {} heads {}]
+    if {[dict exists $args w]} {dict set geometry whalf [expr {[dict get $args w] / 2.0}]}
+    set layer ""
+    set file [open $::cells/$cell.mag]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lindex $line 0] ne "rect"} continue
+        lassign [lrange $line 1 4] a b c d
+        set mx [expr {$dx + ($a + $c) * 0.0025}]
+        set my [expr {$dy + ($b + $d) * 0.0025}]
+        switch $layer {
+            ndiffc - pdiffc {dict lappend geometry stripes $mx}
+            polycont {dict lappend geometry pads [list $mx $my]}
+            xpolycontact {dict lappend geometry heads [list $mx $my]}
+        }
+    }
+    close $file
+    dict set geometry stripes [lsort -real -unique [dict get $geometry stripes]]
+    set ::dev($name) $geometry
+    return $geometry
+}
+
+proc get {name key} {return [dict get $::dev($name) $key]}
+
+# Gate pads of a MOS device joined by metal1 bars above and below the
+# fingers, and the bars brought out past the ring on one side. Returns the
+# x of the metal2 join outside the ring.
+proc gates {name side} {
+    set cy [get $name cy]
+    set bars {}
+    foreach half {above below} {
+        set xs {}
+        set ys {}
+        foreach pad [get $name pads] {
+            lassign $pad px py
+            if {($half eq "above") == ($py > $cy)} {
+                lappend xs $px
+                set ys $py
+            }
+        }
+        if {$xs eq ""} continue
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.145}]
+        set x2 [expr {[lindex $xs end] + 0.145}]
+        if {$side eq "left"} {
+            set xj [expr {[get $name x1] - 0.7}]
+            set x1 [expr {$xj - 0.18}]
+        } else {
+            set xj [expr {[get $name x2] + 0.7}]
+            set x2 [expr {$xj + 0.18}]
+        }
+        hwire metal1 $x1 $x2 $ys 0.23
+        via via1 $xj $ys
+        lappend bars $ys
+    }
+    set bars [lsort -real $bars]
+    vwire metal2 $xj [expr {[lindex $bars 0] - 0.18}] [expr {[lindex $bars end] + 0.18}] 0.36
+    dict set ::dev($name) gate [list $xj [lindex $bars 0] [lindex $bars end]]
+    return $xj
+}
+
+# Source and drain stripes of a multi-finger device on two metal2 buses
+# across the fingers: the even stripes (the outer ones) on one, the odd
+# ones on the other. Returns the y of the lower and upper bus.
+proc buses {name lower} {
+    set cy [get $name cy]
+    set stripes [get $name stripes]
+    set half [get $name whalf]
+    set height [expr {min(2.0, $half - 0.25)}]
+    set ylow [expr {$cy - 0.15 - $height / 2.0}]
+    set yhigh [expr {$cy + 0.15 + $height / 2.0}]
+    set i 0
+    foreach sx $stripes {
+        set even [expr {$i % 2 == 0}]
+        set y [expr {($even == ($lower eq "even")) ? $ylow : $yhigh}]
+        via via1 $sx $y
+        incr i
+    }
+    foreach y [list $ylow $yhigh] {
+        hwire metal2 [expr {[lindex $stripes 0] - 0.18}] [expr {[lindex $stripes end] + 0.18}] \
+            $y $height
+    }
+    return [list $ylow $yhigh]
+}
+
+# Metal3 riser from a point of a device to the metal4 rail of its net.
+# Each rail is drawn at the end, over the span of the risers that reach it.
+proc riser {x y net {width 0.6}} {
+    set yr $::rail($net)
+    vwire metal3 $x [expr {min($y, $yr) - 0.2}] [expr {max($y, $yr) + 0.2}] $width
+    via via3 $x $yr
+    lappend ::reach($net) $x
+}
+
+# riser from a metal2 bus, and from a metal1 pad
+proc drop {x y net {width 0.6}} {
+    via via2 $x $y
+    riser $x $y $net $width
+}
+proc drop1 {x y net {width 0.6}} {
+    stack $x $y metal1 metal3
+    riser $x $y $net $width
+}
+
+# resistor heads, lower and upper, as {x y} lists sorted by x
+proc heads {name} {
+    set cy [get $name cy]
+    foreach half {low high} {set $half {}}
+    foreach head [get $name heads] {
+        lassign $head hx hy
+        set key [format %.2f $hx]
+        if {$hy < $cy} {dict lappend low $key $hy} else {dict lappend high $key $hy}
+    }
+    set result {}
+    foreach half {low high} {
+        set list {}
+        foreach key [lsort -real [dict keys [set $half]]] {
+            set ys [dict get [set $half] $key]
+            lappend list [list $key [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+        }
+        lappend result $list
+    }
+    return $result
+}
+
+# Deep n-well around a box, its n-well ring tied to vdd along the bottom
+proc deepwell {x1 y1 x2 y2 net ties} {
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    sky130::deep_nwell_draw
+    foreach x $ties {
+        via mcon $x [expr {$y1 - 0.03}]
+        drop1 $x [expr {$y1 - 0.03}] $net
+    }
+}
+
+# pin label on a layer at a point
+proc label_on {name layer x y} {
+    box [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+# Rails of a channel, from y upwards; returns the y above the last
+proc channel {y nets} {
+    foreach net $nets {
+        set width [expr {[regexp {^(vss|vdd)} $net] ? 3.0 : 0.8}]
+        set ::rail($net) [expr {$y + $width / 2.0}]
+        set y [expr {$y + $width + 0.6}]
+    }
+    return $y
+}
+
+# Resistor units abutted in a row and joined in series at alternate ends.
+# Returns the two free heads, both at the lower end for an even count.
+proc chain {prefix model count x y args} {
+    for {set i 0} {$i < $count} {incr i} {
+        device $prefix$i $model $x $y {*}$args viagb 100
+        set x [get $prefix$i x2]
+        lassign [heads $prefix$i] low($i) high($i)
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set end [expr {$i % 2 == 0 ? "high" : "low"}]
+        lassign [lindex [set ${end}($i)] 0] xa ya
+        set xb [lindex [set ${end}([expr {$i + 1}])] 0 0]
+        hwire metal1 [expr {$xa - 0.125}] [expr {$xb + 0.125}] $ya 0.5
+    }
+    set last [expr {$count - 1}]
+    seam ${prefix}0 $prefix$last y1
+    set end [expr {$last % 2 == 0 ? "high" : "low"}]
+    return [list [lindex $low(0) 0] [lindex [set ${end}($last)] 0]]
+}
+
+# Two buses of a multi-finger device dropped to their rails, the lower at
+# each x and the upper at x + dx
+proc straps {name lower lowernet uppernet xs dx {width 0.6}} {
+    lassign [buses $name $lower] low high
+    foreach x $xs {
+        drop $x $low $lowernet $width
+        drop [expr {$x + $dx}] $high $uppernet $width
+    }
+}
+
+# n evenly spaced x across a device, leaving margin at each side
+proc spread {name n margin} {
+    set x1 [expr {[get $name x1] + $margin}]
+    set step [expr {([get $name x2] - $margin - $x1) / $n}]
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} {lappend xs [expr {$x1 + $step * $i}]}
+    return $xs
+}
+
+# ring brought out on its right side to a riser
+proc ringright {name net} {
+    set x [expr {[get $name x2] + 1.0}]
+    hwire metal1 [get $name x2] $x [get $name cy] 0.23
+    drop1 $x [get $name cy] $net
+}
+
+# Units of a multi-finger device stacked in a column on shared rings. Their
+# buses meet risers that cross the whole column, and the ring is tied with
+# the lower bus. Returns the x of the gate join.
+proc column {prefix model x y rows size lowernet uppernet side risers} {
+    for {set i 0} {$i < $rows} {incr i} {
+        device $prefix$i $model $x $y {*}$size viagb 100 viagt 100
+        set xgate [gates $prefix$i $side]
+        lassign [buses $prefix$i even] low($i) high($i)
+        lappend rings $y
+        set y [get $prefix$i y2]
+    }
+    lappend rings $y
+    set last [expr {$rows - 1}]
+    vwire metal2 $xgate [lindex [get ${prefix}0 gate] 1] [lindex [get $prefix$last gate] 2] 0.36
+    set lowerup [expr {$::rail($lowernet) > $y}]
+    set upperup [expr {$::rail($uppernet) > $y}]
+    foreach x [spread ${prefix}0 $risers 3.0] {
+        riser $x [lindex $rings [expr {$lowerup ? 0 : "end"}]] $lowernet
+        for {set k 0} {$k < $rows} {incr k} {via via2 $x $low($k)}
+        foreach ring $rings {stack $x $ring metal1 metal3}
+        set x [expr {$x + 3.0}]
+        riser $x [expr {$upperup ? $high(0) : $high($last)}] $uppernet
+        for {set k 0} {$k < $rows} {incr k} {via via2 $x $high($k)}
+    }
+    return $xgate
+}
+
+# MIM with its top plate brought out below on metal4 to a riser, and its
+# bottom plate reached by a riser at the left
+proc mim {name x y size top bottom} {
+    device $name cap_mim_m3_1 $x $y w $size l $size
+    set xt [expr {$x + $size / 2.0}]
+    set yt [expr {$y - 2.0}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$yt - 0.3}] [expr {$xt + 0.5}] [expr {$y + 0.4}]
+    via via3 $xt $yt
+    riser $xt $yt $top
+    riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
+}
+
