@@ -58,8 +58,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Each stage measured on its own with a test current at the input, as a
   * gain and one pole: the input device into the cascode's source (x), the
   * cascode into node b, the buffer, and stage A from b to a. Cin and stage
-  * A's gain are read at 5 MHz, above stage A's coupling corner. The core is
-  * extracted flat, so stage B's inner node x is the core's net xb_x.
+  * A's gain are read at 5 MHz, above stage A's coupling corner. Stage B's
+  * inner node x is a net of the core, so it has one name in the schematic and
+  * in the extracted netlist.
   alter itest acmag = 1
   alter iph acmag = 0
   ac dec 40 1e5 5e9
@@ -72,8 +73,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let {$results}.ga[$code] = ga_at
   let stages = vector(4)
   let poles = vector(4)
-  let stage0 = abs(v(xafe.xfront.xcore.xb_x)) / vm(in)
-  let stage1 = abs(v(xafe.xfront.xcore.b)) / abs(v(xafe.xfront.xcore.xb_x))
+  let stage0 = abs(v(xafe.xfront.xcore.x)) / vm(in)
+  let stage1 = abs(v(xafe.xfront.xcore.b)) / abs(v(xafe.xfront.xcore.x))
   let stage2 = vm(out) / abs(v(xafe.xfront.xcore.b))
   let stage3 = abs(v(xafe.xfront.xcore.a)) / abs(v(xafe.xfront.xcore.b))
   let last = length(frequency) - 1

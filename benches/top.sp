@@ -20,7 +20,7 @@ xip vdd 0 in out clk irefpin thrcom thrlo thrhi test_en cf0 cf1 cf2 cf3 pass tia
 cpass pass 0 5f
 
 .control
-save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.xb_x) v(xip.xafe.xfront.xcore.b) i(vdd)
+save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.x) v(xip.xafe.xfront.xcore.b) i(vdd)
 + v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
 tran 0.1n 3.6u 0 0.5n
 
@@ -41,7 +41,7 @@ meas tran dark find v(out) at=$&before
 meas tran lifted find v(out) at=$&settled
 let step = lifted - dark
 let step_mv = step * 1000
-let bleedvsd = v(vdd) - v(xip.xafe.xfront.xcore.xb_x)
+let bleedvsd = v(vdd) - v(xip.xafe.xfront.xcore.x)
 let loadheadroom = v(vdd) - v(xip.xafe.xfront.xcore.b)
 meas tran bleedleast min bleedvsd from=$&before to=$&settled
 meas tran loadleast min loadheadroom from=$&before to=$&settled

@@ -1,6 +1,6 @@
 * Capacitance-relieved TIA core
 .subckt tia_core vdd vss in gate out cf0 cf1 cf2 cf3 pbias nbias ncas
-XB vdd vss gate b pbias ncas tia_stage_b
+XB vdd vss gate b x pbias ncas tia_stage_b
 XBUF vdd vss b out nbias tia_buffer
 XRF out in vss tia_rf
 XA vdd vss b a pbias tia_stage_a

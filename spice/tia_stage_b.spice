@@ -1,5 +1,5 @@
 * Stage B: cascoded common-source input with poly load and bleed
-.subckt tia_stage_b vdd vss gate b pbias ncas
+.subckt tia_stage_b vdd vss gate b x pbias ncas
 
 * input, 80 fingers of 10 um at about 2.5 uA/um, for a low Vgs and node b
 * L = 0.18 rather than 0.15 cuts the signal current lost in its own output
