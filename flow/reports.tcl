@@ -37,18 +37,15 @@ proc flow::setup_warnings {text} {
     return [lsearch -all -inline -not -exact [lrange $lines $begin+1 $end-1] ""]
 }
 
-# A detailed-routing metric of logs/5_2_route.json, which must be a count.
-# An optional metric that is absent gives an empty string.
-proc flow::route_metric {text name {optional 0}} {
+# A detailed-routing metric of logs/5_2_route.json, which must be present
+# and a count
+proc flow::route_metric {text name} {
     if {![string match "\{*" [string trimleft $text]] || ![json::validate $text]
             || [catch {json::many-json2dict $text} values] || [llength $values] != 1} {
         error "the routing metrics are not one JSON object"
     }
     set metrics [lindex $values 0]
     if {![dict exists $metrics $name]} {
-        if {$optional} {
-            return ""
-        }
         error "no $name in the routing metrics"
     }
     set value [dict get $metrics $name]

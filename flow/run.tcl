@@ -88,7 +88,7 @@ dict for {corner lib} $corners {
 set route_metrics [read_text [file join $logs 5_2_route.json]]
 if {[catch {
     set drc_errors [flow::route_metric $route_metrics detailedroute__route__drc_errors]
-    set antenna_nets [flow::route_metric $route_metrics detailedroute__antenna__violating__nets 1]
+    set antenna_nets [flow::route_metric $route_metrics detailedroute__antenna__violating__nets]
     set drc_listed [flow::drc_violations [read_text [file join $reports 5_route_drc.rpt]]]
 } message]} {
     fail $message
@@ -97,12 +97,7 @@ if {$drc_errors != $drc_listed} {
     fail "the router counts $drc_errors DRC errors but its report lists $drc_listed"
 }
 puts "routing: $drc_errors DRC errors in 5_2_route.json and 5_route_drc.rpt"
-if {$antenna_nets eq ""} {
-    set antenna_nets 0
-    puts "routing: 5_2_route.json reports no antenna count"
-} else {
-    puts "routing: $antenna_nets nets over the antenna ratio"
-}
+puts "routing: $antenna_nets nets over the antenna ratio"
 
 # figures, from the routed layout with its extracted parasitics
 puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]

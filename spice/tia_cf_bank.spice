@@ -7,6 +7,17 @@ XCF1 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCF2 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCF3 top a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* Each bit is a transmission gate from node a to its bottom plates, driven by
+* two minimum inverters, with a minimum nfet that grounds the plates while the
+* bit is off so that an off bit adds a fixed capacitance at the input rather
+* than a floating one.
+* The gate is sized with the bit, 0.5 um of nfet and 1 um of pfet a unit, so
+* every bit has the same RC. The 1-unit gate is 2.6 to 8.9 kOhm for a from 0.5
+* to 1.3 V at tt, so its pole with the 9 fF unit sits above 1.9 GHz, far above
+* stage A's own pole, and the off gates add little junction capacitance at a.
+* The pfet is at its least length of 0.35 um, and the inverters drive only the
+* bit's gates and need no more than minimum size.
+
 * bit 0, 1 unit
 XI0N cfb0 cf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI0P cfb0 cf0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -21,8 +21,8 @@ test flow-route-metrics {
     set json {{"detailedroute__route__drc_errors__iter:0": 6, "detailedroute__route__drc_errors": 2,
                "detailedroute__antenna__violating__nets": 1}}
     expect_equal [flow::route_metric $json detailedroute__route__drc_errors] 2
-    expect_equal [flow::route_metric $json detailedroute__antenna__violating__nets 1] 1
-    expect_equal [flow::route_metric {{"other": 3}} detailedroute__antenna__violating__nets 1] ""
+    expect_equal [flow::route_metric $json detailedroute__antenna__violating__nets] 1
+    expect_error {flow::route_metric {{"detailedroute__route__drc_errors": 0}} detailedroute__antenna__violating__nets} "*no detailedroute__antenna__violating__nets*"
 }
 
 test flow-route-metrics-bad {
