@@ -105,3 +105,53 @@ proc netlist::coupling {text cell pairs} {
     }
     return $result
 }
+
+# The netlist with a loop cut at the gates on one net of one subcircuit. Every
+# MOSFET of cell whose gate is on net moves its gate to net_cut, and lines
+# are added before the cell's .ends: the probe from net to net_cut and the
+# current source into net_cut, each with its AC magnitude as given. The
+# gate must exist, so that a renamed net never leaves the loop whole.
+proc netlist::cut {text cell net probe inject} {
+    set net [string tolower $net]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set result {}
+    set inside 0
+    set found 0
+    set gates 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq [string tolower $cell]} {
+            set inside 1
+            set found 1
+        } elseif {$inside && $first eq ".ends"} {
+            lappend result "vloopprobe $net ${net}_cut dc 0 ac $probe"
+            lappend result "iloopinject 0 ${net}_cut dc 0 ac $inject"
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x" && [llength $words] >= 6
+                  && [string match -nocase *fet* [lindex $words 5]]
+                  && [string tolower [lindex $words 2]] eq $net} {
+            lset words 2 ${net}_cut
+            set line [join $words]
+            incr gates
+        }
+        lappend result $line
+    }
+    if {!$found} {
+        error "no subcircuit $cell in the netlist"
+    }
+    if {$inside} {
+        error "subcircuit $cell has no .ends"
+    }
+    if {$gates == 0} {
+        error "no MOSFET gate on net $net in $cell"
+    }
+    return [join $result \n]
+}

@@ -46,3 +46,23 @@ test netlist-cut-off {
     set cut ".subckt core in a\nC0 in a 1f\n"
     expect_error {netlist::coupling $cut core {{in a}}} {*no .ends*}
 }
+
+test netlist-cut-at-gates {
+    set cut [netlist::cut $extracted core b 1 0]
+    set lines [split $cut \n]
+    expect_equal [lsearch -inline [lmap line $lines {string trim $line}] X1*] \
+        "X1 a b_cut vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15" "the gate on b moves"
+    expect_equal [lsearch -inline [lmap line $lines {string trim $line}] X0*] \
+        "X0 b gate x vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15" "a drain on b stays"
+    set ends [lsearch -exact $lines .ends]
+    expect_equal [lrange $lines $ends-2 $ends] \
+        {{vloopprobe b b_cut dc 0 ac 1} {iloopinject 0 b_cut dc 0 ac 0} .ends} "probe and source in core"
+    expect_equal [llength [lsearch -all $lines vloopprobe*]] 1 "the other cell has no probe"
+    expect_near [dict get [netlist::coupling $cut core {{b in}}] {b in}] 1.5e-15 1e-9 "continued line kept"
+}
+
+test netlist-cut-needs-a-gate {
+    expect_error {netlist::cut $extracted core a 1 0} "*no MOSFET gate on net a*"
+    expect_error {netlist::cut $extracted missing b 1 0} "*no subcircuit missing*"
+    expect_error {netlist::cut ".subckt core b\nX1 a b vss vss nfet\n" core b 1 0} "*no .ends*"
+}
