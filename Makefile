@@ -111,6 +111,7 @@ results:
 	        build/signoff/tia_core/report.json "$(KEY_ENTRIES)" || exit 1; \
 	done
 	tclsh doc/figures.tcl doc/datasheet.md trim "$(TRIM_FIGURES)" $(TRIM_LOGS)
+	tclsh doc/cputime.tcl README.md build/signoff build/ci_cpu.txt
 
 # the datasheet's receiver figures, each corner at the code that the last
 # signoff run's trim bench chose for it

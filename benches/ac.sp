@@ -11,5 +11,8 @@ ac dec 20 1e5 1e9
 meas ac zt find vm(out) at=1e6
 let zt_kohm = zt/1000
 echo "zt_kohm = $&zt_kohm"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 .end

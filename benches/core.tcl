@@ -55,3 +55,5 @@ if {![regexp -line {^core zt_kohm (\S+)$} $log -> zt] || ![string is double -str
     fail "no transimpedance in [file rootname $deck].log"
 }
 puts [format "zt_kohm = %.4f" $zt]
+
+bench::cpu

@@ -79,3 +79,5 @@ foreach {name top parameters plusargs about} $runs {
 # figures, from the RTL with the behavioural model
 puts "failures = [dict get $totals failures]"
 puts "unknown_outputs = [dict get $totals unknown_outputs]"
+
+bench::cpu

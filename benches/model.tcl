@@ -450,3 +450,5 @@ puts [format "bw_model_mhz = %.4f" [expr {$bw_model / 1e6}]]
 puts [format "bw_transistors_mhz = %.4f" [expr {$bw_transistors / 1e6}]]
 puts [format "bw_error_pct = %.3f" $bw_error]
 puts [format "eye_pct = %.3f" $eye_pct]
+
+bench::cpu

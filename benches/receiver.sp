@@ -89,5 +89,8 @@ meas tran peak max v(out) from=100n to=301n
 let overload_out_v = peak
 echo "recovery_ns = $&recovery_ns"
 echo "overload_out_v = $&overload_out_v"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 .end

@@ -196,5 +196,8 @@ echo "cp_pf = $&cp_pf"
 echo "unit_ff = $&unit_ff"
 echo "cin_error_pct = $&cin_error_pct"
 echo "bw_error_pct = $&bw_error_pct"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 .end

@@ -98,3 +98,5 @@ if {![catch {loop::margins $freqs $gains} crossings]} {
 }
 puts [format "return_gain_db = %.3f" [expr {20.0 * log10(hypot($re, $im))}]]
 puts [format "return_margin_db = %.3f" [expr {-[lindex $peak 1]}]]
+
+bench::cpu

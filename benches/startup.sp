@@ -90,6 +90,9 @@ if idd_slow > idd_fast
 end
 echo "ibias_ua = $&ibias_ua"
 echo "bias_idd_ua = $&bias_idd_ua"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

@@ -124,3 +124,5 @@ puts "cf_code = $chosen"
 puts [format "bw_mhz = %.3f" [expr {[dict get $row bw] / 1e6}]]
 puts [format "peaking_db = %.3f" [dict get $row peaking]]
 puts [format "inoise_na = %.3f" [expr {$inoise * 1e9}]]
+
+bench::cpu

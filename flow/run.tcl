@@ -103,3 +103,5 @@ puts "routing: $antenna_nets nets over the antenna ratio"
 puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
 puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
 puts "violations = [expr {$drc_errors + $antenna_nets}]"
+
+bench::cpu

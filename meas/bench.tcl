@@ -34,3 +34,17 @@ proc bench::inputs {args} {
     }
     return $inputs
 }
+
+# CPU time of this command bench and of every simulation it has waited for,
+# printed as "cpu_seconds N" for doc/cputime.tcl
+proc bench::cpu {} {
+    set channel [open /proc/self/stat r]
+    set stat [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
+    set ticks 0
+    foreach index {11 12 13 14} {
+        incr ticks [lindex $fields $index]
+    }
+    puts [format "cpu_seconds %.2f" [expr {double($ticks) / [exec getconf CLK_TCK]}]]
+}
