@@ -6,7 +6,7 @@ COSIM_SO := build/cosim/tia_seq_cosim.so
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1v7_hot_high
-CROSSING_BENCHES := ac trim relief startup inject sampler comparator top
+CROSSING_BENCHES := ac trim relief return startup inject sampler comparator top
 
 .PHONY: all rtl-check logic cosim layout demo signoff unit test crossings results characterise clean
 all: rtl-check logic cosim
@@ -78,8 +78,10 @@ crossings: $(COSIM_SO) $(LAYOUTS)
 	grep -hE '^row ' build/crossings/once.log build/crossings/stability.log
 	{ cat build/crossings/once/spec/values.csv; \
 	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
-	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{core extracted}" \
+	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{core and blocks extracted}" \
 	    signoff/tia.limits.toml signoff/tia.toml
+	tclsh doc/stamp.tcl doc/crossings.md crossings $$(git rev-parse --short HEAD) \
+	    $$(git diff --quiet HEAD && echo 0 || echo 1)
 
 CORNERS := tt ss_cold ff_hot ff_hot_high tt_cold_high
 TRIM_LOGS = $(foreach corner,$(CORNERS),$(corner)=build/signoff/tia/spec/trim/$(corner)/command.log)

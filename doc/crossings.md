@@ -14,6 +14,10 @@ The five locked corners leave out some legal combinations of process, supply, te
 
 The table below is written by doc/results.tcl from the values of the last `make crossings`, which runs benches/crossings.toml (the configuration of signoff/tia.toml with these five points as its corners). The core is extracted from its layout and the other blocks are schematics. The phase margin is the worst of 16 mismatch samples, and every other row is one run without mismatch. A row is judged against the specification's limit as if the point were a corner.
 
+<!-- run of crossings: begin (written by doc/stamp.tcl) -->
+Not yet stamped.
+<!-- run of crossings: end -->
+
 <!-- results of crossings: begin (written by doc/results.tcl) -->
 | Row | Limit | ff_1v7_hot_low | ff_1v9_cold_high | ss_1v7_cold_low | ss_1v7_hot_low | ss_1v7_hot_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
