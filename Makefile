@@ -168,11 +168,17 @@ plots-selftest: $(COSIM_SO) $(LAYOUTS)
 	signoff sim signoff/tia.toml top --corner tt --samples 0 --out build/plots/top
 	tclsh doc/plots.tcl selftest build/plots/top doc/plots/selftest.png
 
+# one picture a drawn block: doc/plots/layout.png is the core's
 plots-layout: $(LAYOUTS)
 	rm -rf build/plots/layout && mkdir -p build/plots/layout
-	klayout -zz -r doc/plots_layout.py -rd gds=build/layout/tia_core.gds \
-	    -rd lyp=$(LAYER_COLOURS) -rd png=build/plots/layout/tia_core.png
-	tclsh doc/plots.tcl layout build/plots/layout/tia_core.png doc/plots/layout.png
+	for gds in $(LAYOUTS); do \
+	    cell=$$(basename $$gds .gds); \
+	    klayout -zz -r doc/plots_layout.py -rd gds=$$gds \
+	        -rd lyp=$(LAYER_COLOURS) -rd png=build/plots/layout/$$cell.png || exit 1; \
+	    png=doc/plots/layout_$$cell.png; \
+	    test $$cell = tia_core && png=doc/plots/layout.png; \
+	    tclsh doc/plots.tcl layout build/plots/layout/$$cell.png $$png || exit 1; \
+	done
 
 # The eye comes from the model bench, and this target stops with a message
 # while tia.toml has none.

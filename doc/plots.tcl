@@ -285,7 +285,7 @@ proc plots::eye {out png} {
         $png "the model run in $folder" {png size 640,400}
 }
 
-# the core's layout picture, framed with axes in um
+# a block's layout picture, framed with axes in um
 proc plots::layout {picture png} {
     set box $picture.box
     if {![file readable $box]} {

@@ -1,4 +1,4 @@
-# Picture of the core's layout in the kit's layer colours, for doc/plots.tcl
+# Picture of a block's layout in the kit's layer colours, for doc/plots.tcl
 # to frame with axes in um. Run by make plots:
 #   klayout -zz -r doc/plots_layout.py -rd gds=GDS -rd lyp=LYP -rd png=PNG
 import sys
