@@ -330,3 +330,133 @@ proc mim {name x y size top bottom} {
     riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
 }
 
+
+# Helpers of the bias block and the test mirror
+
+# device, with the y span of the diffusion contacts kept as sy1 and sy2,
+# since a device with gate contacts on one side only is off centre
+proc fet {name model x y args} {
+    device $name $model $x $y {*}$args
+    lassign $::made([list $model {*}$args]) cell
+    set low {}
+    set high {}
+    set layer ""
+    set file [open $::cells/$cell.mag]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lindex $line 0] ne "rect" || $layer ni {ndiffc pdiffc}} continue
+        lappend low [lindex $line 2]
+        lappend high [lindex $line 4]
+    }
+    close $file
+    set cy [get $name cy]
+    dict set ::dev($name) sy1 [expr {$cy + [tcl::mathfunc::min {*}$low] * 0.005}]
+    dict set ::dev($name) sy2 [expr {$cy + [tcl::mathfunc::max {*}$high] * 0.005}]
+}
+
+# Stripes strapped by net to metal2 tracks across a device. nets names the
+# net of each stripe from the left ("-" leaves one free) and ys the y of
+# each net's track.
+proc tracks {name nets ys {width 0.3}} {
+    foreach sx [get $name stripes] net $nets {
+        if {$net eq "-"} continue
+        via via1 $sx [dict get $ys $net]
+        lappend xs($net) $sx
+    }
+    foreach net [array names xs] {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.18}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs($net)] + 0.18}]
+        hwire metal2 $x1 $x2 [dict get $ys $net] $width
+    }
+}
+
+proc stripe {name index} {return [lindex [get $name stripes] $index]}
+
+# gate pads of one side (above or below) sorted by x
+proc padrow {name half} {
+    set cy [get $name cy]
+    set list {}
+    foreach pad [get $name pads] {
+        if {($half eq "above") == ([lindex $pad 1] > $cy)} {lappend list $pad}
+    }
+    return [lsort -real -index 0 $list]
+}
+
+# Gate pads of some fingers (indices into the side's pads) joined by a
+# metal1 bar; returns the bar's y
+proc gatebar {name half first last} {
+    set pads [padrow $name $half]
+    lassign [lindex $pads $first] x1 y
+    set x2 [lindex $pads $last 0]
+    hwire metal1 [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] $y 0.23
+    return $y
+}
+
+# gate pads tied on metal1 to the ring's bar on their side
+proc padtie {name half indices} {
+    set pads [padrow $name $half]
+    set ring [get $name [expr {$half eq "above" ? "y2" : "y1"}]]
+    foreach i $indices {
+        lassign [lindex $pads $i] px py
+        vwire metal1 $px $py $ring 0.23
+    }
+}
+
+# stripes run on metal1 to the ring's bar on one side
+proc stripetie {name half indices} {
+    set ring [get $name [expr {$half eq "above" ? "y2" : "y1"}]]
+    set end [get $name [expr {$half eq "above" ? "sy2" : "sy1"}]]
+    foreach i $indices {
+        vwire metal1 [stripe $name $i] $end $ring 0.23
+    }
+}
+
+# Risers that are kept, so that two nets' risers crossing each other are
+# found before Magic merges them
+proc lift {x y net {width 0.6}} {
+    lappend ::lifts [list $net [expr {$x - $width / 2.0 - 0.15}] [expr {$x + $width / 2.0 + 0.15}] \
+        [expr {min($y, $::rail($net)) - 0.3}] [expr {max($y, $::rail($net)) + 0.3}]]
+}
+proc rise {x y net {width 0.6}} {lift $x $y $net $width; riser $x $y $net $width}
+proc rise2 {x y net {width 0.6}} {lift $x $y $net $width; drop $x $y $net $width}
+proc rise1 {x y net {width 0.6}} {lift $x $y $net $width; drop1 $x $y $net $width}
+proc crossings {} {
+    set count [llength $::lifts]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::lifts $i] net x1 x2 y1 y2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::lifts $j] other a1 a2 b1 b2
+            if {$net ne $other && $x1 < $a2 && $a1 < $x2 && $y1 < $b2 && $b1 < $y2} {
+                error "risers of $net and $other cross near x = $x1"
+            }
+        }
+    }
+}
+
+# Rails over the span of the risers that reach them, drawn once all are in
+proc rails {} {
+    foreach name [array names ::reach] {
+        set width [expr {[regexp {^(vss|vdd)} $name] ? 3.0 : 0.8}]
+        hwire metal4 [expr {[tcl::mathfunc::min {*}$::reach($name)] - 0.5}] \
+            [expr {[tcl::mathfunc::max {*}$::reach($name)] + 0.5}] $::rail($name) $width
+    }
+}
+
+# A metal3 lane joining rails of one net, with an array of via3 cuts on a
+# supply rail
+proc lane {x names width} {
+    set ys {}
+    foreach name $names {lappend ys $::rail($name)}
+    vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}] $width
+    foreach name $names {
+        set y $::rail($name)
+        if {$width > 1.0} {
+            rect metal3 [expr {$x - 1.25}] [expr {$y - 1.25}] [expr {$x + 1.25}] [expr {$y + 1.25}]
+            rect metal4 [expr {$x - 1.25}] [expr {$y - 1.25}] [expr {$x + 1.25}] [expr {$y + 1.25}]
+            rect via3 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+        } else {
+            via via3 $x $y
+        }
+        lappend ::reach($name) $x
+    }
+}

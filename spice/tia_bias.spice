@@ -24,7 +24,15 @@ XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3
 * The short device's threshold moves with its drain voltage, so XNC2 holds
 * XN2's drain near XN1's.
 XNC2 pgate ctop ndrain vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=16 ad=19.2 as=20.5 pd=42 ps=58
-XN2 ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.18 nf=16 ad=19.2 as=20.5 pd=42 ps=58
+* XN2 is drawn as eight units of XN1's size, four either side of it
+XN2a ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2b ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2c ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2d ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2e ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2f ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2g ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
+XN2h ndrain ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.4 as=3.04 pd=9 ps=17
 
 * Gm resistor, three units of stage B's load, so that B = gm RL tracks
 XRSa nsrc rs1 vss sky130_fd_pr__res_high_po_5p73 l=10.7
@@ -60,12 +68,35 @@ XRC repsrc vss vss sky130_fd_pr__res_high_po_0p35 l=18
 
 * Gate line filters
 * About 100 kOhm and 6 pF each, for a corner near 300 kHz or below with the TIA's gate load.
+* Each is drawn as five resistor units in series and four MIM units, since the
+* kit's MIM is at most 30 um a side.
 * The pbias capacitor goes to vdd to hold the mirror's source-gate voltage.
-XRFP pgate pbias vss sky130_fd_pr__res_high_po_0p35 l=100
-XCFP pbias vdd sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-XRFN nmirror nbias vss sky130_fd_pr__res_high_po_0p35 l=100
-XCFN nbias vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-XRFC rep ncas vss sky130_fd_pr__res_high_po_0p35 l=100
-XCFC ncas vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XRFPa pgate pbias1 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFPb pbias1 pbias2 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFPc pbias2 pbias3 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFPd pbias3 pbias4 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFPe pbias4 pbias vss sky130_fd_pr__res_high_po_0p35 l=20
+XCFPa pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFPb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFPc pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFPd pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XRFNa nmirror nbias1 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFNb nbias1 nbias2 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFNc nbias2 nbias3 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFNd nbias3 nbias4 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFNe nbias4 nbias vss sky130_fd_pr__res_high_po_0p35 l=20
+XCFNa nbias vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFNb nbias vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFNc nbias vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFNd nbias vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XRFCa rep ncas1 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFCb ncas1 ncas2 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFCc ncas2 ncas3 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFCd ncas3 ncas4 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRFCe ncas4 ncas vss sky130_fd_pr__res_high_po_0p35 l=20
+XCFCa ncas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFCb ncas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFCc ncas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCFCd ncas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 .ends tia_bias
