@@ -330,3 +330,124 @@ proc mim {name x y size top bottom} {
     riser [expr {$x + 1.0}] [expr {$y + 0.8}] $bottom
 }
 
+
+# ---- Helpers of the self-test blocks
+
+# extent of a generated device, made once, without placing it
+proc footprint {model args} {
+    set key [list $model {*}$args]
+    if {![info exists ::made($key)]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+        load $cell
+        set fixed [property FIXED_BBOX]
+        save $::cells/$cell
+        set ::made($key) [list $cell $fixed]
+        load $::top
+    }
+    lassign [lindex $::made($key) 1] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+# Metal2 tracks. A track is a net at a height; reach records an x on it, and
+# tracks draws each from its first to its last x.
+proc reach {net y x} {lappend ::trk([list $net $y]) $x}
+proc tracks {} {
+    foreach key [array names ::trk] {
+        lassign $key net y
+        set xs $::trk($key)
+        hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] $y 0.3
+    }
+}
+
+# Heights of a channel's tracks from y upwards, 0.6 apart; nets listed
+# together share one height. Returns the dict and the y above the last.
+proc trackset {y nets} {
+    set found {}
+    foreach group $nets {
+        foreach net $group {dict set found $net $y}
+        set y [expr {$y + 0.6}]
+    }
+    return [list $found [expr {$y - 0.3}]]
+}
+
+# Every track of a net joined by a metal3 jumper at x
+proc jump {net x} {
+    set ys {}
+    foreach key [array names ::trk] {
+        if {[lindex $key 0] eq $net} {lappend ys [lindex $key 1]}
+    }
+    if {[llength $ys] < 2} {error "net $net has [llength $ys] tracks to join"}
+    vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.4
+    foreach y $ys {
+        via via2 $x $y
+        reach $net $y $x
+    }
+}
+
+# Centres of devices in a row from x, each given by its model and size:
+# 1.5 um between rings, 2 um between two pfets so that their wells clear.
+proc lineup {x parts} {
+    set centres {}
+    set last ""
+    foreach {model size} $parts {
+        lassign [footprint $model {*}$size] w
+        set gap [expr {[string match pfet* $model] && [string match pfet* $last] ? 2.0 : 1.5}]
+        if {$last ne ""} {set x [expr {$x + $gap}]}
+        lappend centres [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w}]
+        set last $model
+    }
+    return $centres
+}
+
+# A row of devices with their rings' lower edges at y. Each part is
+# {name model size cx stripes gate ring side}: stripes lists the nets of the
+# diffusion stripes from the left, and side the side of the ring that is
+# tapped (l or r). Stripes and the ring rise on metal1 to their tracks in
+# upper; the gate pads, all below the fingers, are joined and fall to the
+# gate's track in lower.
+proc slice {y parts upper lower} {
+    foreach part $parts {
+        lassign $part name model size cx stripes gate ring side
+        set options [list {*}$size topc 0 viag$side 100]
+        lassign [footprint $model {*}$options] w
+        device $name $model [expr {$cx - $w / 2.0}] $y {*}$options
+        if {[llength [get $name stripes]] != [llength $stripes]} {
+            error "$name has [llength [get $name stripes]] stripes, not [llength $stripes]"
+        }
+        foreach sx [get $name stripes] net $stripes {
+            set ty [dict get $upper $net]
+            vwire metal1 $sx [get $name cy] $ty 0.23
+            via via1 $sx $ty
+            reach $net $ty $sx
+        }
+        set rx [get $name [expr {$side eq "l" ? "x1" : "x2"}]]
+        set ty [dict get $upper $ring]
+        vwire metal1 $rx [get $name cy] $ty 0.23
+        via via1 $rx $ty
+        reach $ring $ty $rx
+        set xs {}
+        foreach pad [get $name pads] {
+            lassign $pad px py
+            lappend xs $px
+        }
+        set xs [lsort -real $xs]
+        if {[llength $xs] > 1} {
+            hwire metal1 [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}] $py 0.23
+        }
+        set px [lindex $xs 0]
+        set ty [dict get $lower $gate]
+        vwire metal1 $px $ty $py 0.23
+        via via1 $px $ty
+        reach $gate $ty $px
+    }
+}
+
+# A track brought to a pin on metal3 at y, at x
+proc pin {name net ytrack x y} {
+    vwire metal3 $x [expr {min($y, $ytrack) - 0.2}] [expr {max($y, $ytrack) + 0.2}] 0.4
+    via via2 $x $ytrack
+    reach $net $ytrack $x
+    label_on $name metal3 $x $y
+}

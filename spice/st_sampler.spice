@@ -64,8 +64,14 @@ XMreset_m_n thr_com sample_on inm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 
 XMreset_m_p thr_com sample_b inm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sampling capacitors, top plate on the comparator side
-* 10 um x 10 um is about 200 fF
-XC1 inp far_out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC2 inm far_thr sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 100 um2 each, about 200 fF, as four 5 um units so that C1 and C2 share one centroid in the array
+XC1a inp far_out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC1b inp far_out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC1c inp far_out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC1d inp far_out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC2a inm far_thr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC2b inm far_thr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC2c inm far_thr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC2d inm far_thr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends st_sampler
