@@ -356,7 +356,7 @@ proc tracks {} {
         lassign $key net y
         set xs $::trk($key)
         hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] $y 0.3
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] $y 0.38
     }
 }
 
@@ -433,6 +433,9 @@ proc slice {y parts upper lower} {
             lappend xs $px
         }
         set xs [lsort -real $xs]
+        foreach pad [get $name pads] {
+            if {[lindex $pad 1] > [get $name cy]} {error "$name has a gate contact above its fingers"}
+        }
         if {[llength $xs] > 1} {
             hwire metal1 [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}] $py 0.23
         }

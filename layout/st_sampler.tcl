@@ -266,6 +266,9 @@ foreach net {thr_com thr_lo thr_hi} {
     reach $net [dict get $upper3 $net] [expr {$edge - 0.2}]
     label_on $net metal2 [expr {$edge - 0.3}] [dict get $upper3 $net]
 }
+# far plates labelled for the benches that probe them
+label_on far_out metal2 [expr {$axis - 0.55}] [dict get $upper3 far_out]
+label_on far_thr metal2 [expr {$axis + 0.55}] [dict get $upper3 far_thr]
 foreach line {sample inject sel_lo sel_hi} {
     pin $line $line [dict get $lower1 $line] [get ${line}_N1 cx] 0.2
 }

@@ -10,7 +10,11 @@ XMep2 enable_on enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 
 * preamplifier bias, about 10 uA in the reference while enabled
 XMref pre_bias pre_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRref pre_bias ref_low vss sky130_fd_pr__res_high_po_0p35 l=60
+* 60 um in four series units, to fit the row's height
+XRref1 pre_bias ref_mid1 vss sky130_fd_pr__res_high_po_0p35 l=15
+XRref2 ref_mid1 ref_mid2 vss sky130_fd_pr__res_high_po_0p35 l=15
+XRref3 ref_mid2 ref_mid3 vss sky130_fd_pr__res_high_po_0p35 l=15
+XRref4 ref_mid3 ref_low vss sky130_fd_pr__res_high_po_0p35 l=15
 XMref_sw ref_low enable_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref_off pre_bias enable_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -21,11 +25,33 @@ XMref_off pre_bias enable_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 * twice the reference, W/L = 32 stays saturated with 0.27 V across it at ss_cold
 XMpre_tail pre_tail pre_bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * WL = 64 um2 holds the pair's Vth mismatch near 1.9 mV sigma
-XMpre_p amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=129 ps=129
-XMpre_m amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=129 ps=129
+* each side as eight w=8 fingers, interleaved in pairs about one centroid
+XMpre_p1 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_p2 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_p3 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_p4 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_p5 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_p6 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_p7 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_p8 amp_p inp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m1 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m2 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m3 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m4 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m5 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m6 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m7 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_m8 amp_m inm pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 36 kOhm, outputs near 0.4 V and a gain of 5 to 6
-XRload_p amp_p vss vss sky130_fd_pr__res_high_po_0p35 l=38
-XRload_m amp_m vss vss sky130_fd_pr__res_high_po_0p35 l=38
+* each load as four 9.5 um units in series, interleaved with the other load's
+XRload_p1 amp_p load_p1 vss sky130_fd_pr__res_high_po_0p35 l=9.5
+XRload_p2 load_p1 load_p2 vss sky130_fd_pr__res_high_po_0p35 l=9.5
+XRload_p3 load_p2 load_p3 vss sky130_fd_pr__res_high_po_0p35 l=9.5
+XRload_p4 load_p3 vss vss sky130_fd_pr__res_high_po_0p35 l=9.5
+XRload_m1 amp_m load_m1 vss sky130_fd_pr__res_high_po_0p35 l=9.5
+XRload_m2 load_m1 load_m2 vss sky130_fd_pr__res_high_po_0p35 l=9.5
+XRload_m3 load_m2 load_m3 vss sky130_fd_pr__res_high_po_0p35 l=9.5
+XRload_m4 load_m3 vss vss sky130_fd_pr__res_high_po_0p35 l=9.5
 
 * strobe buffer
 * tapered so the strobe pin sees a minimum gate, reset drives the tail and four reset switches
