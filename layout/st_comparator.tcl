@@ -276,7 +276,7 @@ foreach line {enable strobe} device {EN_N1 ST_N1} {
     pin $line $line [dict get $lower1 $line] [get $device cx] 0.2
 }
 pin comp comp [dict get $upper2 comp] [expr {[get OUT_P x2] + 0.8}] 0.2
-tracks
+tracklines
 
 gds write $out/st_comparator.gds
 save $out/st_comparator
