@@ -47,7 +47,7 @@ set right [expr {[get RB3 x2] + 2.0}]
 set row1top [expr {max([get M y2], [get RB0 y2])}]
 
 # Channel between the rows
-set y [channel [expr {$row1top + 1.5}] {vss1 gate din dout inject_b inject_on iref vdd1}]
+set y [channel [expr {$row1top + 1.5}] {gate din dout iref vss1 inject_b inject_on vdd1}]
 set row2 [expr {$y + 2.0}]
 
 # mirror to the channel, away from the second row's devices
