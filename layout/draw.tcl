@@ -420,7 +420,7 @@ proc lift {x y net {width 0.6}} {
 proc rise {x y net {width 0.6}} {lift $x $y $net $width; riser $x $y $net $width}
 proc rise2 {x y net {width 0.6}} {lift $x $y $net $width; drop $x $y $net $width}
 proc rise1 {x y net {width 0.6}} {lift $x $y $net $width; drop1 $x $y $net $width}
-proc crossings {} {
+proc clashes {} {
     set count [llength $::lifts]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $::lifts $i] net x1 x2 y1 y2

@@ -170,7 +170,7 @@ via via1 $xin $yin
 vwire metal2 $xin $yin $topedge 0.3
 label_on in metal2 $xin [expr {$topedge - 0.2}]
 
-crossings
+clashes
 
 # pins: iref at the left edge, the supplies at the right
 lappend reach(iref) 0.5

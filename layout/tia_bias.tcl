@@ -318,7 +318,7 @@ foreach comb [lrange $combs 1 end] {
 }
 rise $xlane [expr {[lindex $combs end 1] + 12.0}] vss2
 
-crossings
+clashes
 
 # supplies joined at the left edge; pins on the rails there
 lane 2.0 {vss1 vss2} 3.0
