@@ -1,5 +1,5 @@
 TIA input capacitance and bandwidth against the relief expressions
-.options num_threads=1
+.options num_threads=1 klu
 .param cf0=0 cf1=0 cf2=0 cf3=0
 .csparam supply = {vdd}
 .include benches/fixture.spice
@@ -14,6 +14,8 @@ vunit unit 0 dc 0 ac 0
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
+save v(in) v(out) v(xafe.xfront.xcore.x) v(xafe.xfront.xcore.b) v(xafe.xfront.xcore.a) i(vunit)
+
 * bench photodiode, as fixture.spice draws it
 let rs = 100
 let cd = 8p
@@ -135,10 +137,13 @@ let rf = midband * (1 + loopgain) / loopgain
 *   Z(s) = L(s) / (Yin (1 + s Rs Cd) + s Cd)
 * C0 is Cp less the photodiode's 8 pF behind its 100 Ohm, and less the
 * negative capacitance that the forward path's lag gives at 5 MHz, where Cp
-* was read. The -3 dB point is found on a grid of its own.
+* was read. The -3 dB point is found on a grid of its own, from one sweep whose
+* circuit values are not used, only its frequencies.
+setplot $constants
+ac dec 200 1e5 1e9
+set grid = $curplot
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  setplot $constants
-  ac dec 200 1e5 1e9
+  setplot $grid
   let s = j(2 * pi * frequency)
   let stageb = {$results}.inputgain[$code] * {$results}.cascodegain[$code] / (1 + s / (2 * pi * {$results}.inputpole[$code])) / (1 + s / (2 * pi * {$results}.cascodepole[$code]))
   let lofs = stageb * {$results}.buffergain[$code] / (1 + s / (2 * pi * {$results}.bufferpole[$code]))

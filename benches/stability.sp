@@ -1,5 +1,5 @@
 TIA loop gain at the core's gate by Tian's method, every Cf code
-.options num_threads=1
+.options num_threads=1 klu
 .param cf0=0 cf1=0 cf2=0 cf3=0
 .csparam supply = {vdd}
 .include benches/fixture.spice
@@ -15,6 +15,7 @@ vprobe in gate dc 0 ac 1
 iinject 0 gate dc 0 ac 0
 
 .control
+save v(in) v(gate) i(vprobe)
 set filetype=ascii
 set appendwrite
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -30,13 +31,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * voltage injection
   alter vprobe acmag = 1
   alter iinject acmag = 0
-  ac dec 40 1e5 5e9
+  ac dec 20 1e5 5e9
   write stability_voltage.raw v(in) v(gate)
 
   * current injection
   alter vprobe acmag = 0
   alter iinject acmag = 1
-  ac dec 40 1e5 5e9
+  ac dec 20 1e5 5e9
   write stability_current.raw i(vprobe)
 end
 .endc

@@ -1,5 +1,5 @@
 TIA whole front end with the sequencer in the loop
-.options num_threads=1
+.options num_threads=1 klu
 .param cf0=0 cf1=0 cf2=0 cf3=1
 .csparam supply = {vdd}
 .include benches/fixture.spice
@@ -9,8 +9,13 @@ TIA whole front end with the sequencer in the loop
 vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clksrc clk 50
 
-* test enable through 1 kOhm: idle, self-test, then normal operation
-vtest testsrc 0 pwl(0 0 1200n 0 1200.5n {vdd} 2400n {vdd} 2400.5n 0)
+* Test enable through 1 kOhm: idle, self-test, then normal operation. A
+* mismatch sample raises it after 200 ns instead of 1200 ns, on the same clock
+* phase, because its run starts settled and only needs the self-test.
+.param test_start = {1200n - 1000n * MC_MM_SWITCH}
+.csparam sampled = {MC_MM_SWITCH}
+.csparam test_start = {test_start}
+vtest testsrc 0 pwl(0 0 {test_start} 0 {test_start + 0.5n} {vdd} {test_start + 1200n} {vdd} {test_start + 1200.5n} 0)
 rtest testsrc test_en 1k
 
 * photocurrent: a 2 uA step, then a 16-bit window of PRBS7 (x^7 + x^6 + 1, seed all ones, from bit 18) at 10 uA
@@ -20,18 +25,28 @@ xip vdd 0 in out clk irefpin thrcom thrlo thrhi test_en cf0 cf1 cf2 cf3 pass tia
 cpass pass 0 5f
 
 .control
-save v(vdd) v(out) v(in) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.x) v(xip.xafe.xfront.xcore.b) i(vdd)
-+ v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
-tran 0.1n 3.6u 0 0.5n
+* A mismatch sample runs the self-test alone and stops once pass is read. Every
+* least level below falls inside the self-test, so its run holds them all.
+let pass_at = test_start + 1100n
+if sampled > 0.5
+  save v(vdd) v(out) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.x) v(xip.xafe.xfront.xcore.b)
+  + v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
+  let stop_at = pass_at + 10n
+  tran 0.1n $&stop_at 0 2n
+else
+  save v(vdd) v(out) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.x) v(xip.xafe.xfront.xcore.b) i(vdd)
+  + v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
+  tran 0.1n 3.6u 0 2n
 
-* Waveforms for the datasheet's plot, into the run's folder. They are written
-* here because the let of pass below replaces the pass node's vector.
-set filetype=ascii
-write top.raw v(out) v(xip.inject) v(pass)
+  * Waveforms for the datasheet's plot, into the run's folder. They are written
+  * here because the let of pass below replaces the pass node's vector.
+  set filetype=ascii
+  write top.raw v(out) v(xip.inject) v(pass)
 
-* idle supply current with the clock running
-meas tran idle avg i(vdd) from=200n to=1200n
-let idd_ma = -idle * 1000
+  * idle supply current with the clock running
+  meas tran idle avg i(vdd) from=200n to=1200n
+  let idd_ma = -idle * 1000
+end
 
 * self-test step, dark level just before inject and settled level at the end of its window
 meas tran injectrise when v(xip.inject)=0.9 rise=1
@@ -59,44 +74,48 @@ let far_out_min_mv = faroutleast * 1000
 let far_thr_min_mv = farthrleast * 1000
 
 * pass bit once the sequence is done
-meas tran passlevel find v(pass) at=2300n
+meas tran passlevel find v(pass) at=$&pass_at
 let halfsupply = supply / 2
 let pass = (passlevel gt halfsupply)
 
-* photodiode-path transimpedance from the 2 uA step
-meas tran base find v(out) at=2650n
-meas tran top find v(out) at=3150n
-let zt = (top - base) / 2u
-let match_pct = 100 * abs(step / 30u / zt - 1)
-
-* pattern recovered at each bit centre against the half level, after the response's delay
-meas tran floor find v(out) at=3390n
-let half = floor + 5u * zt
-meas tran arrival when v(out)=$&half rise=1 from=3400n
-let delay = arrival - 3410n
-compose bits values 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1
-let errors = 0
-let index = 0
-while index < 16
-  let centre = 3400n + (index + 0.5) * 10n + delay
-  meas tran sample find v(out) at=$&centre
-  let decided = (sample gt half)
-  let errors = errors + abs(decided - bits[index])
-  let index = index + 1
-end
-let job = pass * (errors eq 0)
-
-echo "dark level $&dark V, lifted level $&lifted V, test step $&step V, 2 uA response $&zt Ohm, pattern delay $&delay s, bit errors $&errors"
-echo "idd_ma = $&idd_ma"
 echo "step_mv = $&step_mv"
-echo "match_pct = $&match_pct"
 echo "pass = $&pass"
-echo "job = $&job"
 echo "bleed_vsd_min_mv = $&bleed_vsd_min_mv"
 echo "rl_headroom_min_mv = $&rl_headroom_min_mv"
 echo "inp_min_mv = $&inp_min_mv"
 echo "inm_min_mv = $&inm_min_mv"
 echo "far_out_min_mv = $&far_out_min_mv"
 echo "far_thr_min_mv = $&far_thr_min_mv"
+
+* the rest of the run, without mismatch
+if sampled < 0.5
+  * photodiode-path transimpedance from the 2 uA step
+  meas tran base find v(out) at=2650n
+  meas tran top find v(out) at=3150n
+  let zt = (top - base) / 2u
+  let match_pct = 100 * abs(step / 30u / zt - 1)
+
+  * pattern recovered at each bit centre against the half level, after the response's delay
+  meas tran floor find v(out) at=3390n
+  let half = floor + 5u * zt
+  meas tran arrival when v(out)=$&half rise=1 from=3400n
+  let delay = arrival - 3410n
+  compose bits values 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1
+  let errors = 0
+  let index = 0
+  while index < 16
+    let centre = 3400n + (index + 0.5) * 10n + delay
+    meas tran sample find v(out) at=$&centre
+    let decided = (sample gt half)
+    let errors = errors + abs(decided - bits[index])
+    let index = index + 1
+  end
+  let job = pass * (errors eq 0)
+
+  echo "dark level $&dark V, lifted level $&lifted V, test step $&step V, 2 uA response $&zt Ohm, pattern delay $&delay s, bit errors $&errors"
+  echo "idd_ma = $&idd_ma"
+  echo "match_pct = $&match_pct"
+  echo "job = $&job"
+end
 .endc
 .end
