@@ -58,6 +58,9 @@ let idd_ua = i(Vidd)[last] * 1e6
 let ncas_v = v(ncas)[last]
 echo "bias settled (uA, V): pbias unit $&punit_ua, nbias unit $&nunit_ua, ncas $&ncas_v, supply $&idd_ua"
 echo "iref_ua = $&iref_ua"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

@@ -89,6 +89,9 @@ meas tran rise_delay trig v(strobe_drive) val=$&half rise=2 targ v(comp) val=$&h
 meas tran fall_delay trig v(strobe_drive) val=$&half rise=3 targ v(comp) val=$&half td=250n fall=1
 let decide = 1e9 * max(rise_delay, fall_delay)
 echo "decide_ns = $&decide"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

@@ -156,5 +156,8 @@ echo "edge_hi_mv = $&edge_hi_mv"
 echo "edge_lo_error_mv = $&error_lo"
 echo "edge_hi_error_mv = $&error_hi"
 echo "edge_error_mv = $&edge_error_mv"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 .end

@@ -63,6 +63,9 @@ if settle_at < 100n
 end
 let settle_ns = 1e9 * settle_at - 100
 echo "inject_settle_ns = $&settle_ns"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

@@ -33,6 +33,9 @@ let high_ua = 1e6 * sunk[20]
 echo "step at 0.45 and 0.65 V (uA): $&low_ua, $&high_ua"
 let worst = vecmax(error)
 echo "inject_error_pct = $&worst"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

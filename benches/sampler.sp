@@ -57,6 +57,9 @@ let worst = max(abs(error_lo), abs(error_hi))
 echo "sampler_error_lo_mv = $&error_lo"
 echo "sampler_error_hi_mv = $&error_hi"
 echo "sampler_error_mv = $&worst"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

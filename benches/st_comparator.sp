@@ -57,6 +57,9 @@ if high > 29m | low < -29m
 end
 let offset = 1e3 * (low + high) / 2
 echo "offset_mv = $&offset"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

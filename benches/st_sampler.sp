@@ -67,6 +67,9 @@ echo "sampler_error_lo_mv = $&error_lo"
 echo "sampler_error_hi_mv = $&error_hi"
 echo "sampler_error_mv = $&worst"
 echo "error_at_out_mv = $&at_out"
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 
 .end

@@ -40,5 +40,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac dec 20 1e5 5e9
   write stability_current.raw i(vprobe)
 end
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 .end

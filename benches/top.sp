@@ -117,5 +117,8 @@ if sampled < 0.5
   echo "match_pct = $&match_pct"
   echo "job = $&job"
 end
+
+* CPU time of the run
+shell sh $ROOT/meas/cpu.sh
 .endc
 .end

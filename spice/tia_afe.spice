@@ -9,15 +9,6 @@ XBIAS vdd vss pbias nbias ncas tia_bias
 XINJECT vdd vss iref in inject st_inject
 XSAMPLER vdd vss out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm st_sampler
 XCOMP vdd vss inp inm strobe inject comp st_comparator
-
-* estimated wire loads between the blocks
-CWIN in vss 40f
-CWOUT out vss 40f
-CWPBIAS pbias vss 30f
-CWNBIAS nbias vss 30f
-CWNCAS ncas vss 20f
-CWINP inp vss 10f
-CWINM inm vss 10f
 .ends tia_frontend
 
 .subckt tia_afe vdd vss in out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp
