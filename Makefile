@@ -78,7 +78,7 @@ crossings: $(COSIM_SO) $(LAYOUTS)
 	grep -hE '^row ' build/crossings/once.log build/crossings/stability.log
 	{ cat build/crossings/once/spec/values.csv; \
 	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
-	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{core and blocks extracted}" \
+	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{all blocks extracted}" \
 	    signoff/tia.limits.toml signoff/tia.toml
 	tclsh doc/stamp.tcl doc/crossings.md crossings $$(git rev-parse --short HEAD) \
 	    $$(git diff --quiet HEAD && echo 0 || echo 1)
@@ -94,10 +94,12 @@ KEY_ENTRIES := {transimpedance {Transimpedance before trim (code 8)}} \
     {figure:tia_core.area_um2 {Area of the core} um2}
 
 # what each row ran on, where it is not the front end with its core extracted
-TIA_NETLISTS := {core extracted} {model_agreement=model against the core extracted} \
+TIA_NETLISTS := {all blocks extracted} {model_agreement=model against the extracted blocks} \
     {eye=model} {logic_bench=RTL with the model} {logic_reset=RTL with the model} \
     {flow_setup=sequencer placed and routed} {flow_hold=sequencer placed and routed} \
     {flow_violations=sequencer placed and routed}
+
+BLOCKS := tia_core tia_bias st_inject st_sampler st_comparator
 
 # the results tables of the README and the datasheet, from the values and
 # trim logs of the last signoff run of each configuration
@@ -105,8 +107,10 @@ results:
 	for file in README.md doc/datasheet.md; do \
 	    tclsh doc/results.tcl build/signoff/tia/spec/values.csv tia $$file \
 	        "$(TIA_NETLISTS)" signoff/tia.limits.toml signoff/tia.toml || exit 1; \
-	    tclsh doc/results.tcl build/signoff/tia_core/spec/values.csv tia_core $$file \
-	        "{core extracted}" signoff/tia_core.toml || exit 1; \
+	    for block in $(BLOCKS); do \
+	        tclsh doc/results.tcl build/signoff/$$block/spec/values.csv $$block $$file \
+	            "{extracted}" signoff/$$block.toml || exit 1; \
+	    done; \
 	done
 	for file in README.md doc/datasheet.md; do \
 	    tclsh doc/keys.tcl $$file tia build/signoff/tia/spec/values.csv \

@@ -292,3 +292,67 @@ moves a row of the specification.
      - The table follows the RTL, and the logic bench checks pass against it
        in every cycle.
      - logic_bench.
+
+Findings while drawing the rest of the front end
+------------------------------------------------
+
+These came from reading the drawn core, its benches and CI's cost again
+before the bias block, the test mirror, the sampler and the comparator were
+drawn. The figures are from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - CI took 277 CPU minutes on a clean clone, which is about 139 minutes
+       of wall time on a machine of two cores, past CI's 120. Most of it was
+       the edges bench (14 bisection transients a sample) and the top bench
+       (45 transients of 3.6 us), each with a 0.5 ns time step that bound
+       every transient.
+     - serious for landing
+     - Each edges transient decides both edges, from a bracket of 10 mV
+       about each threshold on the old search's 0.625 mV grid, with the
+       old wide search kept as a fallback. A mismatch sample of the top
+       bench runs the self-test alone. The relief bench builds its formula's
+       frequency grid once, the stability sweep takes 20 points a decade,
+       and the transients take a 2 to 4 ns maximum step. Old and new
+       figures agree within the old methods' resolution at tt and ss_cold.
+     - .ci/run prints its CPU time; the README's table of CPU by bench.
+   * - G2
+     - Stage B's RL current return (b, the level shift, the replica, the
+       copy mirror, XMRET, x, the cascode and back to b) is a loop of its
+       own, and no bench showed its gain. Worked by hand it is positive
+       feedback of gain near +1 while the input is held, because the copy
+       returns exactly RL's change of current.
+     - major until measured
+     - The outer loop pins b, so inside it the return's gain falls to about
+       -33 dB. The return bench cuts the loop at XMRET's gate, in the
+       schematic and in the extracted core alike, and holds the gain's peak
+       at least 20 dB below unity at every frequency, so that the loop can
+       neither oscillate nor move the outer loop's gain by more than a
+       tenth.
+     - return_loop at five corners.
+   * - G3
+     - The flow bench read a route report with no antenna count as zero
+       antenna nets.
+     - minor
+     - A missing count fails the bench.
+     - The flow's tests; flow_violations.
+   * - G4
+     - The top bench probed stage B's node x by its extracted name, so it
+       failed on the schematic.
+     - minor
+     - x is a net of the core, named alike in both netlists.
+     - top with and without ``--schematic``.
+   * - G5
+     - The Cf bank's switches and inverters carried no reasons for their
+       sizes, and doc/crossings.md did not name the commit of its run.
+     - minor
+     - Both added. make crossings stamps its commit.
+     - The bank's netlist; doc/crossings.md.

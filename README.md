@@ -33,7 +33,7 @@ Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are 
 
 ## Results
 
-The core (stages A and B, the buffer, Rf and the Cf bank) is drawn in layout/tia_core.tcl and simulated as extracted from its layout, with its wiring capacitance. The bias block, the test mirror, the sampler and the comparator are schematics with estimated wire loads. Each table below is written by doc/results.tcl from the values of the signoff run that it names. A corner's column holds the worst of its mismatch samples where the row has them, and Worst is the value nearest the limit.
+Every analog block is drawn and simulated as extracted from its own layout, with its wiring capacitance: the core (stages A and B, the buffer, Rf and the Cf bank) by layout/tia_core.tcl, and the bias block, the test mirror, the sampler and the comparator by layout/tia_bias.tcl, st_inject.tcl, st_sampler.tcl and st_comparator.tcl. The analog top that joins them is not drawn yet, so the short straps between the blocks are in no simulation (signoff/pending). Each table below is written by doc/results.tcl from the values of the signoff run that it names. A corner's column holds the worst of its mismatch samples where the row has them, and Worst is the value nearest the limit.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -79,6 +79,31 @@ The core alone, with the bias block, the bench photodiode and the limiting ampli
 | core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
 <!-- results of tia_core: end -->
 
+Each of the other drawn blocks alone, from its own configuration in the same run. Each run also holds the block's layout to zero DRC errors and an LVS match.
+
+| Block | Configuration | Row | What it holds |
+|---|---|---|---|
+| Bias | signoff/tia_bias.toml | bias_reference | the reference's copy on pbias, with the core's gate load on the filtered lines |
+| Test mirror | signoff/st_inject.toml | inject_step | the step over 3 iref with in over its dark range, 16 mismatch samples |
+| Sampler | signoff/st_sampler.toml | sampler_edge_error | the held error at each strobe, referred to out, with the comparator's input load |
+| Comparator | signoff/st_comparator.toml | comparator_offset | the input offset, mean and 3 sigma of 8 mismatch samples |
+
+<!-- results of tia_bias: begin (written by doc/results.tcl) -->
+<!-- results of tia_bias: end -->
+
+<!-- results of st_inject: begin (written by doc/results.tcl) -->
+<!-- results of st_inject: end -->
+
+<!-- results of st_sampler: begin (written by doc/results.tcl) -->
+<!-- results of st_sampler: end -->
+
+<!-- results of st_comparator: begin (written by doc/results.tcl) -->
+<!-- results of st_comparator: end -->
+
+![Core layout](doc/plots/layout.png)
+
+![Bias block](doc/plots/layout_tia_bias.png) ![Test mirror](doc/plots/layout_st_inject.png) ![Sampler](doc/plots/layout_st_sampler.png) ![Comparator](doc/plots/layout_st_comparator.png)
+
 Rows that are missed, and the parts not built yet, stand in [signoff/pending](signoff/pending) with their reasons. The crossings of the ranges that the corners leave out are recorded in [doc/crossings.md](doc/crossings.md).
 
 ## Commands
@@ -97,6 +122,13 @@ Longer runs are make targets of their own, and their results are recorded where 
 | make results | the tables of this README and the datasheet, from the last `make test` | README.md, doc/datasheet.md |
 | make characterise | supply gain, linear range and overload recovery at each corner's trimmed code | doc/datasheet.md |
 | make plots | the datasheet's plots | doc/plots/ |
+
+## CI
+
+`.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl). The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
+
+<!-- cpu of ci: begin (written by doc/cputime.tcl) -->
+<!-- cpu of ci: end -->
 
 ## Tools
 

@@ -88,6 +88,21 @@ The core alone, from `signoff run signoff/tia_core.toml` in the same run:
 | core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
 <!-- results of tia_core: end -->
 
+Each of the other drawn blocks alone, from its own configuration in the same run:
+
+<!-- results of tia_bias: begin (written by doc/results.tcl) -->
+<!-- results of tia_bias: end -->
+
+<!-- results of st_inject: begin (written by doc/results.tcl) -->
+<!-- results of st_inject: end -->
+
+<!-- results of st_sampler: begin (written by doc/results.tcl) -->
+<!-- results of st_sampler: end -->
+
+<!-- results of st_comparator: begin (written by doc/results.tcl) -->
+<!-- results of st_comparator: end -->
+
+
 The plots in this datasheet are drawn by `make plots` from the runs that doc/plots/README.md names.
 
 ![Transimpedance at each corner's trimmed code](plots/response.png)
@@ -170,6 +185,19 @@ The eye row is the model's 127-bit PRBS7 eye at 100 Mb/s and 2 uA peak, with the
 
 ## Layout
 
-The core (stages A and B, the buffer, Rf and the Cf bank) is drawn by layout/tia_core.tcl from the kit's device generators. The input, stage B's input device and Rf sit at the left edge with the bank's top plates next to them, and stage A and the buffer to the right. The bank's units are placed common-centroid with dummies. The bias block, the test mirror, the sampler and the comparator are schematics with estimated wire loads.
+Every analog block is drawn by its own Magic script from the kit's device generators, sharing the drawing helpers of layout/draw.tcl, and is simulated as extracted from its layout. The analog top that places them is not drawn yet.
+
+The core (stages A and B, the buffer, Rf and the Cf bank) is drawn by layout/tia_core.tcl. The input, stage B's input device and Rf sit at the left edge with the bank's top plates next to them, and stage A and the buffer to the right. The bank's units are placed common-centroid with dummies.
+
+| Block | Script | What is matched |
+|---|---|---|
+| Bias | layout/tia_bias.tcl | XN2 drawn as eight units of XN1's size in one row about XN1 (common centroid, 1:8) with dummies; the PMOS mirror units interdigitated in one row with dummies; the gm resistor's three units in stage B's load poly and orientation, side by side between dummy ends |
+| Test mirror | layout/st_inject.tcl | the input branch's fingers at the centre of the three output units' (common centroid, 1:3) with dummies at both ends, and the cascodes likewise |
+| Sampler | layout/st_sampler.tcl | C1 and C2 as four 5 um units each on a checkerboard inside a ring of dummy units (common centroid); the reset switches and the far-plate paths drawn as mirror images |
+| Comparator | layout/st_comparator.tcl | the preamplifier pair as one row of fingers in the order p m m p p m m p with dummy ends, its two loads as one row of resistor units in the same order; the StrongARM pair, the cross-coupled devices and the latch mirrored about one axis |
+
+Pins sit on the edges that face their neighbours: the bias block's pbias, nbias and ncas face the core's, the mirror's in faces the core's input, and the sampler's and comparator's control inputs and comp are on their bottom edges, toward the sequencer.
 
 ![Core layout](plots/layout.png)
+
+![Bias block](plots/layout_tia_bias.png) ![Test mirror](plots/layout_st_inject.png) ![Sampler](plots/layout_st_sampler.png) ![Comparator](plots/layout_st_comparator.png)

@@ -139,3 +139,39 @@ Fix: the receiver deck has no default for code, so a run without `--at code=N` f
 Seen in the first self-test plot from the top bench: pass never rose, although the bench printed pass = 1.
 Cause: the top bench's `let pass = ...` replaces the pass vector with one value, and the waveform file was written after it.
 Fix: the top bench writes out, inject and pass right after the transient, and the plot generator refuses a waveform cut to one value.
+
+## The extracted test mirror settled in 35 ns
+
+Seen in the mirror's step bench on its first extracted layout: the test current settled in 34.6 ns against 4.1 ns on the schematic.
+Cause: the inject_on rail ran beside the iref rail with 8.3 fF between them. Each edge of inject kicked the cascode bias, and through Rb that reached the mirror's gate, which carries about 5 pF.
+Fix: a vss rail runs between the bias rails and the inject rails. The coupling fell to 0.7 fF and the step settles in 6.5 ns.
+
+## Bias devices reached their nets only through the substrate
+
+Seen in the bias block's first LVS.
+Cause: a strap to a device's ring stopped at the edge of its box and missed the ring's metal1 by 0.025 um. Where abutted rings had different heights, contacts also came too close.
+Fix: ring straps run 0.3 um into the device, and the resistor beside the gm resistor is placed apart with its own tie.
+
+## Sampler capacitors too close
+
+Seen in the sampler's first DRC: the unit array broke the MIM spacing rules (capm.2b and capm.11), and the metal4 and metal5 above the plates broke their wide-metal spacing.
+Cause: the array was laid on the pitch of the core's 2 um units, which is too tight for 5 um units and their via4 pads.
+Fix: the outer column pitch is 6.7 um with a 4.2 um channel in the middle, the row pitch 7.5 um, and the metal5 bars 3.4 um apart.
+
+## The comparator's tail shorted to vdd
+
+Seen in the comparator's first LVS.
+Cause: for nf=2 at l=0.15 the kit's generator puts the second gate contact above the fingers even when asked for none there, so the gate bar below shorted the tail device's gate and drain.
+Fix: the tail is one finger, and the row helper now stops with an error on any gate contact above the fingers.
+
+## The comparator's preamplifier dummies were kept by LVS
+
+Seen in the comparator's LVS, which counted the pair's end fingers as a device.
+Cause: the dummies had their gates on vdd and their diffusion on pre_tail, so they were not shorted devices.
+Fix: each dummy's gate, source and drain are all on pre_tail.
+
+## 6 mV of systematic offset in the extracted comparator
+
+Seen in the comparator's offset bench on its first extracted layout: 6.1 mV where the schematic gives none.
+Cause: the latch nodes had unequal wiring (about 20 um of latch gate track against 12 um), and latch_m ran beside reset and q where latch_p did not.
+Fix: the NOR latch is mirrored about the comparator's axis, the latch tracks sit at shared heights and vss tracks shield them. The offset fell to -0.47 mV, inside the search's step.
