@@ -584,3 +584,30 @@ proc pin {name net ytrack x y} {
     reach $net $ytrack $x
     label_on $name metal3 $x $y
 }
+
+# top of a row of parts placed at y, from their generated extents
+proc height {y parts} {
+    set top $y
+    foreach part $parts {
+        lassign [footprint [lindex $part 1] {*}[lindex $part 2] topc 0 viag[lindex $part 7] 100] w h
+        set top [expr {max($top, $y + $h)}]
+    }
+    return $top
+}
+
+# Parts of a row mirrored about an axis: the right-hand list placed from
+# start outwards, and the left-hand list at the mirror images of the first
+# of those centres
+proc mirrored {axis start right left} {
+    set models {}
+    foreach {name model size nets gate ring side} $right {lappend models $model $size}
+    set centres [lineup $start $models]
+    set parts {}
+    foreach {name model size nets gate ring side} $right cx $centres {
+        lappend parts [list $name $model $size $cx $nets $gate $ring $side]
+    }
+    foreach {name model size nets gate ring side} $left cx [lrange $centres 0 [expr {[llength $left] / 7 - 1}]] {
+        lappend parts [list $name $model $size [expr {2 * $axis - $cx}] $nets $gate $ring $side]
+    }
+    return $parts
+}

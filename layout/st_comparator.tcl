@@ -15,14 +15,6 @@ proc centred {x parts} {
     }
     return $placed
 }
-proc height {y parts} {
-    set top $y
-    foreach part $parts {
-        lassign [footprint [lindex $part 1] {*}[lindex $part 2] topc 0 viag[lindex $part 7] 100] w h
-        set top [expr {max($top, $y + $h)}]
-    }
-    return $top
-}
 
 # Enable and strobe buffers
 lassign [trackset 1.0 {enable strobe enable_b strobe_b strobe_buf}] lower1 y
@@ -59,19 +51,6 @@ set left {
     Q_P1 pfet_01v8 {w 1 l 0.15 nf 1} {vdd q_stack} latch_p vdd l
     Q_N2 nfet_01v8 {w 0.42 l 0.15 nf 1} {vss q} q_b vss l
     Q_P2 pfet_01v8 {w 1 l 0.15 nf 1} {q q_stack} q_b vdd l
-}
-proc mirrored {axis start right left} {
-    set models {}
-    foreach {name model size nets gate ring side} $right {lappend models $model $size}
-    set centres [lineup $start $models]
-    set parts {}
-    foreach {name model size nets gate ring side} $right cx $centres {
-        lappend parts [list $name $model $size $cx $nets $gate $ring $side]
-    }
-    foreach {name model size nets gate ring side} $left cx [lrange $centres 0 [expr {[llength $left] / 7 - 1}]] {
-        lappend parts [list $name $model $size [expr {2 * $axis - $cx}] $nets $gate $ring $side]
-    }
-    return $parts
 }
 set parts2 [mirrored $axis [expr {$axis + 0.75}] $right $left]
 lassign [trackset [expr {[height $row2 $parts2] + 0.8}] {vss vdd q q_b {q_stack qb_stack} comp}] upper2 y

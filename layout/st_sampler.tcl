@@ -87,21 +87,8 @@ set left {
     OUT_P pfet_01v8_lvt {w 1 l 0.35 nf 1} {out far_out} connect_b vdd l
     OUT_N nfet_01v8_lvt {w 1 l 0.15 nf 1} {out far_out} connect vss l
 }
-set models {}
-foreach {name model size nets gate ring side} $right {lappend models $model $size}
-set centres [lineup [expr {$axis + 1.0}] $models]
-set parts3 {}
-foreach {name model size nets gate ring side} $right cx $centres {
-    lappend parts3 [list $name $model $size $cx $nets $gate $ring $side]
-}
-foreach {name model size nets gate ring side} $left cx [lrange $centres 0 3] {
-    lappend parts3 [list $name $model $size [expr {2 * $axis - $cx}] $nets $gate $ring $side]
-}
-set top3 $row3
-foreach part $parts3 {
-    lassign [footprint [lindex $part 1] {*}[lindex $part 2] topc 0 viag[lindex $part 7] 100] w h
-    set top3 [expr {max($top3, $row3 + $h)}]
-}
+set parts3 [mirrored $axis [expr {$axis + 1.0}] $right $left]
+set top3 [height $row3 $parts3]
 lassign [trackset [expr {$top3 + 0.8}] {{far_out far_thr} {inp inm} thr_com out thr_lo thr_hi vss vdd}] upper3 y
 slice $row3 $parts3 $upper3 $lower3
 
