@@ -301,7 +301,7 @@ proc plots::layout {picture png} {
     set dx [expr {($right - $left) / $width}]
     set dy [expr {($top - $bottom) / $height}]
     plots::draw layout "" [string cat \
-        "set title 'Layout of $cell as drawn, the source of the extracted core'\n" \
+        "set title 'Layout of $cell as drawn, the source of its extracted netlist'\n" \
         "unset grid\n" \
         "set size ratio -1\n" \
         "set xrange \[$left:$right\]\n" \

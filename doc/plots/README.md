@@ -8,6 +8,7 @@ Every PNG file here is written by `make plots` (doc/plots.tcl with gnuplot, and 
 | noise.png | core extracted | plots-response | the same trim runs |
 | selftest.png | core extracted | plots-selftest | `signoff sim signoff/tia.toml top --corner tt --samples 0 --out build/plots/top` |
 | layout.png | drawn layout | plots-layout | build/layout/tia_core.gds from `make layout` |
+| layout_tia_bias.png, layout_st_inject.png, layout_st_sampler.png, layout_st_comparator.png | drawn layout | plots-layout | build/layout/CELL.gds of each block from `make layout` |
 | eye.png | behavioural model | plots-eye | `signoff sim signoff/tia.toml model --corner tt --out build/plots/model` |
 
 The transimpedance and noise plots show each corner at the Cf code that its trim run chose (the `cf_code` line of its log). The gnuplot data and commands behind each plot are left in build/plots/gnuplot/.
