@@ -124,7 +124,8 @@ foreach line [lrange $lines 1 end] {
     if {![string is double -strict $value]} {
         fail "row $row at $where has no number: $value"
     }
-    set corner [lindex $where 0]
+    # the corner ends at the first space or comma ("tt sample 1", "tt, 3sigma of 8 samples")
+    regexp {^[^ ,]+} $where corner
     if {$corner ni $corners} {
         lappend corners $corner
     }

@@ -100,3 +100,11 @@ test results-unmeasured-row {
     expect_equal [lindex [row_of $text gain] end] "not measured"
     expect_equal [lindex [row_of $text margin] end] met
 }
+
+test results-statistic-rows {
+    set values [file join $scratch statistic.csv]
+    write_file $values "row,where,value,unit,netlist\nerror,\"tt, 3sigma of 8 samples\",1.5,%,layout\nerror,\"tt, 3sigma of 8 samples\",3.5,%,layout\nerror,\"slow, 3sigma of 8 samples\",4.0,%,layout\n"
+    set text [table_for $values]
+    expect_equal [string match "*| Row | Limit | tt | slow | Worst |*" $text] 1 "corner names without the statistic"
+    expect_equal [lrange [row_of $text error] 2 4] {3.5 4 4} "each corner's bounds of the statistic"
+}

@@ -18,15 +18,15 @@ The input capacitance is too large for a plain shunt-feedback stage to reach 35 
 
 ## Key parameters
 
-Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are over the five corners of the results below, with the core extracted from its layout.
+Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are over the five corners of the results below, with every block extracted from its own layout.
 
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
 | Parameter | Least | Typical (tt) | Greatest | Unit |
 |---|---|---|---|---|
-| Transimpedance before trim (code 8) | 8.75 | 9.892 | 11.66 | kOhm |
-| Bandwidth at the trimmed code | 40.12 | 42.12 | 45.37 | MHz |
-| Peaking at the trimmed code | 0.008 | 0.026 | 0.046 | dB |
-| Input noise, 1 kHz to 35 MHz | 11.95 | 13.22 | 14.6 | nA |
+| Transimpedance before trim (code 8) | 8.751 | 9.892 | 11.66 | kOhm |
+| Bandwidth at the trimmed code | 40.18 | 42.46 | 45.9 | MHz |
+| Peaking at the trimmed code | 0.007 | 0.025 | 0.045 | dB |
+| Input noise, 1 kHz to 35 MHz | 11.93 | 13.2 | 14.57 | nA |
 | Supply current |  | 5.082 |  | mA |
 | Area of the core | | 54348 | | um2 |
 <!-- keys of tia: end -->
@@ -43,32 +43,33 @@ Every analog block is drawn and simulated as extracted from its own layout, with
 | ff_hot_high | ff | 1.7 V | 85 C | high |
 | tt_cold_high | tt | 1.9 V | -20 C | high |
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 492ca8d:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 5bb37dc:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
-| bandwidth | at least 35.0 MHz | 42.12 | 40.12 | 45.37 | 40.15 | 43.45 | 40.12 | core extracted | met |
-| peaking | at most 1.5 dB | 0.026 | 0.012 | 0.046 | 0.008 | 0.009 | 0.046 | core extracted | met |
-| noise | at most 70.0 nA | 13.22 | 12.11 | 14.6 | 14.53 | 11.95 | 14.6 | core extracted | met |
-| phase_margin | at least 45.0 deg | 67.92 | 63.96 | 72.86 | 63.18 | 60.48 | 60.48 | core extracted | met |
-| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | core extracted | met |
-| selftest_match | at most 3.0 % | 0.5098 | 1.096 | 0.07832 | 0.7065 | 0.7392 | 1.096 | core extracted | met |
-| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
-| function_typical | at least 1.0 | 1 | | | | | 1 | core extracted | met |
-| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
-| startup | at least 5.0 uA | 19.06 | 12.95 | 28.45 | 21.17 | 14.35 | 12.95 | core extracted | met |
-| relief_cin | at least 0.0, at most 10.0 % | 2.991 | 3.07 | 2.659 | 3.55 | 4.766 | 4.766 | core extracted | met |
-| relief_bw | at least 0.0, at most 20.0 % | 3.467 | 3.31 | 4.985 | 5.163 | 5.882 | 5.882 | core extracted | met |
-| model_agreement | at least 0.0, at most 10.0 % | 1.179 | | | | | 1.179 | model against the core extracted | met |
-| eye | at least 70.0 % | 73.88 | | | | | 73.88 | model | met, stretch |
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | all blocks extracted | met |
+| bandwidth | at least 35.0 MHz | 42.46 | 40.18 | 45.9 | 40.64 | 43.81 | 40.18 | all blocks extracted | met |
+| peaking | at most 1.5 dB | 0.025 | 0.011 | 0.045 | 0.007 | 0.008 | 0.045 | all blocks extracted | met |
+| noise | at most 70.0 nA | 13.2 | 12.11 | 14.57 | 14.49 | 11.93 | 14.57 | all blocks extracted | met |
+| phase_margin | at least 45.0 deg | 67.06 | 62.89 | 72.27 | 62.33 | 59.28 | 59.28 | all blocks extracted | met |
+| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | all blocks extracted | met |
+| selftest_match | at most 3.0 % | 0.5765 | 1.173 | 0.01388 | 0.7626 | 0.8023 | 1.173 | all blocks extracted | met |
+| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
+| function_typical | at least 1.0 | 1 | | | | | 1 | all blocks extracted | met |
+| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
+| startup | at least 5.0 uA | 19.06 | 12.83 | 28.6 | 21.28 | 14.35 | 12.83 | all blocks extracted | met |
+| relief_cin | at least 0.0, at most 10.0 % | 3.03 | 3.066 | 2.702 | 3.648 | 4.865 | 4.865 | all blocks extracted | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.131 | 2.898 | 4.492 | 5.134 | 5.838 | 5.838 | all blocks extracted | met |
+| model_agreement | at least 0.0, at most 10.0 % | 0.852 | | | | | 0.852 | model against the extracted blocks | met |
+| eye | at least 70.0 % | 74.07 | | | | | 74.07 | model | met, stretch |
 | logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
 | flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
 | flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
-| selftest_edges | at most 20.0 mV | 5.22 | 5.254 | 4.604 | 4.258 | 4.524 | 5.254 | core extracted | met |
+| selftest_edges | at most 20.0 mV | 6.183 | 6.231 | 7.381 | 6.46 | 5.285 | 7.381 | all blocks extracted | met |
+| return_loop | at least 20.0 dB | 33.49 | 34.88 | 33.2 | 35.54 | 35.88 | 33.2 | all blocks extracted | met |
 <!-- results of tia: end -->
 
 The core alone, with the bias block, the bench photodiode and the limiting amplifier's load, from `signoff run signoff/tia_core.toml` in the same run. That run also holds the layout to zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match, and gives the core's area as 54348 um2 (about 200 by 270 um).
@@ -76,7 +77,7 @@ The core alone, with the bias block, the bench photodiode and the limiting ampli
 <!-- results of tia_core: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
+| core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.891 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | extracted | met |
 <!-- results of tia_core: end -->
 
 Each of the other drawn blocks alone, from its own configuration in the same run. Each run also holds the block's layout to zero DRC errors and an LVS match.
@@ -89,15 +90,27 @@ Each of the other drawn blocks alone, from its own configuration in the same run
 | Comparator | signoff/st_comparator.toml | comparator_offset | the input offset, mean and 3 sigma of 8 mismatch samples |
 
 <!-- results of tia_bias: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_reference | at least 11.6, at most 31.5 uA | 19.06 | 12.83 | 28.6 | 21.28 | 14.35 | 28.6 | extracted | met |
 <!-- results of tia_bias: end -->
 
 <!-- results of st_inject: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| inject_step | at most 1.0 % | 0.8038 | 0.8974 | 0.7087 | 0.713 | 0.8948 | 0.8974 | extracted | met |
 <!-- results of st_inject: end -->
 
 <!-- results of st_sampler: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| sampler_edge_error | at most 5.0 mV | 0.6073 | 0.5338 | 0.7332 | 0.591 | 0.5294 | 0.7332 | extracted | met |
 <!-- results of st_sampler: end -->
 
 <!-- results of st_comparator: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| comparator_offset | at least -30.0, at most 30.0 mV | -6.794 | -7.009 | -7.083 | -6.73 | -5.658 | -7.083 | extracted | met |
 <!-- results of st_comparator: end -->
 
 ![Core layout](doc/plots/layout.png)
@@ -128,6 +141,36 @@ Longer runs are make targets of their own, and their results are recorded where 
 `.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl). The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
 
 <!-- cpu of ci: begin (written by doc/cputime.tcl) -->
+| Configuration | Bench, fault or check | Runs | CPU (min) |
+|---|---|---|---|
+| st_comparator | comparator | 40 | 0.9 |
+| st_comparator | drc 4 s, lvs 1 s, pex 1 s (wall) | | |
+| st_inject | step | 80 | 0.3 |
+| st_inject | drc 3 s, lvs 1 s, pex 1 s (wall) | | |
+| st_sampler | sampler | 5 | 0.4 |
+| st_sampler | fault sampler_dummies_on_sample_b | 5 | 0.4 |
+| st_sampler | drc 3 s, lvs 1 s, pex 1 s (wall) | | |
+| tia | ac | 5 | 0.2 |
+| tia | edges | 40 | 16.6 |
+| tia | flow | 1 | 1.2 |
+| tia | logic | 1 | 0.5 |
+| tia | model | 1 | 1.0 |
+| tia | relief | 5 | 1.4 |
+| tia | return | 5 | 0.7 |
+| tia | stability | 80 | 19.1 |
+| tia | startup | 5 | 1.3 |
+| tia | top | 45 | 14.2 |
+| tia | trim | 5 | 1.4 |
+| tia | fault pass_high_early | 1 | 0.8 |
+| tia | fault stage_b_load_half_length | 5 | 1.7 |
+| tia | fault startup_no_kick | 5 | 1.4 |
+| tia_bias | bias | 5 | 0.1 |
+| tia_bias | drc 10 s, lvs 2 s, pex 2 s (wall) | | |
+| tia_core | core | 5 | 0.2 |
+| tia_core | fault bank_unit_wrong_bit | 0 | 0.0 |
+| tia_core | drc 14 s, lvs 8 s, pex 7 s (wall) | | |
+| all | builds, layout checks, extraction and signoff itself | | 2.5 |
+| all | whole of .ci/run | | 66.3 |
 <!-- cpu of ci: end -->
 
 ## Tools

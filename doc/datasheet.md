@@ -6,21 +6,21 @@ The front end turns the photocurrent of a 1 mm PIN photodiode into a single-ende
 
 The photodiode puts about 9 pF on the input, which a plain shunt-feedback stage can't drive to 35 MHz with 10 kOhm. We use the capacitance-relieved TIA ("The capacitance-relieved TIA for large-area integrated photodiodes", Analog Integrated Circuits and Signal Processing, section 3.2). The outer loop is the usual one: stage B (an inverting cascoded common-source stage) and a source follower drive out, and Rf (about 10.3 kOhm) feeds it back to the input, so the midband transimpedance is Rf L0/(1 + L0) with a loop gain L0 near 24. Inside it, stage A inverts stage B's output, which gives node a a copy of the input with a positive gain Ga near 20. A small trimmed capacitor Cf from a to the input then draws the current that the input capacitance would have drawn, so the input sees Cp + Cf(1 - Ga) instead of Cp + Cf.
 
-For example, at tt the relief bench measures Cp = 7.77 pF at code 0, where Cf is 37 fF and Ga is 19.5, so the input sees 7.22 pF and the bandwidth is 42.1 MHz. At code 15 (Cf = 176 fF) the input sees 4.26 pF and the bandwidth is 64.5 MHz. These figures are from the relief bench at tt in the CI run of commit 492ca8d on a clean clone, core extracted. The relief multiplies any coupling from the input to node a by Ga - 1, so Cf is a bank of MIM units that a 4-bit code trims for each part.
+For example, at tt the relief bench measures Cp = 7.75 pF at code 0, where Cf is 37 fF and Ga is 19.6, so the input sees 7.19 pF and the bandwidth is 42.5 MHz. At code 15 (Cf = 176 fF) the input sees 4.22 pF and the bandwidth is 65.1 MHz. These figures are from the relief bench at tt in the CI run of commit 5bb37dc on a clean clone, with every block extracted. The relief multiplies any coupling from the input to node a by Ga - 1, so Cf is a bank of MIM units that a 4-bit code trims for each part.
 
-Light raises the output. In the dark, out sits at the input's level, the Vgs of stage B's input device: 0.620 V at tt, 0.666 V at ss_cold, 0.576 V at ff_hot, 0.557 V at ff_hot_high and 0.642 V at tt_cold_high (top bench, same run, core extracted).
+Light raises the output. In the dark, out sits at the input's level, the Vgs of stage B's input device: 0.620 V at tt, 0.666 V at ss_cold, 0.576 V at ff_hot, 0.557 V at ff_hot_high and 0.642 V at tt_cold_high (top bench, same run, every block extracted).
 
 ## Key parameters
 
-Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values are over the five corners below, with the core extracted from its layout.
+Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values are over the five corners below, with every block extracted from its layout.
 
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
 | Parameter | Least | Typical (tt) | Greatest | Unit |
 |---|---|---|---|---|
-| Transimpedance before trim (code 8) | 8.75 | 9.892 | 11.66 | kOhm |
-| Bandwidth at the trimmed code | 40.12 | 42.12 | 45.37 | MHz |
-| Peaking at the trimmed code | 0.008 | 0.026 | 0.046 | dB |
-| Input noise, 1 kHz to 35 MHz | 11.95 | 13.22 | 14.6 | nA |
+| Transimpedance before trim (code 8) | 8.751 | 9.892 | 11.66 | kOhm |
+| Bandwidth at the trimmed code | 40.18 | 42.46 | 45.9 | MHz |
+| Peaking at the trimmed code | 0.007 | 0.025 | 0.045 | dB |
+| Input noise, 1 kHz to 35 MHz | 11.93 | 13.2 | 14.57 | nA |
 | Supply current |  | 5.082 |  | mA |
 | Area of the core | | 54348 | | um2 |
 <!-- keys of tia: end -->
@@ -52,32 +52,33 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 
 Each table in this section is written by a generator from the run that it names, so a figure can't drift from its run. A corner's column holds the worst of its mismatch samples where a row has them.
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 492ca8d, core extracted:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 5bb37dc, with every block extracted:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
-| bandwidth | at least 35.0 MHz | 42.12 | 40.12 | 45.37 | 40.15 | 43.45 | 40.12 | core extracted | met |
-| peaking | at most 1.5 dB | 0.026 | 0.012 | 0.046 | 0.008 | 0.009 | 0.046 | core extracted | met |
-| noise | at most 70.0 nA | 13.22 | 12.11 | 14.6 | 14.53 | 11.95 | 14.6 | core extracted | met |
-| phase_margin | at least 45.0 deg | 67.92 | 63.96 | 72.86 | 63.18 | 60.48 | 60.48 | core extracted | met |
-| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | core extracted | met |
-| selftest_match | at most 3.0 % | 0.5098 | 1.096 | 0.07832 | 0.7065 | 0.7392 | 1.096 | core extracted | met |
-| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
-| function_typical | at least 1.0 | 1 | | | | | 1 | core extracted | met |
-| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | core extracted | met |
-| startup | at least 5.0 uA | 19.06 | 12.95 | 28.45 | 21.17 | 14.35 | 12.95 | core extracted | met |
-| relief_cin | at least 0.0, at most 10.0 % | 2.991 | 3.07 | 2.659 | 3.55 | 4.766 | 4.766 | core extracted | met |
-| relief_bw | at least 0.0, at most 20.0 % | 3.467 | 3.31 | 4.985 | 5.163 | 5.882 | 5.882 | core extracted | met |
-| model_agreement | at least 0.0, at most 10.0 % | 1.179 | | | | | 1.179 | model against the core extracted | met |
-| eye | at least 70.0 % | 73.88 | | | | | 73.88 | model | met, stretch |
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | all blocks extracted | met |
+| bandwidth | at least 35.0 MHz | 42.46 | 40.18 | 45.9 | 40.64 | 43.81 | 40.18 | all blocks extracted | met |
+| peaking | at most 1.5 dB | 0.025 | 0.011 | 0.045 | 0.007 | 0.008 | 0.045 | all blocks extracted | met |
+| noise | at most 70.0 nA | 13.2 | 12.11 | 14.57 | 14.49 | 11.93 | 14.57 | all blocks extracted | met |
+| phase_margin | at least 45.0 deg | 67.06 | 62.89 | 72.27 | 62.33 | 59.28 | 59.28 | all blocks extracted | met |
+| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | all blocks extracted | met |
+| selftest_match | at most 3.0 % | 0.5765 | 1.173 | 0.01388 | 0.7626 | 0.8023 | 1.173 | all blocks extracted | met |
+| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
+| function_typical | at least 1.0 | 1 | | | | | 1 | all blocks extracted | met |
+| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
+| startup | at least 5.0 uA | 19.06 | 12.83 | 28.6 | 21.28 | 14.35 | 12.83 | all blocks extracted | met |
+| relief_cin | at least 0.0, at most 10.0 % | 3.03 | 3.066 | 2.702 | 3.648 | 4.865 | 4.865 | all blocks extracted | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.131 | 2.898 | 4.492 | 5.134 | 5.838 | 5.838 | all blocks extracted | met |
+| model_agreement | at least 0.0, at most 10.0 % | 0.852 | | | | | 0.852 | model against the extracted blocks | met |
+| eye | at least 70.0 % | 74.07 | | | | | 74.07 | model | met, stretch |
 | logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
 | flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
 | flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
-| selftest_edges | at most 20.0 mV | 5.22 | 5.254 | 4.604 | 4.258 | 4.524 | 5.254 | core extracted | met |
+| selftest_edges | at most 20.0 mV | 6.183 | 6.231 | 7.381 | 6.46 | 5.285 | 7.381 | all blocks extracted | met |
+| return_loop | at least 20.0 dB | 33.49 | 34.88 | 33.2 | 35.54 | 35.88 | 33.2 | all blocks extracted | met |
 <!-- results of tia: end -->
 
 The core alone, from `signoff run signoff/tia_core.toml` in the same run:
@@ -85,21 +86,33 @@ The core alone, from `signoff run signoff/tia_core.toml` in the same run:
 <!-- results of tia_core: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | core extracted | met |
+| core_transimpedance | at least 8.0, at most 12.0 kOhm | 9.891 | 10.96 | 8.75 | 11.66 | 11.06 | 11.66 | extracted | met |
 <!-- results of tia_core: end -->
 
 Each of the other drawn blocks alone, from its own configuration in the same run:
 
 <!-- results of tia_bias: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_reference | at least 11.6, at most 31.5 uA | 19.06 | 12.83 | 28.6 | 21.28 | 14.35 | 28.6 | extracted | met |
 <!-- results of tia_bias: end -->
 
 <!-- results of st_inject: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| inject_step | at most 1.0 % | 0.8038 | 0.8974 | 0.7087 | 0.713 | 0.8948 | 0.8974 | extracted | met |
 <!-- results of st_inject: end -->
 
 <!-- results of st_sampler: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| sampler_edge_error | at most 5.0 mV | 0.6073 | 0.5338 | 0.7332 | 0.591 | 0.5294 | 0.7332 | extracted | met |
 <!-- results of st_sampler: end -->
 
 <!-- results of st_comparator: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| comparator_offset | at least -30.0, at most 30.0 mV | -6.794 | -7.009 | -7.083 | -6.73 | -5.658 | -7.083 | extracted | met |
 <!-- results of st_comparator: end -->
 
 
@@ -119,9 +132,9 @@ The trim rule picks the lowest code that gives at least 40 MHz with at most 1.0 
 | Figure | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high |
 |---|---|---|---|---|---|
 | Trimmed Cf code | 0 | 2 | 0 | 2 | 0 |
-| Bandwidth (MHz) | 42.12 | 40.12 | 45.37 | 40.15 | 43.45 |
-| Peaking (dB) | 0.026 | 0.012 | 0.046 | 0.008 | 0.009 |
-| Input noise, 1 kHz to 35 MHz (nA) | 13.22 | 12.11 | 14.6 | 14.53 | 11.95 |
+| Bandwidth (MHz) | 42.46 | 40.18 | 45.9 | 40.64 | 43.81 |
+| Peaking (dB) | 0.025 | 0.011 | 0.045 | 0.007 | 0.008 |
+| Input noise, 1 kHz to 35 MHz (nA) | 13.2 | 12.11 | 14.57 | 14.49 | 11.93 |
 <!-- figures of trim: end -->
 
 ## Self-test
@@ -138,7 +151,7 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 | End | 1 | inject, sel_hi, and pass once it is set |
 | Done | until test_en falls | pass, if set |
 
-The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 492ca8d, core extracted). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
+The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 5bb37dc, every block extracted). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
 The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after it has settled. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
 
@@ -150,13 +163,13 @@ The decision edges, referred to the step at out, are found by the edges bench, w
 
 | Corner | Low edge, mean and sigma (mV) | Low edge, range (mV) | High edge, mean and sigma (mV) | High edge, range (mV) |
 |---|---|---|---|---|
-| tt | 210.6, 1.4 | 208.9 to 212.8 | 390.5, 1.3 | 388.9 to 392.6 |
-| ss_cold | 210.6, 1.6 | 208.8 to 213.8 | 390.5, 1.5 | 389.0 to 393.6 |
-| ff_hot | 210.7, 2.1 | 207.4 to 214.6 | 389.9, 1.8 | 387.3 to 393.4 |
-| ff_hot_high | 210.8, 1.6 | 208.4 to 213.5 | 390.4, 1.6 | 388.3 to 393.4 |
-| tt_cold_high | 210.6, 1.2 | 209.0 to 212.7 | 390.4, 1.2 | 388.8 to 392.1 |
+| tt | 208.3, 2.8 | 204.1 to 211.9 | 388.4, 3.0 | 383.8 to 392.2 |
+| ss_cold | 209.1, 3.5 | 203.9 to 214.5 | 389.2, 3.6 | 383.8 to 394.6 |
+| ff_hot | 207.7, 3.1 | 202.8 to 211.3 | 387.6, 3.2 | 382.6 to 391.4 |
+| ff_hot_high | 207.9, 3.0 | 203.5 to 212.3 | 388.1, 3.2 | 383.6 to 392.6 |
+| tt_cold_high | 208.8, 2.7 | 204.7 to 211.7 | 388.8, 2.7 | 384.8 to 392.2 |
 
-These come from `signoff sim signoff/tia.toml edges --samples 8` with the core as a schematic, with 8 mismatch samples at each corner. With the core extracted, the selftest_edges row of the CI run above gives the worst distance of an edge from its threshold. Eight samples give only a rough sigma. A second draw of 8 samples at ss_cold (`--seed 1`, core as a schematic) spread the edges with a sigma of 3.6 mV, and its worst edge was 6.3 mV from its threshold. The comparator bench's offset sigma of 2.7 mV at ss_cold, over the sampler's gain of 0.65, predicts about 4.2 mV at out. Three times that, with the 1 mV of systematic error, still fits in the 20 mV that the row allows. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
+These come from the edges bench's 8 mismatch samples at each corner in the CI run of 5bb37dc, with every block extracted, and the selftest_edges row gives the worst distance of an edge from its threshold (7.4 mV at ff_hot). Eight samples give only a rough sigma. Both edges sit about 1.7 mV below their thresholds on average with the blocks extracted. The block runs point at the extracted sampler's 11 fF between inp and inm and the 0.7 fF of imbalance on the comparator's inputs, but the share of each was not measured. The comparator's own offset sigma is about 1.7 mV at every corner (its block run), and three times the spread of about 3 mV, with the 2 mV of systematic error, still fits in the 20 mV that the row allows. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
 
 ## Receiver characteristics
 
