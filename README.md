@@ -201,8 +201,8 @@ The project needs these on the machine:
 | rtl/ | the sequencer, its d_cosim wrapper and its own bench |
 | model/ | the real-number model of the front end, for Icarus |
 | flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
-| meas/ | Tcl measurement procedures of the command benches |
-| signoff/ | the configurations (tia.toml for the whole front end, tia_core.toml for the drawn core), the locked limits and the pending list |
+| meas/ | Tcl measurement procedures of the command benches, and the CPU-time probe that every bench runs |
+| signoff/ | the configurations (tia.toml for the whole front end, and one for each drawn block: tia_core, tia_bias, st_inject, st_sampler, st_comparator), the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes, crossings, plots, and the generators of their tables and plots |
-| layout/ | the Magic script that draws the core |
+| layout/ | one Magic script for each drawn block, and draw.tcl with the drawing helpers they share |
 | tests/ | Tcl tests, their cases, and the planted faults |
