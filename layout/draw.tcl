@@ -69,20 +69,25 @@ proc seam {first last args} {
     }
 }
 
-# Generated devices. Each is placed by the lower left of its FIXED_BBOX, and
-# its diffusion contacts and gate contacts are read back from the saved cell
-# so that straps can find the stripes and pads of any size.
-proc device {name model x y args} {
+# A device from the kit's generator, made and saved once for each set of
+# parameters; returns its cell and FIXED_BBOX
+proc generated {model args} {
     set key [list $model {*}$args]
-    if {[info exists ::made($key)]} {
-        lassign $::made($key) cell fixed
-    } else {
+    if {![info exists ::made($key)]} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
         load $cell
         set fixed [property FIXED_BBOX]
         save $::cells/$cell
         set ::made($key) [list $cell $fixed]
     }
+    return $::made($key)
+}
+
+# Generated devices. Each is placed by the lower left of its FIXED_BBOX, and
+# its diffusion contacts and gate contacts are read back from the saved cell
+# so that straps can find the stripes and pads of any size.
+proc device {name model x y args} {
+    lassign [generated $model {*}$args] cell fixed
     load $::top
     box [u $x] [u $y] [u $x] [u $y]
     getcell $cell
@@ -465,16 +470,9 @@ proc lane {x names width} {
 
 # extent of a generated device, made once, without placing it
 proc footprint {model args} {
-    set key [list $model {*}$args]
-    if {![info exists ::made($key)]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
-        load $cell
-        set fixed [property FIXED_BBOX]
-        save $::cells/$cell
-        set ::made($key) [list $cell $fixed]
-        load $::top
-    }
-    lassign [lindex $::made($key) 1] x1 y1 x2 y2
+    lassign [generated $model {*}$args] cell fixed
+    load $::top
+    lassign $fixed x1 y1 x2 y2
     return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
 }
 
