@@ -16,8 +16,8 @@ proc netlist::number {text} {
     return [expr {$mantissa * $scale}]
 }
 
-# The lines of subcircuit cell, continuation lines joined
-proc netlist::body {text cell} {
+# The lines of a netlist, each continuation line joined to the one before
+proc netlist::lines {text} {
     set joined {}
     foreach line [split $text \n] {
         if {[string match +* $line] && [llength $joined]} {
@@ -26,6 +26,12 @@ proc netlist::body {text cell} {
             lappend joined $line
         }
     }
+    return $joined
+}
+
+# The lines of subcircuit cell, continuation lines joined
+proc netlist::body {text cell} {
+    set joined [netlist::lines $text]
     set body {}
     set inside 0
     set found 0
@@ -113,14 +119,7 @@ proc netlist::coupling {text cell pairs} {
 # gate must exist, so that a renamed net never leaves the loop whole.
 proc netlist::cut {text cell net probe inject} {
     set net [string tolower $net]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [netlist::lines $text]
     set result {}
     set inside 0
     set found 0
