@@ -36,7 +36,7 @@ puts $channel [string cat \
     ".include [file join $root spice tia_bias.spice]\n" \
     ".param cf0=0 cf1=0 cf2=0 cf3=1\n" \
     ".include [file join $root benches fixture.spice]\n" \
-    "xcore vdd 0 in in out cf0 cf1 cf2 cf3 pbias nbias ncas tia_core\n" \
+    "xcore vdd 0 in in out cf0 cf1 cf2 cf3 pbias nbias ncas a b x tia_core\n" \
     "xbias vdd 0 pbias nbias ncas tia_bias\n" \
     "iph photo 0 dc 0 ac 1\n" \
     ".control\n" \

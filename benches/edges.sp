@@ -23,7 +23,7 @@ rstrobe strobe_drive strobe 1k
 iph_lo photo 0 pulse(0 0 270n 0.5n 0.5n 499.5n 2u)
 iph_hi photo 0 pulse(0 0 770n 0.5n 0.5n 2u 4u)
 
-xafe vdd 0 in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
+xafe vdd 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
 ccomp comp 0 5f
 
 .control

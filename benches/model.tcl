@@ -117,8 +117,8 @@ set stages_deck [file join $folder model_stages.sp]
 set stages_raw [file join $folder model_stages.raw]
 set noise_raw [file join $folder model_noise.raw]
 file delete -force $stages_raw $noise_raw
-set b xafe.xfront.xcore.b
-set a xafe.xfront.xcore.a
+set b xafe.b
+set a xafe.a
 write_file $stages_deck [string cat \
     "Stages in place, dark output and input noise at Cf code $chosen at $corner\n" \
     ".options num_threads=1 klu=0\n" \

@@ -14,7 +14,7 @@ vunit unit 0 dc 0 ac 0
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
-save v(in) v(out) v(xafe.xfront.xcore.x) v(xafe.xfront.xcore.b) v(xafe.xfront.xcore.a) i(vunit)
+save v(in) v(out) v(xafe.x) v(xafe.b) v(xafe.a) i(vunit)
 
 * bench photodiode, as fixture.spice draws it
 let rs = 100
@@ -70,15 +70,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let capacitance = imag(admittance) / (2 * pi * frequency)
   meas ac cin_at find capacitance at=5e6
   let {$results}.cin[$code] = cin_at
-  let garatio = real(v(xafe.xfront.xcore.a) / v(in))
+  let garatio = real(v(xafe.a) / v(in))
   meas ac ga_at find garatio at=5e6
   let {$results}.ga[$code] = ga_at
   let stages = vector(4)
   let poles = vector(4)
-  let stage0 = abs(v(xafe.xfront.xcore.x)) / vm(in)
-  let stage1 = abs(v(xafe.xfront.xcore.b)) / abs(v(xafe.xfront.xcore.x))
-  let stage2 = vm(out) / abs(v(xafe.xfront.xcore.b))
-  let stage3 = abs(v(xafe.xfront.xcore.a)) / abs(v(xafe.xfront.xcore.b))
+  let stage0 = abs(v(xafe.x)) / vm(in)
+  let stage1 = abs(v(xafe.b)) / abs(v(xafe.x))
+  let stage2 = vm(out) / abs(v(xafe.b))
+  let stage3 = abs(v(xafe.a)) / abs(v(xafe.b))
   let last = length(frequency) - 1
   foreach index 0 1 2 3
     if $index = 3

@@ -27,7 +27,7 @@ Rsel_lo sel_lo_drive sel_lo 1k
 Vsel_hi sel_hi_drive 0 pwl(0 0 850n 0 850.5n {vdd} 1000n {vdd} 1000.5n 0)
 Rsel_hi sel_hi_drive sel_hi 1k
 
-Xdut vdd 0 out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm st_sampler
+Xdut vdd 0 out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm far_out far_thr st_sampler
 
 * Comparator's input load: its preamplifier pair at the same size, the tail
 * mirrored from a reference that inject turns on, and the 36 kOhm loads

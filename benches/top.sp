@@ -29,13 +29,13 @@ cpass pass 0 5f
 * least level below falls inside the self-test, so its run holds them all.
 let pass_at = test_start + 1100n
 if sampled > 0.5
-  save v(vdd) v(out) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.x) v(xip.xafe.xfront.xcore.b)
-  + v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
+  save v(vdd) v(out) v(pass) v(xip.inject) v(xip.xafe.x) v(xip.xafe.b)
+  + v(xip.xafe.inp) v(xip.xafe.inm) v(xip.xafe.far_out) v(xip.xafe.far_thr)
   let stop_at = pass_at + 10n
   tran 0.1n $&stop_at 0 2n
 else
-  save v(vdd) v(out) v(pass) v(xip.inject) v(xip.xafe.xfront.xcore.x) v(xip.xafe.xfront.xcore.b) i(vdd)
-  + v(xip.xafe.xfront.inp) v(xip.xafe.xfront.inm) v(xip.xafe.xfront.xsampler.far_out) v(xip.xafe.xfront.xsampler.far_thr)
+  save v(vdd) v(out) v(pass) v(xip.inject) v(xip.xafe.x) v(xip.xafe.b) i(vdd)
+  + v(xip.xafe.inp) v(xip.xafe.inm) v(xip.xafe.far_out) v(xip.xafe.far_thr)
   tran 0.1n 3.6u 0 2n
 
   * Waveforms for the datasheet's plot, into the run's folder. They are written
@@ -56,18 +56,18 @@ meas tran dark find v(out) at=$&before
 meas tran lifted find v(out) at=$&settled
 let step = lifted - dark
 let step_mv = step * 1000
-let bleedvsd = v(vdd) - v(xip.xafe.xfront.xcore.x)
-let loadheadroom = v(vdd) - v(xip.xafe.xfront.xcore.b)
+let bleedvsd = v(vdd) - v(xip.xafe.x)
+let loadheadroom = v(vdd) - v(xip.xafe.b)
 meas tran bleedleast min bleedvsd from=$&before to=$&settled
 meas tran loadleast min loadheadroom from=$&before to=$&settled
 let bleed_vsd_min_mv = bleedleast * 1000
 let rl_headroom_min_mv = loadleast * 1000
 
 * least level of the comparator's inputs and the far plates over the run
-meas tran inpleast min v(xip.xafe.xfront.inp)
-meas tran inmleast min v(xip.xafe.xfront.inm)
-meas tran faroutleast min v(xip.xafe.xfront.xsampler.far_out)
-meas tran farthrleast min v(xip.xafe.xfront.xsampler.far_thr)
+meas tran inpleast min v(xip.xafe.inp)
+meas tran inmleast min v(xip.xafe.inm)
+meas tran faroutleast min v(xip.xafe.far_out)
+meas tran farthrleast min v(xip.xafe.far_thr)
 let inp_min_mv = inpleast * 1000
 let inm_min_mv = inmleast * 1000
 let far_out_min_mv = faroutleast * 1000

@@ -1,6 +1,6 @@
 * Self-test sampler: dark output and threshold on two MIM capacitors, comparator side reset to thr_com
 
-.subckt st_sampler vdd vss out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm
+.subckt st_sampler vdd vss out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm far_out far_thr
 
 * control buffers
 * minimum inverters, each drives at most a few small switch gates

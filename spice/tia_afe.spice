@@ -1,16 +1,14 @@
 * Analog top of the TIA front end
-.include tia_core.spice
 
-* The blocks with the core's gate still apart from the input, so that the
-* stability bench can cut the loop there.
-.subckt tia_frontend vdd vss in gate out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp
-XCORE vdd vss in gate out cf0 cf1 cf2 cf3 pbias nbias ncas tia_core
+* The core's gate is a pin of its own, joined to in one level up, so that the
+* stability bench can cut the loop there on the flat extracted netlist too.
+* The core's a, b and x and the sampler's far plates are nets of this level,
+* labelled in the layout, so that a bench probes them by one name in the
+* schematic and in the extraction.
+.subckt tia_afe vdd vss in gate out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp
+XCORE vdd vss in gate out cf0 cf1 cf2 cf3 pbias nbias ncas a b x tia_core
 XBIAS vdd vss pbias nbias ncas tia_bias
 XINJECT vdd vss iref in inject st_inject
-XSAMPLER vdd vss out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm st_sampler
+XSAMPLER vdd vss out thr_com thr_lo thr_hi sample inject sel_lo sel_hi inp inm far_out far_thr st_sampler
 XCOMP vdd vss inp inm strobe inject comp st_comparator
-.ends tia_frontend
-
-.subckt tia_afe vdd vss in out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp
-XFRONT vdd vss in in out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_frontend
 .ends tia_afe
