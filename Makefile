@@ -53,10 +53,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	! grep -n 'Error parsing' build/layout/$*.log
 	test -f $@
 
-# whole front end at tt, with the sequencer in the loop
-demo: $(COSIM_SO)
-	signoff sim signoff/tia.toml top --corner tt --samples 0
-	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma) = ' build/signoff/tia.sim.top/spec/top/tt/run.log
+# whole front end at tt, with the sequencer in the loop; it fails unless the
+# self-test passes
+demo: $(COSIM_SO) $(LAYOUTS)
+	signoff sim signoff/tia.toml top --corner tt --samples 0 --out build/demo
+	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma|job) = ' build/demo/spec/top/tt/run.log
+	@grep -q '^pass = 1$$' build/demo/spec/top/tt/run.log
 
 signoff: $(COSIM_SO) $(LAYOUTS)
 	@for config in $(CONFIGS); do \
@@ -78,7 +80,7 @@ crossings: $(COSIM_SO) $(LAYOUTS)
 	grep -hE '^row ' build/crossings/once.log build/crossings/stability.log
 	{ cat build/crossings/once/spec/values.csv; \
 	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
-	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{all blocks extracted}" \
+	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{front end extracted whole}" \
 	    signoff/tia.limits.toml signoff/tia.toml
 	tclsh doc/stamp.tcl doc/crossings.md crossings $$(git rev-parse --short HEAD) \
 	    $$(git diff --quiet HEAD && echo 0 || echo 1)
@@ -91,15 +93,15 @@ TRIM_FIGURES := {cf_code {Trimmed Cf code}} {bw_mhz {Bandwidth (MHz)}} \
 KEY_ENTRIES := {transimpedance {Transimpedance before trim (code 8)}} \
     {bandwidth {Bandwidth at the trimmed code}} {peaking {Peaking at the trimmed code}} \
     {noise {Input noise, 1 kHz to 35 MHz}} {supply_current {Supply current}} \
-    {figure:tia_core.area_um2 {Area of the core} um2}
+    {figure:tia_afe.area_um2 {Area of the front end} um2}
 
-# what each row ran on, where it is not the front end with its core extracted
-TIA_NETLISTS := {all blocks extracted} {model_agreement=model against the extracted blocks} \
+# what each row ran on, where it is not the front end extracted whole
+TIA_NETLISTS := {front end extracted whole} {model_agreement=model against the extracted front end} \
     {eye=model} {logic_bench=RTL with the model} {logic_reset=RTL with the model} \
     {flow_setup=sequencer placed and routed} {flow_hold=sequencer placed and routed} \
     {flow_violations=sequencer placed and routed}
 
-BLOCKS := tia_core tia_bias st_inject st_sampler st_comparator
+BLOCKS := tia_afe tia_core tia_bias st_inject st_sampler st_comparator
 
 # the results tables of the README and the datasheet, from the values and
 # trim logs of the last signoff run of each configuration
@@ -114,7 +116,7 @@ results:
 	done
 	for file in README.md doc/datasheet.md; do \
 	    tclsh doc/keys.tcl $$file tia build/signoff/tia/spec/values.csv \
-	        build/signoff/tia_core/report.json "$(KEY_ENTRIES)" || exit 1; \
+	        build/signoff/tia_afe/report.json "$(KEY_ENTRIES)" || exit 1; \
 	done
 	tclsh doc/figures.tcl doc/datasheet.md trim "$(TRIM_FIGURES)" $(TRIM_LOGS)
 	tclsh doc/cputime.tcl README.md build/signoff build/ci_cpu.txt

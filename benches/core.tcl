@@ -24,6 +24,12 @@ if {[catch {netlist::coupling $text tia_core {{in a} {in b} {gate b}}} coupling]
 foreach {pair name} {{in a} in_a_ff {in b} in_b_ff {gate b} gate_b_ff} {
     puts [format "%s = %.4f" $name [expr {[dict get $coupling $pair] * 1e15}]]
 }
+set bottoms {xbank_bottom0 xbank_bottom1 xbank_bottom2 xbank_bottom3}
+if {[catch {coupling::in_a_wiring $text tia_core in a $bottoms {1 2 4 8} 4} share]} {
+    fail $share
+}
+puts [format "unit_fringe_ff = %.4f" [expr {[dict get $share unit] * 1e15}]]
+puts [format "in_a_wiring_ff = %.4f" [expr {[dict get $share wiring] * 1e15}]]
 
 # transimpedance at code 8
 set deck [file join $folder core_ac.sp]

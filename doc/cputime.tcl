@@ -28,6 +28,20 @@ proc log_cpu {path} {
     return $total
 }
 
+# A fault caught by a layout check runs no simulation, so its row names that
+# check from the report's fault item in place of a count of runs
+proc caught_by {checks fault} {
+    if {[dict exists $checks faults items]} {
+        foreach item [dict get $checks faults items] {
+            if {[dict get $item name] eq $fault
+                    && [regexp {^caught by ([a-z]+)} [dict get $item text] -> check]} {
+                return "none, caught by $check"
+            }
+        }
+    }
+    fail "fault $fault ran no simulation, and the report does not say what caught it"
+}
+
 proc minutes {seconds} {
     return [format %.1f [expr {$seconds / 60.0}]]
 }
@@ -93,7 +107,12 @@ foreach configuration $configurations {
         append table "| $name | $bench | $runs | [minutes $seconds]$note |\n"
         set counted [expr {$counted + $seconds}]
     }
+    set checks [dict get [json::json2dict [read_file $report]] checks]
     foreach fault [lsort [glob -nocomplain -types d -directory [file join $configuration faults] *]] {
+        if {![file isdirectory [file join $fault run spec]]} {
+            append table "| $name | fault [file tail $fault] | [caught_by $checks [file tail $fault]] | |\n"
+            continue
+        }
         set runs 0
         set seconds 0.0
         set missing 0
@@ -107,7 +126,6 @@ foreach configuration $configurations {
         append table "| $name | fault [file tail $fault] | $runs | [minutes $seconds]$note |\n"
         set counted [expr {$counted + $seconds}]
     }
-    set checks [dict get [json::json2dict [read_file $report]] checks]
     set wall {}
     foreach check {drc lvs pex} {
         if {[dict exists $checks $check seconds] && [dict get $checks $check seconds] > 0} {

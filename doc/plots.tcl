@@ -184,7 +184,7 @@ proc plots::response {out png} {
         incr index
     }
     plots::draw response $data [string cat \
-        "set title 'Transimpedance at the trimmed Cf code, core extracted'\n" \
+        "set title 'Transimpedance at the trimmed Cf code, front end extracted whole, [plots::commit]'\n" \
         "set logscale x\n" \
         "set format x '%.0s%cHz'\n" \
         "set xrange \[1e5:1e9\]\n" \
@@ -213,7 +213,7 @@ proc plots::noise {out png} {
         incr index
     }
     plots::draw noise $data [string cat \
-        "set title 'Input-referred noise current at the trimmed Cf code, core extracted'\n" \
+        "set title 'Input noise current at the trimmed Cf code, front end extracted whole, [plots::commit]'\n" \
         "set logscale xy\n" \
         "set format x '%.0s%cHz'\n" \
         "set xrange \[1e3:4e7\]\n" \
@@ -243,7 +243,7 @@ proc plots::selftest {out png} {
         append data "[expr {$time * 1e6}] $level $inject $pass\n"
     }
     plots::draw selftest $data [string cat \
-        "set multiplot title 'Self-test sequence at tt, core extracted'\n" \
+        "set multiplot title 'Self-test sequence at tt, front end extracted whole, [plots::commit]'\n" \
         "set xrange \[1.0:2.6\]\n" \
         "set lmargin 10\n" \
         "set rmargin 3\n" \
@@ -277,7 +277,7 @@ proc plots::eye {out png} {
         append data \n
     }
     plots::draw eye $data [string cat \
-        "set title 'PRBS7 eye at 100 Mb/s and 2 uA peak, behavioural model at tt'\n" \
+        "set title 'PRBS7 eye at 100 Mb/s and 2 uA peak, behavioural model at tt, [plots::commit]'\n" \
         "set xrange \[0:20\]\n" \
         "set xlabel 'time (ns)'\n" \
         "set ylabel 'out (V)'\n" \
@@ -301,7 +301,7 @@ proc plots::layout {picture png} {
     set dx [expr {($right - $left) / $width}]
     set dy [expr {($top - $bottom) / $height}]
     plots::draw layout "" [string cat \
-        "set title 'Layout of $cell as drawn, the source of its extracted netlist'\n" \
+        "set title 'Layout of $cell as drawn, [plots::commit]'\n" \
         "unset grid\n" \
         "set size ratio -1\n" \
         "set xrange \[$left:$right\]\n" \

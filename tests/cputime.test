@@ -66,6 +66,16 @@ test cputime-run-without-figure {
     expect_equal [lindex [row_of [table_of $folder "500 100"] cfg ac] 3] {1.0 (1 runs printed no CPU figure)}
 }
 
+test cputime-fault-by-layout-check {
+    set folder [file join $scratch runs]
+    make_runs $folder
+    write_file [file join $folder cfg report.json] {{"checks": {"faults": {"items": [{"name": "swap", "status": "pass", "text": "caught by lvs:top/x: 2 nets differ"}]}}}}
+    file mkdir [file join $folder cfg faults swap]
+    expect_equal [row_of [table_of $folder "500 100"] cfg {fault swap}] {cfg {fault swap} {none, caught by lvs} {}}
+    write_file [file join $folder cfg report.json] {{"checks": {"faults": {"items": [{"name": "other", "status": "pass", "text": "caught by lvs"}]}}}}
+    expect_error {table_of $folder "500 100"} {*does not say what caught it*}
+}
+
 test cputime-bad-input {
     set folder [file join $scratch runs]
     make_runs $folder
