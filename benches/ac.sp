@@ -2,6 +2,7 @@ TIA midband transimpedance at the default code
 .options num_threads=1
 .param cf0=0 cf1=0 cf2=0 cf3=1
 .include benches/fixture.spice
+.include spice/tia_afe.spice
 .include benches/frontend.spice
 
 iph photo 0 dc 0 ac 1

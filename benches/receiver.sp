@@ -11,6 +11,7 @@ TIA supply rejection, linear range and overload recovery at one Cf code
 .param cf3={floor(code / 8)}
 
 .include benches/fixture.spice
+.include spice/tia_afe.spice
 .include benches/frontend.spice
 
 * The pulse acts in the transient only, for the overload.

@@ -3,6 +3,7 @@ TIA input capacitance and bandwidth against the relief expressions
 .param cf0=0 cf1=0 cf2=0 cf3=0
 .csparam supply = {vdd}
 .include benches/fixture.spice
+.include spice/tia_afe.spice
 .include benches/frontend.spice
 
 * photocurrent for the response, a test current at the input for its admittance

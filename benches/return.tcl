@@ -16,12 +16,12 @@ set channel [open $netlist r]
 set text [read $channel]
 close $channel
 
-# The loop lives inside stage B in the schematic, and in the core's one flat
-# subcircuit once the core is extracted.
+# The loop lives inside stage B in the schematic, and in the one flat
+# subcircuit of the front end once it is extracted.
 if {[catch {netlist::body $text tia_stage_b}]} {
-    lassign {tia_core xb_copy_f xcore} cell net scope
+    lassign {tia_afe xcore_xb_copy_f xafe} cell net scope
 } else {
-    lassign {tia_stage_b copy_f xcore.xb} cell net scope
+    lassign {tia_stage_b copy_f xafe.xcore.xb} cell net scope
 }
 
 # one run for each of Tian's injections
@@ -43,9 +43,7 @@ foreach {run probe inject} {voltage 1 0 current 0 1} {
         ".include $cutfile\n" \
         ".param cf0=0 cf1=0 cf2=0 cf3=1\n" \
         ".include [file join $root benches fixture.spice]\n" \
-        ".include [file join $root benches idle_pins.spice]\n" \
-        "xcore vdd 0 in in out cf0 cf1 cf2 cf3 pbias nbias ncas tia_core\n" \
-        "xbias vdd 0 pbias nbias ncas tia_bias\n" \
+        ".include [file join $root benches frontend.spice]\n" \
         "iph photo 0 dc 0\n" \
         ".control\n" \
         "set filetype=ascii\n" \
