@@ -1,4 +1,4 @@
-# Coupling capacitance between nets of one subcircuit of an extracted netlist
+# Reading and editing subcircuits of SPICE netlists
 
 namespace eval netlist {}
 
@@ -112,6 +112,13 @@ proc netlist::coupling {text cell pairs} {
     return $result
 }
 
+# Whether the words of an element line are a kit MOSFET: drain, gate, source,
+# body, then a model name with fet in it
+proc netlist::mosfet {words} {
+    return [expr {[string match -nocase x* [lindex $words 0]] && [llength $words] >= 6
+                  && [string match -nocase *fet* [lindex $words 5]]}]
+}
+
 # The netlist with a loop cut at the gates on one net of one subcircuit. Every
 # MOSFET of cell whose gate is on net moves its gate to net_cut, and lines
 # are added before the cell's .ends: the probe from net to net_cut and the
@@ -134,8 +141,7 @@ proc netlist::cut {text cell net probe inject} {
             lappend result "vloopprobe $net ${net}_cut dc 0 ac $probe"
             lappend result "iloopinject 0 ${net}_cut dc 0 ac $inject"
             set inside 0
-        } elseif {$inside && [string index $first 0] eq "x" && [llength $words] >= 6
-                  && [string match -nocase *fet* [lindex $words 5]]
+        } elseif {$inside && [netlist::mosfet $words]
                   && [string tolower [lindex $words 2]] eq $net} {
             lset words 2 ${net}_cut
             set line [join $words]
@@ -151,6 +157,66 @@ proc netlist::cut {text cell net probe inject} {
     }
     if {$gates == 0} {
         error "no MOSFET gate on net $net in $cell"
+    }
+    return [join $result \n]
+}
+
+# The netlist with a 0 V source in series with the channels on one net of one
+# subcircuit. Every MOSFET drain or source of cell on net moves to net_meter,
+# and the source runs from net_meter to net, so its current is the current
+# that those channels send into net. Gates, bodies and every other element
+# stay on net. The net must reach at least one drain or source.
+proc netlist::ammeter {text cell net source} {
+    set net [string tolower $net]
+    set meter ${net}_meter
+    set result {}
+    set inside 0
+    set found 0
+    set seen 0
+    set moved 0
+    foreach line [netlist::lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq [string tolower $cell]} {
+            set inside 1
+            set found 1
+            if {$net in [string tolower [lrange $words 2 end]]} {
+                set seen 1
+            }
+        } elseif {$inside && $first eq ".ends"} {
+            lappend result "$source $meter $net dc 0"
+            set inside 0
+        } elseif {$inside && $first ne "" && ![string match {[*$.]*} $first]} {
+            if {$net in [string tolower $words]} {
+                set seen 1
+            }
+            if {[netlist::mosfet $words]} {
+                set changed 0
+                foreach index {1 3} {
+                    if {[string tolower [lindex $words $index]] eq $net} {
+                        lset words $index $meter
+                        set changed 1
+                    }
+                }
+                if {$changed} {
+                    set line [join $words]
+                    incr moved
+                }
+            }
+        }
+        lappend result $line
+    }
+    if {!$found} {
+        error "no subcircuit $cell in the netlist"
+    }
+    if {$inside} {
+        error "subcircuit $cell has no .ends"
+    }
+    if {!$seen} {
+        error "net $net does not appear in $cell"
+    }
+    if {$moved == 0} {
+        error "no MOSFET drain or source on net $net in $cell"
     }
     return [join $result \n]
 }

@@ -66,3 +66,57 @@ test netlist-cut-needs-a-gate {
     expect_error {netlist::cut $extracted missing b 1 0} "*no subcircuit missing*"
     expect_error {netlist::cut ".subckt core b\nX1 a b vss vss nfet\n" core b 1 0} "*no .ends*"
 }
+
+set metered [read_case meter_cell.spice]
+
+test netlist-ammeter-known-answer {
+    set result [netlist::ammeter $metered bias nsrc vmeter]
+    set lines [lmap line [split $result \n] {string trim $line}]
+    expect_equal [lsearch -inline $lines X1*] "X1 vdd vdd nsrc_meter vss test_nfet w=2 l=1" "a source on nsrc moves"
+    expect_equal [lsearch -inline $lines X2*] "X2 nsrc_meter vdd vdd vss test_nfet w=2 l=1" "a drain on nsrc moves"
+    expect_equal [lsearch -inline $lines X3*] "X3 vdd nsrc vss vss test_nfet w=2 l=1" "a gate on nsrc stays"
+    expect_equal [lsearch -inline $lines I1*] "I1 vdd nsrc 10u" "the current source stays"
+    set ends [lsearch $lines .ends*]
+    expect_equal [lrange $lines $ends-1 $ends] {{vmeter nsrc_meter nsrc dc 0} {.ends bias}} "ammeter in bias"
+    expect_equal [lsearch -inline $lines "X1 nsrc nsrc 0 0*"] "X1 nsrc nsrc 0 0 test_nfet w=2 l=1" "the other cell is untouched"
+
+    # The ammeter reads the two channels' current, which is what R1 carries
+    # less the 10 uA source.
+    set deck [file join $scratch meter.sp]
+    set channel [open $deck w]
+    puts $channel [string cat \
+        "Ammeter in series with two channels\n" \
+        ".options num_threads=1\n" \
+        ".model test_nmos nmos level=1 vto=0.5 kp=100u\n" \
+        ".subckt test_nfet d g s b w=1 l=1\n" \
+        "m1 d g s b test_nmos w={w * 1u} l={l * 1u}\n" \
+        ".ends test_nfet\n" \
+        $result "\n" \
+        "vdd vdd 0 1.8\n" \
+        "xbias vdd 0 bias\n" \
+        ".control\n" \
+        "op\n" \
+        "let meter = i(v.xbias.vmeter)\n" \
+        "let resistor = v(xbias.nsrc) / 1000\n" \
+        "echo \"meter \$&meter resistor \$&resistor\"\n" \
+        ".endc\n" \
+        ".end"]
+    close $channel
+    set log [ngspice::run $deck $scratch]
+    if {![regexp -line {^meter (\S+) resistor (\S+)$} $log -> meter resistor]} {
+        error "no currents in the log"
+    }
+    expect_within $resistor 0.5e-3 0.45e-3 "R1's current"
+    expect_near $meter [expr {$resistor - 10e-6}] 1e-6 "ammeter current"
+}
+
+test netlist-ammeter-missing-net {
+    expect_error {netlist::ammeter $metered bias xbias_nsrc vmeter} "*net xbias_nsrc does not appear in bias*"
+    set gate_only ".subckt bias a\nX1 0 a 0 0 test_nfet\nR1 a 0 1k\n.ends\n"
+    expect_error {netlist::ammeter $gate_only bias a vmeter} "*no MOSFET drain or source on net a*"
+}
+
+test netlist-ammeter-missing-cell {
+    expect_error {netlist::ammeter $metered tia_bias nsrc vmeter} "*no subcircuit tia_bias*"
+    expect_error {netlist::ammeter ".subckt bias nsrc\nX1 a b nsrc 0 nfet\n" bias nsrc vmeter} "*no .ends*"
+}
