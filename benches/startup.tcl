@@ -1,0 +1,108 @@
+# Bias start-up of the whole front end from fast and slow supply ramps
+
+set root [pwd]
+set here [file dirname [file normalize [info script]]]
+foreach source [lsort [glob -directory [file join [file dirname $here] meas] *.tcl]] {
+    source $source
+}
+
+set bench::name startup
+interp alias {} fail {} bench::fail
+
+set fixture [file join $root benches fixture.spice]
+set idle_pins [file join $root benches idle_pins.spice]
+set inputs [bench::inputs $fixture $idle_pins]
+dict with inputs {}
+
+set channel [open $netlist r]
+set text [read $channel]
+close $channel
+
+# The beta multiplier's degenerated side runs into nsrc, inside the bias
+# block in the schematic and in the one flat subcircuit of the extraction.
+if {[catch {netlist::body $text tia_bias}]} {
+    lassign {tia_afe xbias_nsrc xafe} cell net scope
+} else {
+    lassign {tia_bias nsrc xafe.xbias} cell net scope
+}
+if {[catch {netlist::ammeter $text $cell $net vreference} metered]} {
+    fail $metered
+}
+set metered_file [file join $folder startup.spice]
+set channel [open $metered_file w]
+puts $channel $metered
+close $channel
+
+if {[catch {sweep::supply $header} vdd]} {
+    fail $vdd
+}
+
+# Both ramps run in one deck, one transient each, and each is read at
+# 150 us, well after the front end has settled. The front end runs from the
+# ramp, so the fixture's own vdd source is left without a load.
+set deck [file join $folder startup.sp]
+set channel [open $deck w]
+puts $channel [string cat \
+    "Front end started from a 100 ns and a 100 us supply ramp at $corner\n" \
+    ".options num_threads=1\n" \
+    ".include $header\n" \
+    ".include $metered_file\n" \
+    ".param cf0=0 cf1=0 cf2=0 cf3=0\n" \
+    ".include $fixture\n" \
+    ".include $idle_pins\n" \
+    "vramp supply 0 pwl(0 0 100n $vdd)\n" \
+    "xafe supply 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp tia_afe\n" \
+    "iph photo 0 dc 0\n" \
+    ".control\n" \
+    "save i(v.$scope.vreference) i(vramp)\n" \
+    "tran 10n 150u 0 200n\n" \
+    "let last = length(time) - 1\n" \
+    "let branch = i(v.$scope.vreference)\[last\]\n" \
+    "let supply = -i(vramp)\[last\]\n" \
+    "echo \"part fast_branch \$&branch\"\n" \
+    "echo \"part fast_supply \$&supply\"\n" \
+    "echo \"part fast_plot \$curplot\"\n" \
+    "alter @vramp\[pwl\] = \[ 0 0 100u $vdd \]\n" \
+    "tran 10n 150u 0 200n\n" \
+    "let last = length(time) - 1\n" \
+    "let branch = i(v.$scope.vreference)\[last\]\n" \
+    "let supply = -i(vramp)\[last\]\n" \
+    "echo \"part slow_branch \$&branch\"\n" \
+    "echo \"part slow_supply \$&supply\"\n" \
+    "echo \"part slow_plot \$curplot\"\n" \
+    ".endc\n" \
+    ".end"]
+close $channel
+if {[catch {ngspice::run $deck $folder} log]} {
+    fail $log
+}
+
+proc echoed {log name} {
+    if {![regexp -line "^part $name (\\S+)\\s*\$" $log -> value]
+            || ![string is double -strict $value]} {
+        fail "the deck's log has no number for $name"
+    }
+    return $value
+}
+
+# A transient that did not run would leave the other's plot to be read.
+if {![regexp -line {^part fast_plot (\S+)$} $log -> fast_plot]
+        || ![regexp -line {^part slow_plot (\S+)$} $log -> slow_plot]
+        || $fast_plot eq $slow_plot} {
+    fail "the two ramps did not run two transients"
+}
+
+foreach ramp {fast slow} {
+    set branch($ramp) [echoed $log ${ramp}_branch]
+    set supply($ramp) [echoed $log ${ramp}_supply]
+    puts [format "%s ramp: degenerated side %.3f uA, front end's supply %.3f mA" \
+        $ramp [expr {$branch($ramp) * 1e6}] [expr {$supply($ramp) * 1e3}]]
+}
+
+# The PMOS mirror has four units a side. The row reads the reference as two
+# units' worth (20 uA by design), the copy that the bias block's own bench
+# reads, so the side's current is halved.
+set least [expr {min($branch(fast), $branch(slow)) / 2.0}]
+puts [format "ibias_ua = %.3f" [expr {$least * 1e6}]]
+
+bench::cpu
