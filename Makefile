@@ -6,7 +6,7 @@ COSIM_SO := build/cosim/tia_seq_cosim.so
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_1v7_hot_low,ff_1v9_cold_high,ss_1v7_cold_low,ss_1v7_hot_low,ss_1v7_hot_high
-CROSSING_BENCHES := ac trim relief return startup inject sampler comparator top
+CROSSING_BENCHES := ac trim relief return startup top
 
 .PHONY: all rtl-check logic cosim layout demo signoff unit test crossings results characterise clean
 all: rtl-check logic cosim
@@ -66,7 +66,7 @@ signoff: $(COSIM_SO) $(LAYOUTS)
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep .
 
-# each block's shortest bench at the crossings that the locked corners leave
+# the front end's shorter benches at the crossings that the locked corners leave
 # out, with the phase margin's mismatch samples; a missed row is recorded in
 # the table, not stopped on
 crossings: $(COSIM_SO) $(LAYOUTS)

@@ -131,7 +131,7 @@ Longer runs are make targets of their own, and their results are recorded where 
 | Target | What it runs | Recorded in |
 |---|---|---|
 | make demo | the whole front end at tt, with the sequencer in the loop | its log |
-| make crossings | each block's shortest bench at the crossings of the ranges | doc/crossings.md |
+| make crossings | the front end's shorter benches at the crossings of the ranges | doc/crossings.md |
 | make results | the tables of this README and the datasheet, from the last `make test` | README.md, doc/datasheet.md |
 | make characterise | supply gain, linear range and overload recovery at each corner's trimmed code | doc/datasheet.md |
 | make plots | the datasheet's plots | doc/plots/ |

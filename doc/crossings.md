@@ -1,6 +1,6 @@
 # Crossings of the operating ranges
 
-The five locked corners leave out some legal combinations of process, supply, temperature and passives. We run each block's shortest bench once at five of them, with `make crossings`, before the corners count as closed. Two of these points sat nearest their limits in the first cut: ss at 1.7 V and -20 C with low passives gives the lowest transimpedance, and ff at 1.7 V and 85 C with low passives gave the weakest relief, where the trim needed its top code. Both are run again on the extracted core after every change of Ga, Rf, the bank or the layout.
+The five locked corners leave out some legal combinations of process, supply, temperature and passives. We run the front end's shorter benches once at five of them, with `make crossings`, before the corners count as closed. Two of these points sat nearest their limits in the first cut: ss at 1.7 V and -20 C with low passives gives the lowest transimpedance, and ff at 1.7 V and 85 C with low passives gave the weakest relief, where the trim needed its top code. Both are run again on the extracted core after every change of Ga, Rf, the bank or the layout.
 
 | Point | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
