@@ -78,7 +78,7 @@ crossings: $(COSIM_SO) $(LAYOUTS)
 	grep -hE '^row ' build/crossings/once.log build/crossings/stability.log
 	{ cat build/crossings/once/spec/values.csv; \
 	  tail -n +2 build/crossings/stability/spec/values.csv; } > build/crossings/values.csv
-	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{all blocks extracted}" \
+	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{front end extracted whole}" \
 	    signoff/tia.limits.toml signoff/tia.toml
 	tclsh doc/stamp.tcl doc/crossings.md crossings $$(git rev-parse --short HEAD) \
 	    $$(git diff --quiet HEAD && echo 0 || echo 1)
@@ -93,8 +93,8 @@ KEY_ENTRIES := {transimpedance {Transimpedance before trim (code 8)}} \
     {noise {Input noise, 1 kHz to 35 MHz}} {supply_current {Supply current}} \
     {figure:tia_core.area_um2 {Area of the core} um2}
 
-# what each row ran on, where it is not the front end with its core extracted
-TIA_NETLISTS := {all blocks extracted} {model_agreement=model against the extracted blocks} \
+# what each row ran on, where it is not the front end extracted whole
+TIA_NETLISTS := {front end extracted whole} {model_agreement=model against the extracted front end} \
     {eye=model} {logic_bench=RTL with the model} {logic_reset=RTL with the model} \
     {flow_setup=sequencer placed and routed} {flow_hold=sequencer placed and routed} \
     {flow_violations=sequencer placed and routed}

@@ -91,6 +91,16 @@ proc echoed {log name} {
     return $value
 }
 
+# what the transistors ran as, for the printed lines and the table
+set channel [open $netlist r]
+set netlist_text [read $channel]
+close $channel
+if {[catch {netlist::body $netlist_text tia_core}]} {
+    set ran_as "front end extracted whole"
+} else {
+    set ran_as "front end schematic"
+}
+
 # transistors: AC sweep of every code
 if {[catch {sweep::codes $root $folder $header $netlist $corner model_codes $midband_freq} rows]} {
     fail $rows
@@ -105,8 +115,8 @@ if {[dict get $choice rule] eq "least_peaking"} {
 } else {
     puts "chosen code $chosen by the trim rule ([dict get $choice rule])"
 }
-puts [format "transistors (core extracted, the rest schematic) at code %d: zt %.4f kOhm, bw %.3f MHz, peaking %.3f dB" \
-    $chosen [expr {[dict get $row zt] / 1e3}] [expr {$bw_transistors / 1e6}] [dict get $row peaking]]
+puts [format "transistors (%s) at code %d: zt %.4f kOhm, bw %.3f MHz, peaking %.3f dB" \
+    $ran_as $chosen [expr {[dict get $row zt] / 1e3}] [expr {$bw_transistors / 1e6}] [dict get $row peaking]]
 
 # stages in place, dark output and input noise at the chosen code
 
@@ -152,7 +162,22 @@ if {[catch {
     set v_b [raw::vector $plot v($b)]
     set v_a [raw::vector $plot v($a)]
     lassign [meas::stage_pole $freqs [ratio_sizes $v_b $v_in] $midband_freq] gain_b pole_b
-    lassign [meas::stage_pole $freqs [ratio_sizes $v_out $v_b] $midband_freq] gain_buffer pole_buffer
+    set buffer_ratio [ratio_sizes $v_out $v_b]
+    set buffer_source "its -3 dB point"
+    if {[catch {meas::stage_pole $freqs $buffer_ratio $midband_freq} buffer]} {
+        if {$ran_as ne "front end schematic" || ![string match "*never falls*" $buffer]} {
+            error $buffer
+        }
+
+        # The schematic has no wiring on out, so the follower's input feeds
+        # through and its ratio stays above -3 dB to the end of the sweep. Its
+        # pole is put there, far above anything the closed loop can see.
+        set buffer [list [meas::value_at $freqs $buffer_ratio $midband_freq] [lindex $freqs end]]
+        set buffer_source "none below the sweep's end, so placed there"
+        puts [format "buffer: no -3 dB point below %.3g GHz on the schematic, pole placed at the sweep's end" \
+            [expr {[lindex $freqs end] / 1e9}]]
+    }
+    lassign $buffer gain_buffer pole_buffer
     lassign [meas::stage_pole $freqs [ratio_sizes $v_a $v_b] $relief_freq] gain_a pole_a
     set ratio_ga [lmap x $v_a y $v_in {loop::Divide $x $y}]
     set capacitance [lmap f $freqs value $v_in {
@@ -237,7 +262,7 @@ set parameters [list \
     GAIN_B $gain_b V/V "|v(b)/v(in)| at 1 MHz, in place" \
     POLE_B $pole_b Hz "its -3 dB point" \
     GAIN_BUF $gain_buffer V/V "|v(out)/v(b)| at 1 MHz, in place" \
-    POLE_BUF $pole_buffer Hz "its -3 dB point" \
+    POLE_BUF $pole_buffer Hz $buffer_source \
     GAIN_A $gain_a V/V "|v(a)/v(b)| at 5 MHz, in place" \
     POLE_A $pole_a Hz "its -3 dB point" \
     CF $cf F "(4 + $chosen) units of [format %.4g [expr {$unit_cap * 1e15}]] fF, one unit alone" \
@@ -259,7 +284,7 @@ proc include_text {parameters dt seed} {
     return $text
 }
 
-set table "# tia_model parameters at $corner, Cf code $chosen, core extracted\n"
+set table "# tia_model parameters at $corner, Cf code $chosen, $ran_as\n"
 append table [format "# %-12s %-14s %-10s %s\n" name value unit source]
 foreach {name value unit source} $parameters {
     append table [format "%-14s %-14.6g %-10s %s\n" $name $value $unit $source]
@@ -273,7 +298,7 @@ set check_folder [file join $folder dt_check]
 file mkdir $check_folder
 write_file [file join $check_folder model_params.svh] [include_text $parameters $check_dt $seed]
 
-puts "model parameters (transistors at $corner, core extracted, code $chosen):"
+puts "model parameters (transistors at $corner, $ran_as, code $chosen):"
 puts [format "  RF %.2f Ohm (tia_rf alone), CF %.2f fF (%d units of %.3f fF)" \
     $rf [expr {$cf * 1e15}] [expr {$fixed_units + $chosen}] [expr {$unit_cap * 1e15}]]
 puts [format "  stage B %.4f, pole %.2f MHz; buffer %.4f, pole %.1f MHz; stage A %.4f, pole %.2f MHz" \
@@ -438,8 +463,8 @@ puts [format "model's sine sweep: %d tones from 1 to %.1f MHz (10 a decade to 10
 puts [format "model's bandwidth %.3f MHz at DT %g ps and %.3f MHz at DT %g ps, %.3f%% apart" \
     [expr {$bw_model / 1e6}] [expr {$dt * 1e12}] [expr {$bw_check / 1e6}] \
     [expr {$check_dt * 1e12}] $step_effect]
-puts [format "bandwidth: model %.3f MHz, transistors (core extracted) %.3f MHz at code %d" \
-    [expr {$bw_model / 1e6}] [expr {$bw_transistors / 1e6}] $chosen]
+puts [format "bandwidth: model %.3f MHz, transistors (%s) %.3f MHz at code %d" \
+    [expr {$bw_model / 1e6}] $ran_as [expr {$bw_transistors / 1e6}] $chosen]
 puts [format "model's settled 2 uA step %.4f mV, latency %.3f ns (noiseless step in the same run)" \
     [expr {[dict get $levels step] * 1e3}] $latency]
 puts [format "model's eye: PRBS7 at 100 Mb/s, 0 and 2 uA, %d lead-in bits; best phase %.2f ns after the latency;\

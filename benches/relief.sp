@@ -62,8 +62,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * gain and one pole: the input device into the cascode's source (x), the
   * cascode into node b, the buffer, and stage A from b to a. Cin and stage
   * A's gain are read at 5 MHz, above stage A's coupling corner. Stage B's
-  * inner node x is a net of the core, so it has one name in the schematic and
-  * in the extracted netlist.
+  * inner node x is a net of the analog top's own level, so it has one name
+  * in the schematic and in the extracted netlist.
   alter itest acmag = 1
   alter iph acmag = 0
   ac dec 40 1e5 5e9
