@@ -2,9 +2,9 @@ Bias block: reference current copied on pbias, with the core's gate load on ever
 
 .options num_threads=1
 
-* Core-side load, as in the start-up bench: ten copies of each mirror unit and
-* capacitors for the rest of the gate load. Two pbias units form the copy of
-* the reference branch that is read.
+* Core-side load: ten copies of each mirror unit and capacitors for the rest
+* of the gate load. Two pbias units form the copy of the reference branch
+* that is read.
 .subckt bias_load sup pbias nbias ncas pref pcopy ncopy
 XPR1 pref pbias sup sup sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR2 pref pbias sup sup sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
