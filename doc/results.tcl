@@ -109,6 +109,7 @@ foreach spec $specs {
 
 # values, as row -> corner -> list
 set rows {}
+set schematic {}
 set corners {}
 set units {}
 set lines [split [string trim [read_file $values_path]] \n]
@@ -131,6 +132,9 @@ foreach line [lrange $lines 1 end] {
     }
     dict lappend rows $row $value
     dict set units $row $unit
+    if {$netlist eq "schematic"} {
+        dict set schematic $row 1
+    }
     lappend cell($row,$corner) $value
 }
 if {[dict size $rows] == 0} {
@@ -161,6 +165,10 @@ dict for {row values} $rows {
     set described [lindex $netlist_words 0]
     if {[dict exists $described_of $row]} {
         set described [dict get $described_of $row]
+    }
+    # signoff marks a row whose bench ran any cell from its schematic
+    if {[dict exists $schematic $row]} {
+        set described schematic
     }
     append line " [format %.4g $overall] | $described | $status |"
     append table $line \n

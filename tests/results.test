@@ -63,6 +63,17 @@ test results-netlist-per-row {
     expect_equal [lindex [row_of $text gain] end-1] "core extracted"
 }
 
+test results-schematic-run-named {
+    set values [file join $scratch schematic.csv]
+    write_file $values "row,where,value,unit,netlist\ngain,tt,10.0,kOhm,schematic\nmargin,tt,50.0,deg,configured\n"
+    set target [file join $scratch target.md]
+    write_file $target "<!-- results of case: begin (written by doc/results.tcl) -->\n<!-- results of case: end -->\n"
+    exec tclsh $script $values case $target {{core extracted}} $limits
+    set text [read_file $target]
+    expect_equal [lindex [row_of $text gain] end-1] schematic "a row that ran a schematic"
+    expect_equal [lindex [row_of $text margin] end-1] "core extracted" "a row on the layouts"
+}
+
 test results-missed-row {
     set values [file join $scratch missed.csv]
     write_file $values "row,where,value,unit,netlist\nmargin,tt,44.0,deg,schematic\n"
