@@ -454,6 +454,7 @@ set x [expr {$right + 2.0}]
 foreach {net rails} $lanes {
     set width [expr {$net in {vss vdd} ? 3.0 : 0.6}]
     set x [expr {$x + $width / 2.0}]
+    set lane($net) $x
     set ys {}
     foreach name $rails {lappend ys $rail($name)}
     vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}] $width
@@ -478,6 +479,12 @@ foreach {name pin} {vss0 vss out1 out ncas ncas nbias nbias pbias2 pbias vdd1 vd
     lappend reach($name) [expr {$xpin + 0.5}]
     label_on $pin metal4 $xpin $rail($name)
 }
+
+# inner nets that the benches probe, labelled on their rails
+label_on a metal4 $collector(F) $rail(a2)
+label_on b metal4 $lane(b) $rail(b1)
+label_on x metal4 $lane(x) $rail(x1)
+
 lappend reach(vss0) 0.0
 lappend reach(vdd1) 0.0
 foreach name [array names reach] {
