@@ -253,9 +253,10 @@ foreach net {thr_com thr_lo thr_hi} {
     reach $net [dict get $upper3 $net] [expr {$edge - 0.2}]
     label_on $net metal2 [expr {$edge - 0.3}] [dict get $upper3 $net]
 }
-# far plates labelled for the benches that probe them
-label_on far_out metal2 [expr {$axis - 0.55}] [dict get $upper3 far_out]
-label_on far_thr metal2 [expr {$axis + 0.55}] [dict get $upper3 far_thr]
+# far plates on their metal3 risers, clear of the vias
+foreach net {far_out far_thr} sign {-1 1} {
+    label_on $net metal3 [expr {$axis + $sign * 0.55}] [expr {[dict get $upper3 $net] + 1.0}]
+}
 foreach line {sample inject sel_lo sel_hi} {
     pin $line $line [dict get $lower1 $line] [get ${line}_N1 cx] 0.2
 }
