@@ -40,17 +40,24 @@ $(COSIM_SO): $(COSIM_SV)
 flow:
 	tclsh flow/run.tcl build/flow
 
-# Block layouts from their Magic scripts, which share layout/draw.tcl. Magic
-# exits 0 after a Tcl error, so each log is searched and each GDS must be new.
+# Block layouts from their Magic scripts, which share layout/draw.tcl, and the
+# analog top, which places the blocks' saved cells and writes its LEF with its
+# GDS. Magic exits 0 after a Tcl error, so each log is searched and each output
+# must be new.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
-layout: $(LAYOUTS)
+BLOCK_LAYOUTS := $(filter-out build/layout/tia_afe.gds,$(LAYOUTS))
+TOP_LEF := build/layout/tia_afe.lef
+layout: $(LAYOUTS) $(TOP_LEF)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/$*.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
 	    > build/layout/$*.log 2>&1 < /dev/null
 	! grep -n 'Error parsing' build/layout/$*.log
+	test -f $@
+build/layout/tia_afe.gds: $(BLOCK_LAYOUTS)
+$(TOP_LEF): build/layout/tia_afe.gds
 	test -f $@
 
 # whole front end at tt, with the sequencer in the loop
@@ -58,7 +65,7 @@ demo: $(COSIM_SO)
 	signoff sim signoff/tia.toml top --corner tt --samples 0
 	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma) = ' build/signoff/tia.sim.top/spec/top/tt/run.log
 
-signoff: $(COSIM_SO) $(LAYOUTS)
+signoff: $(COSIM_SO) $(LAYOUTS) $(TOP_LEF)
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
