@@ -35,16 +35,36 @@ puts [format "in_b_ff = %.4f" $in_b]
 puts [format "gate_b_ff = %.4f" $gate_b]
 puts [format "in_gate_b_ff = %.4f" [expr {$in_b + $gate_b}]]
 
-# in and gate to every net that switches during the self-test
-set switched {sample inject sel_lo sel_hi strobe comp xcomp_latch_p xcomp_latch_m}
+# in and gate to every net that switches during the self-test: the control
+# pins, their buffered copies inside the blocks and the comparator's latch
+set switched {
+    sample inject sel_lo sel_hi strobe comp
+    xinject_inject_b xinject_inject_on
+    xsampler_sample_b xsampler_sample_on xsampler_inject_b xsampler_inject_on
+    xsampler_connect xsampler_connect_b xsampler_com xsampler_com_b
+    xsampler_sel_lo_b xsampler_sel_lo_on xsampler_sel_hi_b xsampler_sel_hi_on
+    xcomp_enable_b xcomp_enable_on xcomp_strobe_b xcomp_strobe_buf xcomp_reset
+    xcomp_latch_p xcomp_latch_m xcomp_q xcomp_q_b
+}
 if {[catch {coupling::worst $text tia_afe {in gate} $switched} worst]} {
     fail $worst
 }
 lassign $worst net farads pairs
 dict for {pair value} $pairs {
-    puts [format "coupling %s to %s: %.4f fF" {*}$pair [expr {$value * 1e15}]]
+    if {$value > 0} {
+        puts [format "coupling %s to %s: %.4f fF" {*}$pair [expr {$value * 1e15}]]
+    }
 }
 puts "worst switched net: $net"
 puts [format "switched_coupling_ff = %.4f" [expr {$farads * 1e15}]]
+
+# The mirror's steering node carries the injected current itself and is
+# joined to in while inject is high. Its edge is the step's own, which
+# settles inside the inject window, so it is printed and held to no budget.
+if {[catch {netlist::coupling $text tia_afe {{in xinject_steer} {gate xinject_steer}}} steer]} {
+    fail $steer
+}
+puts [format "steer_coupling_ff = %.4f" \
+    [expr {([dict get $steer {in xinject_steer}] + [dict get $steer {gate xinject_steer}]) * 1e15}]]
 
 bench::cpu

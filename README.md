@@ -18,7 +18,7 @@ The input capacitance is too large for a plain shunt-feedback stage to reach 35 
 
 ## Key parameters
 
-Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are over the five corners of the results below, with every block extracted from its own layout.
+Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are over the five corners of the results below, with the front end extracted whole from its layout.
 
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
 | Parameter | Least | Typical (tt) | Greatest | Unit |
@@ -33,7 +33,7 @@ Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are 
 
 ## Results
 
-Every analog block is drawn and simulated as extracted from its own layout, with its wiring capacitance: the core (stages A and B, the buffer, Rf and the Cf bank) by layout/tia_core.tcl, and the bias block, the test mirror, the sampler and the comparator by layout/tia_bias.tcl, st_inject.tcl, st_sampler.tcl and st_comparator.tcl. The analog top that joins them is not drawn yet, so the short straps between the blocks are in no simulation (signoff/pending). Each table below is written by doc/results.tcl from the values of the signoff run that it names. A corner's column holds the worst of its mismatch samples where the row has them, and Worst is the value nearest the limit.
+The front end is drawn as one block, tia_afe, by layout/tia_afe.tcl, which places the drawn core (stages A and B, the buffer, Rf and the Cf bank, layout/tia_core.tcl) and the bias block, the test mirror, the sampler and the comparator (layout/tia_bias.tcl, st_inject.tcl, st_sampler.tcl and st_comparator.tcl) as cells and draws the straps between them. Every bench of the front end runs on tia_afe extracted flat from that layout, with the wiring capacitance of the blocks and of the straps, so no estimated wire load is left in any simulation. Each table below is written by doc/results.tcl from the values of the signoff run that it names. A corner's column holds the worst of its mismatch samples where the row has them, and Worst is the value nearest the limit.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Every analog block is drawn and simulated as extracted from its own layout, with
 | ff_hot_high | ff | 1.7 V | 85 C | high |
 | tt_cold_high | tt | 1.9 V | -20 C | high |
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 5bb37dc:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of COMMIT:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
@@ -72,7 +72,30 @@ The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a c
 | return_loop | at least 20.0 dB | 33.49 | 34.88 | 33.2 | 35.54 | 35.88 | 33.2 | all blocks extracted | met |
 <!-- results of tia: end -->
 
-The core alone, with the bias block, the bench photodiode and the limiting amplifier's load, from `signoff run signoff/tia_core.toml` in the same run. That run also holds the layout to zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match, and gives the core's area as 54348 um2 (about 200 by 270 um).
+## The front end as one block
+
+tia_afe is 369.7 um wide and 293.7 um high (108596 um2). The core holds the left edge with in and gate, and the test mirror sits under it, next to in. A column of supply trunks and the filtered bias lines runs up the core's right side. The sampler and the comparator sit at the bottom right, on out, with the bias block above them beside the core's bias pins. Every port is a label on metal at the block's edge, and build/layout/tia_afe.lef is its LEF abstract.
+
+| Pin | Edge | Metal | Pin | Edge | Metal |
+|---|---|---|---|---|---|
+| in | left | metal3 | out | right | metal4 |
+| gate | left | metal2 | thr_com, thr_lo, thr_hi | bottom | metal3 |
+| iref | left | metal4 | sample, inject, sel_lo, sel_hi, strobe | bottom | metal3 |
+| vdd, vss | top | metal5 | comp | bottom | metal3 |
+| cf0 to cf3 | top | metal5 | | | |
+
+in and gate are two pins, joined one level up in tia_ip, so that the stability bench can still cut the loop between them on the flat extraction. The nets that benches probe inside the block (a, b, x, inp, inm, far_out, far_thr) are nets of tia_afe's own level, labelled in the layout, and named alike in the schematic and the extraction.
+
+`signoff run signoff/tia_afe.toml` in the same run holds tia_afe to zero DRC errors (KLayout's deck and Magic's full rules), an LVS match, its LEF, the self-test step on the block alone, and the extracted coupling at the input: from in to a outside the fixed bank units' own plates (budget 1 fF), from in and gate to b (2 fF), and from in and gate to each net that switches in the self-test (0.2 fF, a twentieth of the self-test's edge budget).
+
+<!-- results of tia_afe: begin (written by doc/results.tcl) -->
+<!-- results of tia_afe: end -->
+
+![Front end layout](doc/plots/layout_tia_afe.png)
+
+## The drawn blocks
+
+The core alone, with the bias block, the bench photodiode and the limiting amplifier's load, from `signoff run signoff/tia_core.toml` in the same run. That run also holds the layout to zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match, and gives the core's area as 54348 um2 (about 218 by 249 um).
 
 <!-- results of tia_core: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
@@ -130,7 +153,7 @@ Longer runs are make targets of their own, and their results are recorded where 
 
 | Target | What it runs | Recorded in |
 |---|---|---|
-| make demo | the whole front end at tt, with the sequencer in the loop | its log |
+| make demo | builds the layouts and the sequencer, then runs the whole front end at tt with the sequencer in the loop, and fails unless pass is set | its log, build/demo |
 | make crossings | the front end's shorter benches at the crossings of the ranges | doc/crossings.md |
 | make results | the tables of this README and the datasheet, from the last `make test` | README.md, doc/datasheet.md |
 | make characterise | supply gain, linear range and overload recovery at each corner's trimmed code | doc/datasheet.md |
@@ -184,9 +207,9 @@ The project needs these on the machine:
 | Verilator | builds the sequencer for d_cosim (`ngspice vlnggen`) |
 | Icarus Verilog | the sequencer's self-checking benches and the behavioural model |
 | tclsh with tcllib | the trim bench, the measurement procedures and their tests |
-| Magic 8.3 | draws the core from the kit's device generators; signoff also runs it for DRC and extraction |
+| Magic 8.3 | draws every block from the kit's device generators and assembles tia_afe with its LEF; signoff also runs it for DRC and extraction |
 | gnuplot with pngcairo | the datasheet's plots (`make plots` only, so CI does not install it) |
-| Netgen, KLayout | run by signoff for the core's LVS and DRC |
+| Netgen, KLayout | run by signoff for the LVS and DRC of every drawn block and of tia_afe |
 | OpenROAD-flow-scripts in FLOW_HOME, with OpenROAD and Yosys | the sequencer's placed and routed layout on sky130_fd_sc_hd, by the flow bench |
 | sky130A under PDK_ROOT | device models, and the generators and rule decks for the core's layout |
 
@@ -202,7 +225,7 @@ The project needs these on the machine:
 | model/ | the real-number model of the front end, for Icarus |
 | flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | meas/ | Tcl measurement procedures of the command benches, and the CPU-time probe that every bench runs |
-| signoff/ | the configurations (tia.toml for the whole front end, and one for each drawn block: tia_core, tia_bias, st_inject, st_sampler, st_comparator), the locked limits and the pending list |
+| signoff/ | the configurations (tia.toml for the whole front end, tia_afe.toml for the drawn front end as one block, and one for each drawn block: tia_core, tia_bias, st_inject, st_sampler, st_comparator), the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes, crossings, plots, and the generators of their tables and plots |
-| layout/ | one Magic script for each drawn block, and draw.tcl with the drawing helpers they share |
+| layout/ | one Magic script for each drawn block, tia_afe.tcl that places them, and draw.tcl with the drawing helpers they share |
 | tests/ | Tcl tests, their cases, and the planted faults |

@@ -175,3 +175,39 @@ Fix: each dummy's gate, source and drain are all on pre_tail.
 Seen in the comparator's offset bench on its first extracted layout: 6.1 mV where the schematic gives none.
 Cause: the latch nodes had unequal wiring (about 20 um of latch gate track against 12 um), and latch_m ran beside reset and q where latch_p did not.
 Fix: the NOR latch is mirrored about the comparator's axis, the latch tracks sit at shared heights and vss tracks shield them. The offset fell to -0.47 mV, inside the search's step.
+
+## Metal5 spacing at the top's supply trunks
+
+Seen in Magic's and KLayout's DRC of the first tia_afe: m5.2 (1.6 um) at two places.
+Cause: the vdd trunk ended 1.58 um from the sampler's own metal5, which starts 0.6 um inside its edge, and the cf lines at a 3.2 um pitch left 1.56 um beside each via4's 1.68 um metal5 pad.
+Fix: the lanes column right of the core is 0.6 um wider, and the cf lines are on a 3.3 um pitch.
+
+## The gate strap ran above the mirror's inject line
+
+Seen in the first extraction of tia_afe: gate coupled 0.085 fF to the test mirror's inject_b and 0.13 fF to its steering node.
+Cause: the strap from the core's gate pin to the left edge ran in the channel 1.8 um above the mirror's clocked inject_b line.
+Fix: gate leaves the core under the core's vss rail, which shields it. The coupling fell to 0.031 and 0.076 fF.
+
+## Magic's port command hidden by a script proc
+
+`port make` failed with a wrong-number-of-arguments error in the top's script.
+Cause: a helper proc of the script was named `port`, which replaced Magic's own command.
+Fix: the helper is named `terminal`.
+
+## The LEF macro was named after its path
+
+The first LEF abstract of tia_afe had MACRO build/layout/tia_afe.
+Cause: `lef write` with a path, run after `save` with a path, takes the cell's name from the path that save gave it.
+Fix: the LEF is written before the cell is saved.
+
+## Command benches read tia_afe twice
+
+ngspice warned "redefinition of .subckt tia_afe, ignored" in the trim, model and return benches once tia_afe was their cell.
+Cause: benches/frontend.spice included spice/tia_afe.spice, and the command benches also include signoff's netlist, so whichever copy came first was simulated.
+Fix: frontend.spice no longer includes tia_afe. The decks that need it include it themselves, where signoff replaces it, and the command benches take it from signoff's netlist only.
+
+## The model bench failed on the schematic
+
+The model bench stopped on the front end's schematic: the buffer's out over b never fell 3 dB below 30 GHz, so it had no pole to report.
+Cause: with no wiring on out the schematic's buffer has no pole inside the sweep.
+Fix: on the schematic alone the buffer's pole is placed at the sweep's end, and the parameter table says so. The extracted path is unchanged and fails as before when a pole is missing.
