@@ -356,3 +356,74 @@ drawn. The figures are from the runs named in the last column.
      - minor
      - Both added. make crossings stamps its commit.
      - The bank's netlist; doc/crossings.md.
+
+Review of the plan for the front end drawn whole and the ambient-light cancellation
+-----------------------------------------------------------------------------------
+
+The plan gained the layout of the whole front end as one block and a first
+mode beyond the specification, the cancellation of ambient light (dc_en).
+Both were read against the specification and the measured figures before
+either was built, and cases were worked by hand. D1 belongs to the front
+end drawn whole, which is built. D2 to D6 belong to the ambient-light
+cancellation, which is not built yet, and stand in signoff/pending under
+ambient_cancellation until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Extracted flat, a tia_afe that joins in and gate inside itself has
+       one net where the stability bench cuts the loop, so the phase margin
+       either runs on a schematic or cannot run, and probes of inner nets
+       by hierarchical name (xcore.b, xsampler.far_out) find nothing.
+     - serious
+     - in and gate are two pins of the drawn tia_afe, joined in tia_ip and
+       by the benches. a, b, x and the sampler's far plates are nets of
+       tia_afe's own level, labelled in its layout, so every bench probes
+       them by one name in the schematic and in the flat extraction. The
+       RL current return is cut at xcore_xb_copy_f in the flat netlist.
+     - phase_margin with 16 samples and return_loop at five corners on
+       tia_afe extracted whole (signoff run signoff/tia.toml in CI).
+   * - D2
+     - With dc_en high the match's photodiode-path reference is read while
+       the integrator runs again and droops by 5 to 25 %, while the held
+       test step does not.
+     - serious
+     - The reference is taken while the integrator is still held (a 2 uA
+       step after the sequence, test_en still high).
+     - Not built yet: the self-test's match and pass with dc_en high.
+   * - D3
+     - The loop makes out - in follow the integrator's input noise below
+       its corner, 100 times v/Z0 at 1 kHz, and a small gate pair across
+       Rf gives 38 to 85 nA against 25 nA.
+     - serious
+     - Sense through resistors of some tens of kOhm into a large
+       pfet_01v8_lvt pair, and list the noise contributors in this mode.
+     - Not built yet: the mode's noise row with 200 uA cancelled.
+   * - D4
+     - After a step of 200 uA the integrator slews while the source's gate
+       travels about 0.9 V, 35 to 66 us against the first budget of 50 us.
+     - serious
+     - Settling budget of 100 us with the slew rate budgeted against it,
+       and the loop's margin checked at 1 uA and at 200 uA.
+     - Not built yet: the settling row in both directions.
+   * - D5
+     - 0.3 uA of droop over the self-test is 1 % of the step, where the
+       match's budget has 0.9 % left.
+     - minor
+     - Droop under 0.1 uA over the self-test.
+     - Not built yet: the droop row and the match with ambient current.
+   * - D6
+     - With the hold capacitor to vss and test_en high from power-up the
+       source starts full on, pushes about 127 uA into in, and a good part
+       fails its self-test. With dc_en low the integrator winds up.
+     - minor
+     - The capacitor sits on vdd, and the source's gate is held at vdd
+       while dc_en is low or the bias is starting.
+     - Not built yet: start-up with dc_en and test_en high from power-up.

@@ -95,11 +95,13 @@ set xright [expr {[edge XCORE x2] + $lanes}]
 place XSAMPLER st_sampler $xright $channel
 place XCOMP st_comparator [expr {[edge XSAMPLER x2] + $between}] $channel
 
-# bias block with its pbias level with the core's, so that one straight strap joins them
+# Bias block with its pbias level with the core's, so that one straight strap
+# joins them. A shorter core (a slip in its rows) would bring it down onto
+# out's channel, so it then sits on the channel and pbias jogs up to it.
 lassign [outline tia_bias] extent labels
-place XBIAS tia_bias $xright [expr {[py XCORE pbias] - [lindex [dict get $labels pbias] 2] + [lindex $extent 1]}]
+set ylevel [expr {[py XCORE pbias] - [lindex [dict get $labels pbias] 2] + [lindex $extent 1]}]
+place XBIAS tia_bias $xright [expr {max($ylevel, [edge XSAMPLER y2] + 6.0)}]
 set outy [expr {([edge XSAMPLER y2] + [edge XBIAS y1]) / 2.0}]
-if {[edge XBIAS y1] - [edge XSAMPLER y2] < 6.0} {error "no room for out between the sampler and the bias block"}
 
 set width [expr {max([edge XCOMP x2], [edge XBIAS x2])}]
 set height [expr {max([edge XCORE y2], [edge XBIAS y2])}]
@@ -160,7 +162,16 @@ terminal vdd metal5 $vdd1 [expr {$height - 1.0}] $vdd2 $height
 # Bias lines. pbias runs straight across, ncas and nbias climb from the
 # core's pins to the bias block's.
 set xpin [expr {[px XCORE pbias] - 0.5}]
-hwire metal4 $xpin [expr {[edge XBIAS x1] + 0.5}] [py XCORE pbias] 0.8
+if {abs([py XBIAS pbias] - [py XCORE pbias]) < 0.001} {
+    hwire metal4 $xpin [expr {[edge XBIAS x1] + 0.5}] [py XCORE pbias] 0.8
+} else {
+    set xjog [expr {[edge XBIAS x1] - 0.8}]
+    hwire metal4 $xpin [expr {$xjog + 0.26}] [py XCORE pbias] 0.8
+    via via3 $xjog [py XCORE pbias]
+    vwire metal3 $xjog [py XCORE pbias] [py XBIAS pbias] 0.6
+    via via3 $xjog [py XBIAS pbias]
+    hwire metal4 [expr {$xjog - 0.26}] [expr {[edge XBIAS x1] + 0.5}] [py XBIAS pbias] 0.8
+}
 foreach net {ncas nbias} x [list $xncas $xnbias] {
     hwire metal4 $xpin [expr {$x + 0.26}] [py XCORE $net] 0.8
     via via3 $x [py XCORE $net]
@@ -265,6 +276,11 @@ foreach {name net} {XCORE a XCORE b XCORE x XSAMPLER inp XSAMPLER inm XSAMPLER f
     lassign $pin($name,$net) layer x y
     probe $net $layer $x $y
 }
+
+# The degenerated side of the reference, under the name that the flat
+# extraction gives it, so that the start-up bench finds it under a layout
+# fault too, when nets are named by this cell's labels alone
+probe xbias_nsrc {*}$pin(XBIAS,nsrc)
 
 foreach name $order {
     if {$name ni $drawn} {error "port $name is not drawn"}

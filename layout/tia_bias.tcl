@@ -70,6 +70,8 @@ set centre [stripe XN1 1]
 hwire metal2 [expr {[stripe XNC1 0] - 0.18}] [expr {$centre + 0.18}] [dict get $ys ngate] 0.36
 hwire metal2 [expr {[stripe XN2a 1] - 0.18}] [expr {[stripe XNC2 end] + 0.18}] [dict get $ys ndrain] 0.36
 hwire metal2 [expr {[stripe XN2a 0] - 0.18}] [expr {[stripe XN2h end] + 0.18}] [dict get $ys nsrc] 0.36
+set nsrcx [stripe XN2a 0]
+set nsrcy [dict get $ys nsrc]
 hwire metal2 [expr {$first - 0.18}] [expr {$last + 0.18}] [dict get $ys vss] 0.36
 
 # level diodes: gate joins outside the row, XNC1's on its own drain track
@@ -327,6 +329,10 @@ foreach name {vss2 vdd2 pbias nbias ncas} {
     label_on [string trimright $name 2] metal4 0.6 $rail($name)
 }
 rails
+
+# The degenerated side's source track is labelled, so that the analog top
+# can name it for the start-up bench's ammeter under a layout fault.
+label_on nsrc metal2 $nsrcx $nsrcy
 
 gds write $out/tia_bias.gds
 save $out/tia_bias

@@ -81,6 +81,11 @@ The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a c
 | return_loop | at least 20.0 dB | 33.49 | 34.88 | 33.2 | 35.54 | 35.88 | 33.2 | all blocks extracted | met |
 <!-- results of tia: end -->
 
+The front end as one block, from `signoff run signoff/tia_afe.toml` in the same run: the self-test step at out on the block alone, and the extracted coupling at the input that the relief and stage B multiply. in to a counts the wiring only, because the fringe between the fixed bank units' own plates is part of the fixed Cf. The switched nets are the self-test's control pins, their buffered copies inside the blocks and the comparator's latch, and 0.2 fF is 1 mV held at out, a twentieth of the self-test's edge budget.
+
+<!-- results of tia_afe: begin (written by doc/results.tcl) -->
+<!-- results of tia_afe: end -->
+
 The core alone, from `signoff run signoff/tia_core.toml` in the same run:
 
 <!-- results of tia_core: begin (written by doc/results.tcl) -->
@@ -198,7 +203,19 @@ The eye row is the model's 127-bit PRBS7 eye at 100 Mb/s and 2 uA peak, with the
 
 ## Layout
 
-Every analog block is drawn by its own Magic script from the kit's device generators, sharing the drawing helpers of layout/draw.tcl, and is simulated as extracted from its layout. The analog top that places them is not drawn yet.
+The front end is one hard block, tia_afe, 369.7 um wide and 293.7 um high (108596 um2). layout/tia_afe.tcl places the five drawn blocks as cells and draws the straps between them by coordinates, and every figure of this datasheet that says "front end extracted whole" comes from the flat extraction of that layout, with the wiring capacitance of the blocks and of the straps. Each block is drawn by its own Magic script from the kit's device generators, sharing the drawing helpers of layout/draw.tcl.
+
+The floorplan follows the signal. The core holds the left edge, with in and gate, and the test mirror sits under it so that its switch joins in with about 14 um of metal3 under a vss plate, on which no clocked line runs. A column to the right of the core carries the filtered bias lines, out, and the vdd and vss trunks on metal5 to the top edge. The sampler and the comparator sit at the bottom right on out, with their control inputs and comp on the bottom edge toward the sequencer, and the bias block sits above them with its pbias level with the core's. No control line crosses in, gate, a or b. The only lines that leave the core across b's rails or the bank are the static trim lines cf0 to cf3, which add 0.25 to 0.29 fF each to a and 0.50 to 0.57 fF each to b.
+
+| Pin | Edge | Metal | Pin | Edge | Metal |
+|---|---|---|---|---|---|
+| in | left | metal3 | out | right | metal4 |
+| gate | left | metal2 | thr_com, thr_lo, thr_hi | bottom | metal3 |
+| iref | left | metal4 | sample, inject, sel_lo, sel_hi, strobe | bottom | metal3 |
+| vdd, vss | top | metal5 | comp | bottom | metal3 |
+| cf0 to cf3 | top | metal5 | | | |
+
+in and gate are separate pins of tia_afe and must be joined by the level above (tia_ip does). They stay apart so that the loop can be cut between them on the flat extraction. The LEF abstract build/layout/tia_afe.lef is a view of the block, written by `make layout` with its GDS: it holds the 19 pins and covers the rest of the metal as obstruction.
 
 The core (stages A and B, the buffer, Rf and the Cf bank) is drawn by layout/tia_core.tcl. The input, stage B's input device and Rf sit at the left edge with the bank's top plates next to them, and stage A and the buffer to the right. The bank's units are placed common-centroid with dummies.
 
@@ -210,6 +227,8 @@ The core (stages A and B, the buffer, Rf and the Cf bank) is drawn by layout/tia
 | Comparator | layout/st_comparator.tcl | the preamplifier pair as one row of fingers in the order p m m p p m m p with dummy ends, its two loads as one row of resistor units in the same order; the StrongARM pair, the cross-coupled devices and the latch mirrored about one axis |
 
 Pins sit on the edges that face their neighbours: the bias block's pbias, nbias and ncas face the core's, the mirror's in faces the core's input, and the sampler's and comparator's control inputs and comp are on their bottom edges, toward the sequencer.
+
+![Front end layout](plots/layout_tia_afe.png)
 
 ![Core layout](plots/layout.png)
 
