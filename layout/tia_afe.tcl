@@ -165,7 +165,9 @@ set xpin [expr {[px XCORE pbias] - 0.5}]
 if {abs([py XBIAS pbias] - [py XCORE pbias]) < 0.001} {
     hwire metal4 $xpin [expr {[edge XBIAS x1] + 0.5}] [py XCORE pbias] 0.8
 } else {
-    set xjog [expr {[edge XBIAS x1] - 0.8}]
+    # the jog runs up beside out's lane, left of the trunks, because the
+    # bias block's supply straps cross the column at its own levels
+    set xjog [expr {$xout + 0.9}]
     hwire metal4 $xpin [expr {$xjog + 0.26}] [py XCORE pbias] 0.8
     via via3 $xjog [py XCORE pbias]
     vwire metal3 $xjog [py XCORE pbias] [py XBIAS pbias] 0.6
