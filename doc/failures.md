@@ -211,3 +211,15 @@ Fix: frontend.spice no longer includes tia_afe. The decks that need it include i
 The model bench stopped on the front end's schematic: the buffer's out over b never fell 3 dB below 30 GHz, so it had no pole to report.
 Cause: with no wiring on out the schematic's buffer has no pole inside the sweep.
 Fix: on the schematic alone the buffer's pole is placed at the sweep's end, and the parameter table says so. The extracted path is unchanged and fails as before when a pole is missing.
+
+## The top could not be built around a shorter core
+
+The planted fault that draws stage B's load at half length stopped `make layout` at the top: "no room for out between the sampler and the bias block". A first mend then shorted pbias to vss in that build, and the fault's trim run gave 51 MHz with no change over the codes.
+Cause: the bias block is placed with its pbias level with the core's, so a core about 11 um shorter brought it down onto out's channel. Placed on the channel instead, its vss strap crossed the column at the level of the core's pbias strap.
+Fix: the bias block sits on out's channel when the level would be lower, and pbias then jogs up on metal3 beside out's lane, left of the supply trunks and clear of the bias block's straps. The nominal layout is unchanged, and the fault's only mismatch is the resistor it means (trim at tt: 32.9 MHz at the best code, so the bandwidth row is missed).
+
+## The start-up bench lost its net under a layout fault
+
+The start-up fault was not caught in the first CI run of the whole front end: the bench stopped with "net xbias_nsrc does not appear in tia_afe".
+Cause: when the layout does not match the schematic, signoff names the extracted nets by the top cell's labels alone, and the reference branch's source net had none.
+Fix: tia_bias labels its nsrc track, and the top cell labels that point xbias_nsrc, the name that the matched extraction gives it, so the ammeter is inserted in both cases. Under the fault the bench reads 0 uA at tt.
