@@ -90,7 +90,7 @@ crossings: $(COSIM_SO) $(LAYOUTS)
 	tclsh doc/results.tcl build/crossings/values.csv crossings doc/crossings.md "{front end extracted whole}" \
 	    signoff/tia.limits.toml signoff/tia.toml
 	tclsh doc/stamp.tcl doc/crossings.md crossings $$(git rev-parse --short HEAD) \
-	    $$(git diff --quiet HEAD && echo 0 || echo 1)
+	    $$(git diff --quiet HEAD -- . ':!doc/crossings.md' && echo 0 || echo 1)
 
 CORNERS := tt ss_cold ff_hot ff_hot_high tt_cold_high
 TRIM_LOGS = $(foreach corner,$(CORNERS),$(corner)=build/signoff/tia/spec/trim/$(corner)/command.log)

@@ -24,11 +24,11 @@ Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are 
 | Parameter | Least | Typical (tt) | Greatest | Unit |
 |---|---|---|---|---|
 | Transimpedance before trim (code 8) | 8.751 | 9.892 | 11.66 | kOhm |
-| Bandwidth at the trimmed code | 40.18 | 42.46 | 45.9 | MHz |
-| Peaking at the trimmed code | 0.007 | 0.025 | 0.045 | dB |
-| Input noise, 1 kHz to 35 MHz | 11.93 | 13.2 | 14.57 | nA |
+| Bandwidth at the trimmed code | 40.19 | 42.47 | 45.9 | MHz |
+| Peaking at the trimmed code | 0.006 | 0.024 | 0.044 | dB |
+| Input noise, 1 kHz to 35 MHz | 11.93 | 13.21 | 14.57 | nA |
 | Supply current |  | 5.082 |  | mA |
-| Area of the core | | 54348 | | um2 |
+| Area of the front end | | 108596 | | um2 |
 <!-- keys of tia: end -->
 
 ## Results
@@ -43,36 +43,36 @@ The front end is drawn as one block, tia_afe, by layout/tia_afe.tcl, which place
 | ff_hot_high | ff | 1.7 V | 85 C | high |
 | tt_cold_high | tt | 1.9 V | -20 C | high |
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of COMMIT:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of ad86e65:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | all blocks extracted | met |
-| bandwidth | at least 35.0 MHz | 42.46 | 40.18 | 45.9 | 40.64 | 43.81 | 40.18 | all blocks extracted | met |
-| peaking | at most 1.5 dB | 0.025 | 0.011 | 0.045 | 0.007 | 0.008 | 0.045 | all blocks extracted | met |
-| noise | at most 70.0 nA | 13.2 | 12.11 | 14.57 | 14.49 | 11.93 | 14.57 | all blocks extracted | met |
-| phase_margin | at least 45.0 deg | 67.06 | 62.89 | 72.27 | 62.33 | 59.28 | 59.28 | all blocks extracted | met |
-| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | all blocks extracted | met |
-| selftest_match | at most 3.0 % | 0.5765 | 1.173 | 0.01388 | 0.7626 | 0.8023 | 1.173 | all blocks extracted | met |
-| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
-| function_typical | at least 1.0 | 1 | | | | | 1 | all blocks extracted | met |
-| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
-| startup | at least 5.0 uA | 19.06 | 12.83 | 28.6 | 21.28 | 14.35 | 12.83 | all blocks extracted | met |
-| relief_cin | at least 0.0, at most 10.0 % | 3.03 | 3.066 | 2.702 | 3.648 | 4.865 | 4.865 | all blocks extracted | met |
-| relief_bw | at least 0.0, at most 20.0 % | 3.131 | 2.898 | 4.492 | 5.134 | 5.838 | 5.838 | all blocks extracted | met |
-| model_agreement | at least 0.0, at most 10.0 % | 0.852 | | | | | 0.852 | model against the extracted blocks | met |
-| eye | at least 70.0 % | 74.07 | | | | | 74.07 | model | met, stretch |
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | front end extracted whole | met |
+| bandwidth | at least 35.0 MHz | 42.47 | 40.19 | 45.9 | 40.65 | 43.83 | 40.19 | front end extracted whole | met |
+| peaking | at most 1.5 dB | 0.024 | 0.01 | 0.044 | 0.006 | 0.008 | 0.044 | front end extracted whole | met |
+| noise | at most 70.0 nA | 13.21 | 12.11 | 14.57 | 14.5 | 11.93 | 14.57 | front end extracted whole | met |
+| phase_margin | at least 45.0 deg | 67.7 | 63.87 | 72.65 | 62.89 | 60.13 | 60.13 | front end extracted whole | met |
+| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | front end extracted whole | met |
+| selftest_match | at most 3.0 % | 0.581 | 1.174 | 0.001944 | 0.761 | 0.7976 | 1.174 | front end extracted whole | met |
+| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| function_typical | at least 1.0 | 1 | | | | | 1 | front end extracted whole | met |
+| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.59 | 13.39 | front end extracted whole | met |
+| relief_cin | at least 0.0, at most 10.0 % | 3.029 | 3.065 | 2.702 | 3.646 | 4.863 | 4.863 | front end extracted whole | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.136 | 3.05 | 4.506 | 5.133 | 5.824 | 5.824 | front end extracted whole | met |
+| model_agreement | at least 0.0, at most 10.0 % | 0.864 | | | | | 0.864 | model against the extracted front end | met |
+| eye | at least 70.0 % | 74.08 | | | | | 74.08 | model | met, stretch |
 | logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
 | flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
 | flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
-| selftest_edges | at most 20.0 mV | 6.183 | 6.231 | 7.381 | 6.46 | 5.285 | 7.381 | all blocks extracted | met |
-| return_loop | at least 20.0 dB | 33.49 | 34.88 | 33.2 | 35.54 | 35.88 | 33.2 | all blocks extracted | met |
+| selftest_edges | at most 20.0 mV | 8.246 | 7.996 | 8.376 | 7.902 | 7.66 | 8.376 | front end extracted whole | met |
+| return_loop | at least 20.0 dB | 31.86 | 31.31 | 32.62 | 32.33 | 32.28 | 31.31 | front end extracted whole | met |
 <!-- results of tia: end -->
 
-## The front end as one block
+### The front end as one block
 
 tia_afe is 369.7 um wide and 293.7 um high (108596 um2). The core holds the left edge with in and gate, and the test mirror sits under it, next to in. A column of supply trunks and the filtered bias lines runs up the core's right side. The sampler and the comparator sit at the bottom right, on out, with the bias block above them beside the core's bias pins. Every port is a label on metal at the block's edge, and build/layout/tia_afe.lef is its LEF abstract.
 
@@ -89,11 +89,17 @@ in and gate are two pins, joined one level up in tia_ip, so that the stability b
 `signoff run signoff/tia_afe.toml` in the same run holds tia_afe to zero DRC errors (KLayout's deck and Magic's full rules), an LVS match, its LEF, the self-test step on the block alone, and the extracted coupling at the input: from in to a outside the fixed bank units' own plates (budget 1 fF), from in and gate to b (2 fF), and from in and gate to each net that switches in the self-test (0.2 fF, a twentieth of the self-test's edge budget).
 
 <!-- results of tia_afe: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| afe_selftest_step | at least 240.0, at most 360.0 mV | 305.4 | 337.9 | 270.1 | 359.5 | 341.1 | 359.5 | extracted | met |
+| in_a_wiring | at most 1.0 fF | 0.3198 | | | | | 0.3198 | extracted | met |
+| in_gate_b | at most 2.0 fF | 0 | | | | | 0 | extracted | met |
+| switched_coupling | at most 0.2 fF | 0.0829 | | | | | 0.0829 | extracted | met |
 <!-- results of tia_afe: end -->
 
 ![Front end layout](doc/plots/layout_tia_afe.png)
 
-## The drawn blocks
+### The drawn blocks
 
 The core alone, with the bias block, the bench photodiode and the limiting amplifier's load, from `signoff run signoff/tia_core.toml` in the same run. That run also holds the layout to zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match, and gives the core's area as 54348 um2 (about 218 by 249 um).
 
@@ -161,39 +167,43 @@ Longer runs are make targets of their own, and their results are recorded where 
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl). The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
+`.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl), here the CI run of ad86e65 on this 8-core machine, which took 70.4 CPU minutes and 680 s of wall time. A fault that a layout check catches runs no simulation, so its row names that check in place of a count of runs. The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
 
 <!-- cpu of ci: begin (written by doc/cputime.tcl) -->
 | Configuration | Bench, fault or check | Runs | CPU (min) |
 |---|---|---|---|
-| st_comparator | comparator | 40 | 0.9 |
-| st_comparator | drc 4 s, lvs 1 s, pex 1 s (wall) | | |
-| st_inject | step | 80 | 0.3 |
-| st_inject | drc 3 s, lvs 1 s, pex 1 s (wall) | | |
-| st_sampler | sampler | 5 | 0.4 |
-| st_sampler | fault sampler_dummies_on_sample_b | 5 | 0.4 |
-| st_sampler | drc 3 s, lvs 1 s, pex 1 s (wall) | | |
-| tia | ac | 5 | 0.2 |
-| tia | edges | 40 | 16.6 |
+| st_comparator | comparator | 40 | 1.4 |
+| st_comparator | drc 5 s, lvs 1 s, pex 1 s (wall) | | |
+| st_inject | step | 80 | 0.5 |
+| st_inject | drc 6 s, lvs 1 s, pex 1 s (wall) | | |
+| st_sampler | sampler | 5 | 0.5 |
+| st_sampler | fault sampler_dummies_on_sample_b | 5 | 0.5 |
+| st_sampler | drc 5 s, lvs 1 s, pex 1 s (wall) | | |
+| tia | ac | 5 | 0.3 |
+| tia | edges | 40 | 14.4 |
 | tia | flow | 1 | 1.2 |
 | tia | logic | 1 | 0.5 |
 | tia | model | 1 | 1.0 |
-| tia | relief | 5 | 1.4 |
-| tia | return | 5 | 0.7 |
-| tia | stability | 80 | 19.1 |
-| tia | startup | 5 | 1.3 |
-| tia | top | 45 | 14.2 |
-| tia | trim | 5 | 1.4 |
-| tia | fault pass_high_early | 1 | 0.8 |
-| tia | fault stage_b_load_half_length | 5 | 1.7 |
-| tia | fault startup_no_kick | 5 | 1.4 |
+| tia | relief | 5 | 1.3 |
+| tia | return | 5 | 0.4 |
+| tia | stability | 80 | 22.6 |
+| tia | startup | 5 | 1.5 |
+| tia | top | 45 | 14.0 |
+| tia | trim | 5 | 2.5 |
+| tia | fault pass_high_early | 1 | 0.5 |
+| tia | fault stage_b_load_half_length | 5 | 1.4 |
+| tia | fault startup_no_kick | 5 | 1.2 |
+| tia_afe | afe_step | 5 | 0.3 |
+| tia_afe | coupling | 1 | 0.0 |
+| tia_afe | fault afe_trim_straps_exchanged | none, caught by lvs | |
+| tia_afe | drc 17 s, lvs 10 s, pex 9 s (wall) | | |
 | tia_bias | bias | 5 | 0.1 |
-| tia_bias | drc 10 s, lvs 2 s, pex 2 s (wall) | | |
+| tia_bias | drc 8 s, lvs 2 s, pex 2 s (wall) | | |
 | tia_core | core | 5 | 0.2 |
-| tia_core | fault bank_unit_wrong_bit | 0 | 0.0 |
-| tia_core | drc 14 s, lvs 8 s, pex 7 s (wall) | | |
-| all | builds, layout checks, extraction and signoff itself | | 2.5 |
-| all | whole of .ci/run | | 66.3 |
+| tia_core | fault bank_unit_wrong_bit | none, caught by lvs | |
+| tia_core | drc 10 s, lvs 6 s, pex 5 s (wall) | | |
+| all | builds, layout checks, extraction and signoff itself | | 4.2 |
+| all | whole of .ci/run | | 70.4 |
 <!-- cpu of ci: end -->
 
 ## Tools

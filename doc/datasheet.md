@@ -6,23 +6,23 @@ The front end turns the photocurrent of a 1 mm PIN photodiode into a single-ende
 
 The photodiode puts about 9 pF on the input, which a plain shunt-feedback stage can't drive to 35 MHz with 10 kOhm. We use the capacitance-relieved TIA ("The capacitance-relieved TIA for large-area integrated photodiodes", Analog Integrated Circuits and Signal Processing, section 3.2). The outer loop is the usual one: stage B (an inverting cascoded common-source stage) and a source follower drive out, and Rf (about 10.3 kOhm) feeds it back to the input, so the midband transimpedance is Rf L0/(1 + L0) with a loop gain L0 near 24. Inside it, stage A inverts stage B's output, which gives node a a copy of the input with a positive gain Ga near 20. A small trimmed capacitor Cf from a to the input then draws the current that the input capacitance would have drawn, so the input sees Cp + Cf(1 - Ga) instead of Cp + Cf.
 
-For example, at tt the relief bench measures Cp = 7.75 pF at code 0, where Cf is 37 fF and Ga is 19.6, so the input sees 7.19 pF and the bandwidth is 42.5 MHz. At code 15 (Cf = 176 fF) the input sees 4.22 pF and the bandwidth is 65.1 MHz. These figures are from the relief bench at tt in the CI run of commit 5bb37dc on a clean clone, with every block extracted. The relief multiplies any coupling from the input to node a by Ga - 1, so Cf is a bank of MIM units that a 4-bit code trims for each part.
+For example, at tt the relief bench measures Cp = 7.74 pF at code 0, where Cf is 37 fF and Ga is 19.6, so the input sees 7.19 pF and the bandwidth is 42.5 MHz. At code 15 (Cf = 176 fF) the input sees 4.22 pF and the bandwidth is 65.1 MHz. These figures are from the relief bench at tt in the CI run of commit ad86e65 on a clean clone, with the front end extracted whole. The relief multiplies any coupling from the input to node a by Ga - 1, so Cf is a bank of MIM units that a 4-bit code trims for each part.
 
-Light raises the output. In the dark, out sits at the input's level, the Vgs of stage B's input device: 0.620 V at tt, 0.666 V at ss_cold, 0.576 V at ff_hot, 0.557 V at ff_hot_high and 0.642 V at tt_cold_high (top bench, same run, every block extracted).
+Light raises the output. In the dark, out sits at the input's level, the Vgs of stage B's input device: 0.620 V at tt, 0.666 V at ss_cold, 0.577 V at ff_hot, 0.558 V at ff_hot_high and 0.642 V at tt_cold_high (top bench, same run, front end extracted whole).
 
 ## Key parameters
 
-Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values are over the five corners below, with every block extracted from its layout.
+Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values are over the five corners below, with the front end extracted whole from its layout.
 
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
 | Parameter | Least | Typical (tt) | Greatest | Unit |
 |---|---|---|---|---|
 | Transimpedance before trim (code 8) | 8.751 | 9.892 | 11.66 | kOhm |
-| Bandwidth at the trimmed code | 40.18 | 42.46 | 45.9 | MHz |
-| Peaking at the trimmed code | 0.007 | 0.025 | 0.045 | dB |
-| Input noise, 1 kHz to 35 MHz | 11.93 | 13.2 | 14.57 | nA |
+| Bandwidth at the trimmed code | 40.19 | 42.47 | 45.9 | MHz |
+| Peaking at the trimmed code | 0.006 | 0.024 | 0.044 | dB |
+| Input noise, 1 kHz to 35 MHz | 11.93 | 13.21 | 14.57 | nA |
 | Supply current |  | 5.082 |  | mA |
-| Area of the core | | 54348 | | um2 |
+| Area of the front end | | 108596 | | um2 |
 <!-- keys of tia: end -->
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
@@ -52,38 +52,44 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 
 Each table in this section is written by a generator from the run that it names, so a figure can't drift from its run. A corner's column holds the worst of its mismatch samples where a row has them.
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of 5bb37dc, with every block extracted:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of ad86e65, with the front end extracted whole:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | all blocks extracted | met |
-| bandwidth | at least 35.0 MHz | 42.46 | 40.18 | 45.9 | 40.64 | 43.81 | 40.18 | all blocks extracted | met |
-| peaking | at most 1.5 dB | 0.025 | 0.011 | 0.045 | 0.007 | 0.008 | 0.045 | all blocks extracted | met |
-| noise | at most 70.0 nA | 13.2 | 12.11 | 14.57 | 14.49 | 11.93 | 14.57 | all blocks extracted | met |
-| phase_margin | at least 45.0 deg | 67.06 | 62.89 | 72.27 | 62.33 | 59.28 | 59.28 | all blocks extracted | met |
-| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | all blocks extracted | met |
-| selftest_match | at most 3.0 % | 0.5765 | 1.173 | 0.01388 | 0.7626 | 0.8023 | 1.173 | all blocks extracted | met |
-| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
-| function_typical | at least 1.0 | 1 | | | | | 1 | all blocks extracted | met |
-| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | all blocks extracted | met |
-| startup | at least 5.0 uA | 19.06 | 12.83 | 28.6 | 21.28 | 14.35 | 12.83 | all blocks extracted | met |
-| relief_cin | at least 0.0, at most 10.0 % | 3.03 | 3.066 | 2.702 | 3.648 | 4.865 | 4.865 | all blocks extracted | met |
-| relief_bw | at least 0.0, at most 20.0 % | 3.131 | 2.898 | 4.492 | 5.134 | 5.838 | 5.838 | all blocks extracted | met |
-| model_agreement | at least 0.0, at most 10.0 % | 0.852 | | | | | 0.852 | model against the extracted blocks | met |
-| eye | at least 70.0 % | 74.07 | | | | | 74.07 | model | met, stretch |
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | front end extracted whole | met |
+| bandwidth | at least 35.0 MHz | 42.47 | 40.19 | 45.9 | 40.65 | 43.83 | 40.19 | front end extracted whole | met |
+| peaking | at most 1.5 dB | 0.024 | 0.01 | 0.044 | 0.006 | 0.008 | 0.044 | front end extracted whole | met |
+| noise | at most 70.0 nA | 13.21 | 12.11 | 14.57 | 14.5 | 11.93 | 14.57 | front end extracted whole | met |
+| phase_margin | at least 45.0 deg | 67.7 | 63.87 | 72.65 | 62.89 | 60.13 | 60.13 | front end extracted whole | met |
+| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | front end extracted whole | met |
+| selftest_match | at most 3.0 % | 0.581 | 1.174 | 0.001944 | 0.761 | 0.7976 | 1.174 | front end extracted whole | met |
+| selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| function_typical | at least 1.0 | 1 | | | | | 1 | front end extracted whole | met |
+| function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.59 | 13.39 | front end extracted whole | met |
+| relief_cin | at least 0.0, at most 10.0 % | 3.029 | 3.065 | 2.702 | 3.646 | 4.863 | 4.863 | front end extracted whole | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.136 | 3.05 | 4.506 | 5.133 | 5.824 | 5.824 | front end extracted whole | met |
+| model_agreement | at least 0.0, at most 10.0 % | 0.864 | | | | | 0.864 | model against the extracted front end | met |
+| eye | at least 70.0 % | 74.08 | | | | | 74.08 | model | met, stretch |
 | logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
 | flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
 | flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
-| selftest_edges | at most 20.0 mV | 6.183 | 6.231 | 7.381 | 6.46 | 5.285 | 7.381 | all blocks extracted | met |
-| return_loop | at least 20.0 dB | 33.49 | 34.88 | 33.2 | 35.54 | 35.88 | 33.2 | all blocks extracted | met |
+| selftest_edges | at most 20.0 mV | 8.246 | 7.996 | 8.376 | 7.902 | 7.66 | 8.376 | front end extracted whole | met |
+| return_loop | at least 20.0 dB | 31.86 | 31.31 | 32.62 | 32.33 | 32.28 | 31.31 | front end extracted whole | met |
 <!-- results of tia: end -->
 
 The front end as one block, from `signoff run signoff/tia_afe.toml` in the same run: the self-test step at out on the block alone, and the extracted coupling at the input that the relief and stage B multiply. in to a counts the wiring only, because the fringe between the fixed bank units' own plates is part of the fixed Cf. The switched nets are the self-test's control pins, their buffered copies inside the blocks and the comparator's latch, and 0.2 fF is 1 mV held at out, a twentieth of the self-test's edge budget.
 
 <!-- results of tia_afe: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| afe_selftest_step | at least 240.0, at most 360.0 mV | 305.4 | 337.9 | 270.1 | 359.5 | 341.1 | 359.5 | extracted | met |
+| in_a_wiring | at most 1.0 fF | 0.3198 | | | | | 0.3198 | extracted | met |
+| in_gate_b | at most 2.0 fF | 0 | | | | | 0 | extracted | met |
+| switched_coupling | at most 0.2 fF | 0.0829 | | | | | 0.0829 | extracted | met |
 <!-- results of tia_afe: end -->
 
 The core alone, from `signoff run signoff/tia_core.toml` in the same run:
@@ -137,9 +143,9 @@ The trim rule picks the lowest code that gives at least 40 MHz with at most 1.0 
 | Figure | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high |
 |---|---|---|---|---|---|
 | Trimmed Cf code | 0 | 2 | 0 | 2 | 0 |
-| Bandwidth (MHz) | 42.46 | 40.18 | 45.9 | 40.64 | 43.81 |
-| Peaking (dB) | 0.025 | 0.011 | 0.045 | 0.007 | 0.008 |
-| Input noise, 1 kHz to 35 MHz (nA) | 13.2 | 12.11 | 14.57 | 14.49 | 11.93 |
+| Bandwidth (MHz) | 42.47 | 40.19 | 45.9 | 40.65 | 43.83 |
+| Peaking (dB) | 0.024 | 0.01 | 0.044 | 0.006 | 0.008 |
+| Input noise, 1 kHz to 35 MHz (nA) | 13.21 | 12.11 | 14.57 | 14.5 | 11.93 |
 <!-- figures of trim: end -->
 
 ## Self-test
@@ -156,7 +162,7 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 | End | 1 | inject, sel_hi, and pass once it is set |
 | Done | until test_en falls | pass, if set |
 
-The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of 5bb37dc, every block extracted). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
+The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of ad86e65, front end extracted whole). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
 The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after it has settled. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
 
@@ -174,28 +180,28 @@ The decision edges, referred to the step at out, are found by the edges bench, w
 | ff_hot_high | 207.9, 3.0 | 203.5 to 212.3 | 388.1, 3.2 | 383.6 to 392.6 |
 | tt_cold_high | 208.8, 2.7 | 204.7 to 211.7 | 388.8, 2.7 | 384.8 to 392.2 |
 
-These come from the edges bench's 8 mismatch samples at each corner in the CI run of 5bb37dc, with every block extracted, and the selftest_edges row gives the worst distance of an edge from its threshold (7.4 mV at ff_hot). Eight samples give only a rough sigma. Both edges sit about 1.7 mV below their thresholds on average with the blocks extracted. The block runs point at the extracted sampler's 11 fF between inp and inm and the 0.7 fF of imbalance on the comparator's inputs, but the share of each was not measured. The comparator's own offset sigma is about 1.7 mV at every corner (its block run), and three times the spread of about 3 mV, with the 2 mV of systematic error, still fits in the 20 mV that the row allows. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
+These come from the edges bench's 8 mismatch samples at each corner in the CI run of ad86e65, with the front end extracted whole, and the selftest_edges row gives the worst distance of an edge from its threshold (8.4 mV at ff_hot). Eight samples give only a rough sigma. Both edges sit about 3.1 mV below their thresholds on average, where they sat 1.7 mV below with each block extracted on its own (the run of 5bb37dc), so the top's straps between the sampler and the comparator add about 1.4 mV. The block runs point at the extracted sampler's 11 fF between inp and inm and the 0.7 fF of imbalance on the comparator's inputs, but the share of each, and of the straps, was not measured. The spread of the edges is 3.2 to 3.4 mV at each corner (one standard deviation of its 16 edges), so three times the spread with the systematic 3.1 mV is about 13 mV, inside the 20 mV that the row allows. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
 
 ## Receiver characteristics
 
-These go beyond the specification's rows. `make characterise` runs the receiver bench at each corner, at the code that the CI run's trim bench chose for it, with the core extracted. The table below is from `make characterise` after the CI run of 492ca8d. Supply gain is the output's response to the supply, in dB. Linear range is the photocurrent at which the DC transimpedance (out over the photocurrent) has fallen 1 dB. The overload is 500 uA for 200 ns with 1 ns edges, and recovery is the time from its end until out is back within 10 mV (1 uA of photocurrent) of its dark level.
+These go beyond the specification's rows. `make characterise` runs the receiver bench at each corner, at the code that the CI run's trim bench chose for it, with the front end extracted whole. The table below is from `make characterise` after the CI run of ad86e65. Supply gain is the output's response to the supply, in dB. Linear range is the photocurrent at which the DC transimpedance (out over the photocurrent) has fallen 1 dB. The overload is 500 uA for 200 ns with 1 ns edges, and recovery is the time from its end until out is back within 10 mV (1 uA of photocurrent) of its dark level.
 
 <!-- figures of receiver: begin (written by doc/figures.tcl) -->
 | Figure | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high |
 |---|---|---|---|---|---|
-| Supply gain at 1 MHz (dB) | -24.74 | -24.05 | -25.25 | -24.42 | -25.15 |
-| Supply gain at 35 MHz (dB) | -1.584 | -0.7123 | -2.531 | -0.6906 | -1.328 |
-| Photocurrent at 1 dB compression (uA) | 69.42 | 44.99 | 100 | 60.04 | 68.23 |
-| Output swing at 1 dB compression (mV) | 631.3 | 453.9 | 803.4 | 642.9 | 692.9 |
-| Output during a 500 uA overload (V) | 1.256 | 1.131 | 1.38 | 1.194 | 1.334 |
-| Recovery to 10 mV after the overload (ns) | 135.6 | 180.4 | 103.2 | 148.2 | 143.6 |
+| Supply gain at 1 MHz (dB) | -24.71 | -23.99 | -25.23 | -24.42 | -25.12 |
+| Supply gain at 35 MHz (dB) | -1.564 | -0.673 | -2.526 | -0.674 | -1.305 |
+| Photocurrent at 1 dB compression (uA) | 69.42 | 45.06 | 99.99 | 59.99 | 68.23 |
+| Output swing at 1 dB compression (mV) | 631.3 | 454.6 | 802.9 | 642.4 | 692.9 |
+| Output during a 500 uA overload (V) | 1.255 | 1.131 | 1.379 | 1.193 | 1.334 |
+| Recovery to 10 mV after the overload (ns) | 135 | 179.6 | 102.6 | 147.4 | 142.9 |
 <!-- figures of receiver: end -->
 
 Note that the supply rejection is only what the outer loop gives. A supply ripple reaches node b through stage B's load, and the buffer passes it to out, so below the loop's bandwidth it is divided by 1 + L0 and near 35 MHz it reaches out almost undivided. The supply must therefore be filtered for this block. At tt, 1 mV of supply at 35 MHz is about 0.1 uA of photocurrent.
 
 ## Behavioural model
 
-model/tia_model.sv is a real-number model of the front end for Icarus. It steps the node equations of the photodiode, the input, stage B, the buffer and stage A, with the input-referred noise of .noise added to the photocurrent from a seeded generator. In test mode it sinks the mirror's step, holds the sampled dark level, and decides against the two edges above. The model bench takes every parameter from block runs at its corner (each stage measured in place on the extracted core, Rf from its own units, Cf from one MIM unit, Cp from the input's admittance and the noise from .noise), and never from the whole circuit's response. Its bandwidth is then compared with the transistors' in the same run (model_agreement in the results table).
+model/tia_model.sv is a real-number model of the front end for Icarus. It steps the node equations of the photodiode, the input, stage B, the buffer and stage A, with the input-referred noise of .noise added to the photocurrent from a seeded generator. In test mode it sinks the mirror's step, holds the sampled dark level, and decides against the two edges above. The model bench takes every parameter from block runs at its corner (each stage measured in place on the front end extracted whole, Rf from its own units, Cf from one MIM unit, Cp from the input's admittance and the noise from .noise), and never from the whole circuit's response. Its bandwidth is then compared with the transistors' in the same run (model_agreement in the results table).
 
 The eye row is the model's 127-bit PRBS7 eye at 100 Mb/s and 2 uA peak, with the noise of .noise. The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
 
