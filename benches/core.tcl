@@ -15,9 +15,7 @@ set inputs [bench::inputs]
 dict with inputs {}
 
 # coupling at the input, which the relief multiplies
-set channel [open $netlist r]
-set text [read $channel]
-close $channel
+set text [bench::text $netlist]
 if {[catch {netlist::coupling $text tia_core {{in a} {in b} {gate b}}} coupling]} {
     fail $coupling
 }

@@ -12,9 +12,7 @@ interp alias {} fail {} bench::fail
 set inputs [bench::inputs]
 dict with inputs {}
 
-set channel [open $netlist r]
-set text [read $channel]
-close $channel
+set text [bench::text $netlist]
 
 # in to a, less the fringe of the four fixed bank units
 set bottoms [lmap bit {0 1 2 3} {string cat xcore_xbank_bottom $bit}]

@@ -92,9 +92,7 @@ proc echoed {log name} {
 }
 
 # what the transistors ran as, for the printed lines and the table
-set channel [open $netlist r]
-set netlist_text [read $channel]
-close $channel
+set netlist_text [bench::text $netlist]
 if {[catch {netlist::body $netlist_text tia_core}]} {
     set ran_as "front end extracted whole"
 } else {

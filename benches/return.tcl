@@ -12,9 +12,7 @@ interp alias {} fail {} bench::fail
 set inputs [bench::inputs]
 dict with inputs {}
 
-set channel [open $netlist r]
-set text [read $channel]
-close $channel
+set text [bench::text $netlist]
 
 # The loop lives inside stage B in the schematic, and in the one flat
 # subcircuit of the front end once it is extracted.

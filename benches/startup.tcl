@@ -14,9 +14,7 @@ set idle_pins [file join $root benches idle_pins.spice]
 set inputs [bench::inputs $fixture $idle_pins]
 dict with inputs {}
 
-set channel [open $netlist r]
-set text [read $channel]
-close $channel
+set text [bench::text $netlist]
 
 # The beta multiplier's degenerated side runs into nsrc, inside the bias
 # block in the schematic and in the one flat subcircuit of the extraction.

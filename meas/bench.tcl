@@ -35,6 +35,14 @@ proc bench::inputs {args} {
     return $inputs
 }
 
+# the whole text of a file that the bench reads, such as signoff's netlist
+proc bench::text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # CPU time of this command bench and of every simulation it has waited for,
 # printed as "cpu_seconds N" for doc/cputime.tcl
 proc bench::cpu {} {
