@@ -166,7 +166,7 @@ The mirror sinks 30 uA (three times iref) from the input, which raises the outpu
 
 The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after it has settled. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
 
-The comparator's preamplifier is enabled by inject, so it draws current only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe.
+The comparator's preamplifier is enabled by inject, so it draws current only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe. Between self-tests the comparator's inputs float, and after power-up its latch holds either state. In a run of the start-up deck at tt (front end extracted whole, commit d1e57b4) inp and inm sat at 1.58 and 0.89 V 150 us after a 100 ns supply ramp and at 1.40 and 0.76 V after a 100 us ramp, and comp came up low after the first and high after the second. Both are set again by the sample step and the first strobe, so neither reaches pass.
 
 ![Self-test at tt](plots/selftest.png)
 
