@@ -119,61 +119,17 @@ proc netlist::mosfet {words} {
                   && [string match -nocase *fet* [lindex $words 5]]}]
 }
 
-# The netlist with a loop cut at the gates on one net of one subcircuit. Every
-# MOSFET of cell whose gate is on net moves its gate to net_cut, and lines
-# are added before the cell's .ends: the probe from net to net_cut and the
-# current source into net_cut, each with its AC magnitude as given. The
-# gate must exist, so that a renamed net never leaves the loop whole.
-proc netlist::cut {text cell net probe inject} {
+# One net of one subcircuit split for a probe. Every MOSFET terminal of cell
+# at one of the indices (1 drain, 2 gate, 3 source) that is on net moves to
+# moved, and the lines of extra are added before the cell's .ends. Returns
+# the netlist, how many MOSFET lines moved, and whether net appears in cell.
+proc netlist::detach {text cell net indices moved extra} {
     set net [string tolower $net]
-    set lines [netlist::lines $text]
-    set result {}
-    set inside 0
-    set found 0
-    set gates 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq [string tolower $cell]} {
-            set inside 1
-            set found 1
-        } elseif {$inside && $first eq ".ends"} {
-            lappend result "vloopprobe $net ${net}_cut dc 0 ac $probe"
-            lappend result "iloopinject 0 ${net}_cut dc 0 ac $inject"
-            set inside 0
-        } elseif {$inside && [netlist::mosfet $words]
-                  && [string tolower [lindex $words 2]] eq $net} {
-            lset words 2 ${net}_cut
-            set line [join $words]
-            incr gates
-        }
-        lappend result $line
-    }
-    if {!$found} {
-        error "no subcircuit $cell in the netlist"
-    }
-    if {$inside} {
-        error "subcircuit $cell has no .ends"
-    }
-    if {$gates == 0} {
-        error "no MOSFET gate on net $net in $cell"
-    }
-    return [join $result \n]
-}
-
-# The netlist with a 0 V source in series with the channels on one net of one
-# subcircuit. Every MOSFET drain or source of cell on net moves to net_meter,
-# and the source runs from net_meter to net, so its current is the current
-# that those channels send into net. Gates, bodies and every other element
-# stay on net. The net must reach at least one drain or source.
-proc netlist::ammeter {text cell net source} {
-    set net [string tolower $net]
-    set meter ${net}_meter
     set result {}
     set inside 0
     set found 0
     set seen 0
-    set moved 0
+    set count 0
     foreach line [netlist::lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -184,7 +140,7 @@ proc netlist::ammeter {text cell net source} {
                 set seen 1
             }
         } elseif {$inside && $first eq ".ends"} {
-            lappend result "$source $meter $net dc 0"
+            lappend result {*}$extra
             set inside 0
         } elseif {$inside && $first ne "" && ![string match {[*$.]*} $first]} {
             if {$net in [string tolower $words]} {
@@ -192,15 +148,15 @@ proc netlist::ammeter {text cell net source} {
             }
             if {[netlist::mosfet $words]} {
                 set changed 0
-                foreach index {1 3} {
+                foreach index $indices {
                     if {[string tolower [lindex $words $index]] eq $net} {
-                        lset words $index $meter
+                        lset words $index $moved
                         set changed 1
                     }
                 }
                 if {$changed} {
                     set line [join $words]
-                    incr moved
+                    incr count
                 }
             }
         }
@@ -212,11 +168,38 @@ proc netlist::ammeter {text cell net source} {
     if {$inside} {
         error "subcircuit $cell has no .ends"
     }
+    return [list [join $result \n] $count $seen]
+}
+
+# The netlist with a loop cut at the gates on one net of one subcircuit. Every
+# MOSFET of cell whose gate is on net moves its gate to net_cut, and lines
+# are added before the cell's .ends: the probe from net to net_cut and the
+# current source into net_cut, each with its AC magnitude as given. The
+# gate must exist, so that a renamed net never leaves the loop whole.
+proc netlist::cut {text cell net probe inject} {
+    set net [string tolower $net]
+    set extra [list "vloopprobe $net ${net}_cut dc 0 ac $probe" "iloopinject 0 ${net}_cut dc 0 ac $inject"]
+    lassign [netlist::detach $text $cell $net {2} ${net}_cut $extra] result gates
+    if {$gates == 0} {
+        error "no MOSFET gate on net $net in $cell"
+    }
+    return $result
+}
+
+# The netlist with a 0 V source in series with the channels on one net of one
+# subcircuit. Every MOSFET drain or source of cell on net moves to net_meter,
+# and the source runs from net_meter to net, so its current is the current
+# that those channels send into net. Gates, bodies and every other element
+# stay on net. The net must reach at least one drain or source.
+proc netlist::ammeter {text cell net source} {
+    set net [string tolower $net]
+    set meter ${net}_meter
+    lassign [netlist::detach $text $cell $net {1 3} $meter [list "$source $meter $net dc 0"]] result moved seen
     if {!$seen} {
         error "net $net does not appear in $cell"
     }
     if {$moved == 0} {
         error "no MOSFET drain or source on net $net in $cell"
     }
-    return [join $result \n]
+    return $result
 }
