@@ -67,13 +67,17 @@ demo: $(COSIM_SO) $(LAYOUTS)
 	@grep -E '^dark level|^(pass|step_mv|match_pct|idd_ma|job) = ' build/demo/spec/top/tt/run.log
 	@grep -q '^pass = 1$$' build/demo/spec/top/tt/run.log
 
+# Every configuration runs even after one fails, so that a run reports them
+# all, and the target fails if any did.
 signoff: $(COSIM_SO) $(LAYOUTS) $(TOP_LEF)
-	@for config in $(CONFIGS); do \
+	@failed=""; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "== open items (signoff/pending)"
-	@grep -v '^#' signoff/pending | grep .
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	echo "== open items (signoff/pending)"; \
+	grep -v '^#' signoff/pending | grep .; \
+	if [ -n "$$failed" ]; then echo "== signoff failed:$$failed"; exit 1; fi
 
 # the front end's shorter benches at the crossings that the locked corners leave
 # out, with the phase margin's mismatch samples; a missed row is recorded in
