@@ -10,12 +10,14 @@ rsample idle sample 1k
 rsellow idle sellow 1k
 rselhigh idle selhigh 1k
 rstrobe idle strobe 1k
+rdcen idle dc_en 1k
+rtesten idle test_en 1k
 ccomp comp 0 5f
 vlevel level 0 0
 binject injectsrc 0 v = v(level) * v(vdd)
 rinject injectsrc inject 1k
 
-xafe vdd 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp tia_afe
+xafe vdd 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp dc_en test_en in dcc_gate dcc_gate tia_afe
 
 .control
 save v(out)

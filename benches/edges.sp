@@ -17,13 +17,17 @@ rsel_lo sel_lo_drive sel_lo 1k
 rsel_hi sel_hi_drive sel_hi 1k
 rstrobe strobe_drive strobe 1k
 
+* ambient loop off, test_en high as in the self-test
+rdcen 0 dc_en 1k
+rtesten vdd test_en 1k
+
 * Photocurrent added while inject is high, to move the step at out. The low
 * edge's trial current holds until the low strobe ends at 770 ns, and the high
 * edge's takes over for the high strobe, so one transient decides both edges.
 iph_lo photo 0 pulse(0 0 270n 0.5n 0.5n 499.5n 2u)
 iph_hi photo 0 pulse(0 0 770n 0.5n 0.5n 2u 4u)
 
-xafe vdd 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
+xafe vdd 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp dc_en test_en in dcc_gate dcc_gate tia_afe
 ccomp comp 0 5f
 
 .control

@@ -7,7 +7,7 @@ TIA loop gain at the core's gate by Tian's method, every Cf code
 
 * the analog top with the gate cut from the input
 .include benches/idle_pins.spice
-xafe vdd 0 in gate out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp tia_afe
+xafe vdd 0 in gate out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp dc_en test_en in dcc_gate dcc_gate tia_afe
 
 * probe: voltage in series at the gate, current into it
 iph photo 0 dc 0

@@ -49,7 +49,7 @@ puts $channel [string cat \
     ".include $fixture\n" \
     ".include $idle_pins\n" \
     "vramp supply 0 pwl(0 0 100n $vdd)\n" \
-    "xafe supply 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp tia_afe\n" \
+    "xafe supply 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sellow selhigh strobe comp dc_en test_en in dcc_gate dcc_gate tia_afe\n" \
     "iph photo 0 dc 0\n" \
     ".control\n" \
     "save i(v.$scope.vreference) i(vramp)\n" \

@@ -21,7 +21,8 @@ rtest testsrc test_en 1k
 * photocurrent: a 2 uA step, then a 16-bit window of PRBS7 (x^7 + x^6 + 1, seed all ones, from bit 18) at 10 uA
 iph photo 0 pwl(0n 0u 2700n 0u 2701n 2u 3200n 2u 3201n 0u 3410n 0u 3411n 10u 3430n 10u 3431n 0u 3470n 0u 3471n 10u 3480n 10u 3481n 0u 3490n 0u 3491n 10u 3500n 10u 3501n 0u 3530n 0u 3531n 10u 3560n 10u 3561n 0u)
 
-xip vdd 0 in out clk irefpin thrcom thrlo thrhi test_en cf0 cf1 cf2 cf3 pass tia_ip
+xip vdd 0 in out clk irefpin thrcom thrlo thrhi test_en cf0 cf1 cf2 cf3 dc_en pass tia_ip
+rdcen dc_en 0 1k
 cpass pass 0 5f
 
 .control

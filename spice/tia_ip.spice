@@ -2,8 +2,10 @@
 .include tia_afe.spice
 * The sequencer runs as Verilator code through d_cosim, so this level is
 * XSPICE and only the analog top below it is transistors.
-.subckt tia_ip vdd vss in out clk iref thr_com thr_lo thr_hi test_en cf0 cf1 cf2 cf3 pass
-XAFE vdd vss in in out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp tia_afe
+.subckt tia_ip vdd vss in out clk iref thr_com thr_lo thr_hi test_en cf0 cf1 cf2 cf3 dc_en pass
+XAFE vdd vss in in out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp
++ dc_en test_en in dcc_gate dcc_gate tia_afe
+CPINDC dc_en vss 5f
 
 * logic inputs
 ABRIDGEIN [comp test_en clk] [comp_d test_en_d clk_d] seq_adc
