@@ -97,10 +97,62 @@ foreach ramp {fast slow} {
         $ramp [expr {$branch($ramp) * 1e6}] [expr {$supply($ramp) * 1e3}]]
 }
 
+# With the ambient loop and the self-test on from power-up, the loop must stay
+# off while the bias starts, and the self-test must still pass. Only the fast
+# ramp runs this way, with the sequencer clocked from the start, because a
+# sequence of 0.85 us would be over long before a 100 us ramp ends.
+set ip_file [file join $folder tia_ip.spice]
+set channel [open $ip_file w]
+puts $channel [string map [list {$ROOT} $root] [bench::text [file join $root spice tia_ip.spice]]]
+close $channel
+set mode_deck [file join $folder startup_modes.sp]
+set channel [open $mode_deck w]
+puts $channel [string cat \
+    "Front end started from a 100 ns ramp with dc_en and test_en high at $corner\n" \
+    ".options num_threads=1\n" \
+    ".include $header\n" \
+    ".include $metered_file\n" \
+    ".include $ip_file\n" \
+    ".param cf0=0 cf1=0 cf2=0 cf3=1\n" \
+    ".include $fixture\n" \
+    "vramp supply 0 pwl(0 0 100n $vdd)\n" \
+    "vclk clksrc 0 pulse(0 $vdd 10n 0.5n 0.5n 24.5n 50n)\n" \
+    "rclk clksrc clk 50\n" \
+    "rdcen supply dc_en 1k\n" \
+    "rtesten supply test_en 1k\n" \
+    "xafe supply 0 in in out irefpin thrcom thrlo thrhi cf0 cf1 cf2 cf3 sample inject sel_lo sel_hi strobe comp dc_en test_en in gate gate tia_afe\n" \
+    "xseq 0 clk test_en comp pass strobe sel_hi sel_lo inject sample tia_seq_io\n" \
+    "cpass pass 0 5f\n" \
+    "iph photo 0 dc 0\n" \
+    ".control\n" \
+    "save i(v.$scope.vreference) v(pass) v(gate) v(in)\n" \
+    "tran 1n 2.5u 0 2n\n" \
+    "let last = length(time) - 1\n" \
+    "let branch = i(v.$scope.vreference)\[last\]\n" \
+    "meas tran passlevel find v(pass) at=2.4u\n" \
+    "meas tran gateleast min v(gate) from=100n\n" \
+    "meas tran inlast find v(in) at=2.4u\n" \
+    "echo \"part mode_branch \$&branch\"\n" \
+    "echo \"part mode_pass \$&passlevel\"\n" \
+    "echo \"part mode_gate \$&gateleast\"\n" \
+    "echo \"part mode_in \$&inlast\"\n" \
+    ".endc\n" \
+    ".end"]
+close $channel
+if {[catch {ngspice::run $mode_deck $folder} log]} {
+    fail $log
+}
+set mode_branch [echoed $log mode_branch]
+set mode_pass [expr {[echoed $log mode_pass] > $vdd / 2.0 ? 1 : 0}]
+puts [format "modes on from power-up: degenerated side %.3f uA, source's gate at least %.3f V after the ramp, in %.3f V, pass %d" \
+    [expr {$mode_branch * 1e6}] [echoed $log mode_gate] [echoed $log mode_in] $mode_pass]
+
 # The PMOS mirror has four units a side. The row reads the reference as two
 # units' worth (20 uA by design), the copy that the bias block's own bench
 # reads, so the side's current is halved.
 set least [expr {min($branch(fast), $branch(slow)) / 2.0}]
 puts [format "ibias_ua = %.3f" [expr {$least * 1e6}]]
+puts [format "mode_ibias_ua = %.3f" [expr {$mode_branch / 2.0 * 1e6}]]
+puts "mode_pass = $mode_pass"
 
 bench::cpu

@@ -3,6 +3,7 @@ TIA whole front end with the sequencer in the loop
 .param cf0=0 cf1=0 cf2=0 cf3=1
 .csparam supply = {vdd}
 .include benches/fixture.spice
+.include spice/tia_afe.spice
 .include spice/tia_ip.spice
 
 * bench clock from 50 Ohm, 0.5 ns edges

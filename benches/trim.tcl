@@ -81,43 +81,13 @@ write_deck $noise_deck [string cat \
 if {[catch {ngspice::run $noise_deck $folder} log]} {
     fail $log
 }
-if {[catch {
-    set spectrum [lindex [raw::read $noise_raw] 0]
-    set totals [lindex [raw::read $total_raw] 0]
-    set freqs [raw::scale $spectrum]
-    set density [raw::real $spectrum inoise_spectrum]
-    set inoise [meas::integrate_density $freqs $density $noise_start $noise_stop]
-    set whole [meas::integrate_density $freqs $density [lindex $freqs 0] [lindex $freqs end]]
-    set ngspice_total [lindex [raw::real $totals i(inoise_total)] 0]
-    set devices [meas::noise_devices $totals]
-} message]} {
-    fail $message
+if {[catch {meas::input_noise $noise_raw $total_raw $noise_start $noise_stop} report]} {
+    fail $report
 }
-
-# The sweep runs on to 40 MHz because ngspice ends on the last grid point
-# below its stop frequency. Its inoise_total covers the whole sweep, so the
-# cross-check does too. That total reads slightly high where the gain moves
-# (ngspice uses each step's upper gain for the whole step), but by well under 5%.
-set gap [expr {abs($whole - $ngspice_total) / $whole}]
-puts [format "noise check to %.1f MHz: trapezoid %.3f nA, ngspice inoise_total %.3f nA, %.2f%% apart" \
-    [expr {[lindex $freqs end] / 1e6}] [expr {$whole * 1e9}] [expr {$ngspice_total * 1e9}] \
-    [expr {$gap * 100}]]
-if {$gap > 0.05} {
-    fail "integrated noise and ngspice's inoise_total disagree by [format %.1f [expr {$gap * 100}]]%"
+foreach line [meas::noise_lines $report 5] {
+    puts $line
 }
-
-set sum 0.0
-foreach device $devices {
-    set sum [expr {$sum + [lindex $device 2]}]
-}
-puts [format "noise devices to %.1f MHz: %d, their shares add to %.1f%%" \
-    [expr {[lindex $freqs end] / 1e6}] [llength $devices] [expr {$sum * 100}]]
-set rank 0
-foreach device [lrange $devices 0 4] {
-    lassign $device name value share
-    puts [format "noise %d: %s, %.3f nA, %.1f%% of the noise power" \
-        [incr rank] $name [expr {$value * 1e9}] [expr {$share * 100}]]
-}
+set inoise [dict get $report inoise]
 
 # figures
 puts "cf_code = $chosen"

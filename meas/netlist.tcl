@@ -60,6 +60,18 @@ proc netlist::body {text cell} {
     return $body
 }
 
+# The words of one element of subcircuit cell, found by its name
+proc netlist::element {text cell name} {
+    set name [string tolower $name]
+    foreach line [lrange [netlist::body $text $cell] 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq $name} {
+            return $words
+        }
+    }
+    error "no element $name in $cell"
+}
+
 # Total capacitance of plain C elements between each pair of nets, as a dict
 # from "net1 net2" (as asked) to farads. Every net asked for must appear in
 # the subcircuit, and a subcircuit with no C element at all is not extracted.

@@ -72,3 +72,52 @@ proc meas::noise_devices {plot {kind inoise}} {
     }
     return [lsort -real -decreasing -index 1 $devices]
 }
+
+# Input-referred noise from a .noise run's two plots, written as ascii raws:
+# the spectrum (inoise_spectrum) and the totals with a points-per-summary
+# argument. Integrates the density from f1 to f2, checks the whole sweep's
+# integral against ngspice's own total within 5%, and returns a dict of
+# inoise, whole, total, top (the sweep's last frequency) and devices.
+proc meas::input_noise {spectrum_raw totals_raw f1 f2} {
+    set spectrum [lindex [raw::read $spectrum_raw] 0]
+    set totals [lindex [raw::read $totals_raw] 0]
+    set freqs [raw::scale $spectrum]
+    set density [raw::real $spectrum inoise_spectrum]
+    set report [dict create \
+        inoise [meas::integrate_density $freqs $density $f1 $f2] \
+        whole [meas::integrate_density $freqs $density [lindex $freqs 0] [lindex $freqs end]] \
+        total [lindex [raw::real $totals i(inoise_total)] 0] \
+        top [lindex $freqs end] \
+        devices [meas::noise_devices $totals]]
+
+    # ngspice's total reads slightly high where the gain moves, because it
+    # takes each step's upper gain for the whole step, but by well under 5%.
+    set gap [expr {abs([dict get $report whole] - [dict get $report total]) / [dict get $report whole]}]
+    dict set report gap $gap
+    if {$gap > 0.05} {
+        error "integrated noise and ngspice's inoise_total disagree by [format %.1f [expr {$gap * 100}]]%"
+    }
+    return $report
+}
+
+# Lines that describe such a report: the cross-check and the largest devices.
+proc meas::noise_lines {report count} {
+    set top [expr {[dict get $report top] / 1e6}]
+    set lines [list [format "noise check to %.1f MHz: trapezoid %.3f nA, ngspice inoise_total %.3f nA, %.2f%% apart" \
+        $top [expr {[dict get $report whole] * 1e9}] [expr {[dict get $report total] * 1e9}] \
+        [expr {[dict get $report gap] * 100}]]]
+    set devices [dict get $report devices]
+    set sum 0.0
+    foreach device $devices {
+        set sum [expr {$sum + [lindex $device 2]}]
+    }
+    lappend lines [format "noise devices to %.1f MHz: %d, their shares add to %.1f%%" \
+        $top [llength $devices] [expr {$sum * 100}]]
+    set rank 0
+    foreach device [lrange $devices 0 [expr {$count - 1}]] {
+        lassign $device name value share
+        lappend lines [format "noise %d: %s, %.3f nA, %.1f%% of the noise power" \
+            [incr rank] $name [expr {$value * 1e9}] [expr {$share * 100}]]
+    }
+    return $lines
+}

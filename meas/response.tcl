@@ -63,6 +63,32 @@ proc meas::bandwidth {freqs mags reference} {
     error "response never falls through the -3 dB level"
 }
 
+# Lower -3 dB edge of a response that rises to the reference: the frequency of
+# the highest upward crossing of reference/sqrt(2) below the top of the sweep,
+# interpolated in dB against log f. Fails if the response never falls below
+# that level within the sweep.
+proc meas::highpass {freqs mags reference} {
+    meas::CheckSweep $freqs $mags
+    if {$reference <= 0} {
+        error "high-pass edge needs a positive reference, got $reference"
+    }
+    set level [expr {$reference / sqrt(2.0)}]
+    for {set i [expr {[llength $mags] - 2}]} {$i >= 0} {incr i -1} {
+        set m0 [lindex $mags $i]
+        set m1 [lindex $mags [expr {$i + 1}]]
+        if {$m0 < $level && $m1 >= $level} {
+            if {$m0 <= 0} {
+                error "response is zero at [lindex $freqs $i] Hz"
+            }
+            set f0 [lindex $freqs $i]
+            set f1 [lindex $freqs [expr {$i + 1}]]
+            set t [expr {log($level / $m0) / log($m1 / $m0)}]
+            return [expr {$f0 * pow($f1 / $f0, $t)}]
+        }
+    }
+    error "response never falls below the -3 dB level down to [lindex $freqs 0] Hz"
+}
+
 # Peaking in dB over the reference, 0 when the response never exceeds it.
 # An interior maximum is refined with a parabola in dB against log f, so a
 # narrow peak between grid points is not underestimated.

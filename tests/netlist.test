@@ -120,3 +120,10 @@ test netlist-ammeter-missing-cell {
     expect_error {netlist::ammeter $metered tia_bias nsrc vmeter} "*no subcircuit tia_bias*"
     expect_error {netlist::ammeter ".subckt bias nsrc\nX1 a b nsrc 0 nfet\n" bias nsrc vmeter} "*no .ends*"
 }
+
+test netlist-element {
+    set text ".subckt top a b\nX1 a b vss sky130_fd_pr__res_high_po_0p35 l=20\nC1 a\n+ b 1f\n.ends\n"
+    expect_equal [netlist::element $text top c1] {C1 a b 1f} "element with a continuation line"
+    expect_equal [lindex [netlist::element $text top x1] 4] sky130_fd_pr__res_high_po_0p35 "model of a device"
+    expect_error {netlist::element $text top x2} "*no element x2*"
+}

@@ -79,3 +79,18 @@ test response-peaking-at-edge {
     expect_within [meas::peaking_db {1e5 1e6 1e7} {1.0 1.0 2.0} 1.0] 6.0206 1e-3 "edge peak"
     expect_equal [meas::peaking_db {1e5 1e6 1e7} {1.0 0.9 0.5} 1.0] 0.0 "no peak"
 }
+
+# A first-order high-pass at 20 kHz under a flat top, and one whose edge lies
+# below the sweep.
+test response-highpass {
+    set freqs {}
+    set mags {}
+    for {set k 0} {$k <= 120} {incr k} {
+        set f [expr {10 ** (1 + $k / 20.0)}]
+        lappend freqs $f
+        set ratio [expr {$f / 2e4}]
+        lappend mags [expr {$ratio / sqrt(1 + $ratio * $ratio)}]
+    }
+    expect_near [meas::highpass $freqs $mags [lindex $mags end]] 2e4 0.01 "lower edge"
+    expect_error {meas::highpass {1e3 1e4 1e5} {0.9 0.95 1.0} 1.0} "*never falls below*"
+}
