@@ -5,11 +5,13 @@
 * Source into in
 * Rs is about 3.1 kOhm (3.5 kOhm at ss_cold), as much as the headroom from vdd
 * to in allows at 220 uA and 1.7 V, because its noise current enters the input
-* unfiltered. W=60 reaches 245 uA at ss_cold with the gate at the integrator's
-* lowest level. The body sits on the source, so that the drop across Rs does
-* not raise the threshold.
+* unfiltered. W=120 reaches about 235 uA at ss_cold with the gate at the
+* integrator's lowest level. L=1 rather than 0.5 cuts the leakage at Vsg=0 and
+* ff_hot about sevenfold (tens of nA), which in carries with the block
+* disabled. The body sits on the source, so that the drop across Rs does not
+* raise the threshold.
 XRS vdd srcdeg vss sky130_fd_pr__res_high_po_2p85 l=26
-XMS in gate srcdeg srcdeg sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=10.15 as=11.6 pd=42.9 ps=50.2
+XMS in gate srcdeg srcdeg sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=18.85 as=20.3 pd=81.1 ps=88.4
 
 * Sense resistors and switches
 * 60 kOhm at in costs about 1% of Z0 and 3 nA of noise, and 20 kOhm at out
@@ -48,10 +50,10 @@ XN2a dout dout n2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8
 XN2b n2 dout vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN3a pmir dout n3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN3b n3 dout vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS side at a low Vdsat, so that the gate can rise to within 0.2 V of vdd and
-* turn the source fully off in the dark
-XP3 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP4 integ pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* PMOS side at a Vdsat near 0.1 V, so that the gate can rise close to vdd and
+* turn the source off in the dark
+XP3 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8
+XP4 integ pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8
 
 * Hold switch, small so that its charge moves the gate by microvolts
 XTN integ run hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
