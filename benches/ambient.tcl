@@ -39,11 +39,8 @@ foreach name {off hp loop_voltage loop_current noise noise_total} {
 # The source reaches in through its own pin and a 0 V meter, and the loop is
 # cut between the integrator's held output and the source's gate for Tian's
 # method. Code 8 is the default trim.
-set deck [file join $folder ambient.sp]
-set channel [open $deck w]
-puts -nonewline $channel [string cat \
-    "Ambient-light loop of the front end at $corner\n" \
-    ".options num_threads=1\n" \
+set circuit [string cat \
+    ".options num_threads=1 klu=0\n" \
     ".include $header\n" \
     ".include $netlist\n" \
     ".param cf0=0 cf1=0 cf2=0 cf3=1\n" \
@@ -56,7 +53,13 @@ puts -nonewline $channel [string cat \
     "rtesten testen 0 1k\n" \
     "vmeter indcc in dc 0\n" \
     "vprobe hold gate dc 0 ac 0\n" \
-    "iinject 0 gate dc 0 ac 0\n" \
+    "iinject 0 gate dc 0 ac 0\n"]
+
+set deck [file join $folder ambient.sp]
+set channel [open $deck w]
+puts -nonewline $channel [string cat \
+    "Ambient-light loop of the front end at $corner\n" \
+    $circuit \
     "iph photo 0 dc 0 ac 0\n" \
     ".control\n" \
     "set filetype=ascii\n" \
@@ -95,12 +98,23 @@ puts -nonewline $channel [string cat \
     "  ac dec 20 1 1e8\n" \
     "  write [file tail [dict get $raws loop_current]] i(vprobe)\n" \
     "end\n" \
-    "\n" \
-    "* noise with the full DC photocurrent cancelled\n" \
-    "alter iinject acmag = 0\n" \
-    "alter iph dc = $full\n" \
-    "alter iph acmag = 1\n" \
-    "option klu=0\n" \
+    ".endc\n" \
+    ".end\n"]
+close $channel
+if {[catch {ngspice::run $deck $folder} log]} {
+    fail $log
+}
+
+# noise with the full current cancelled, in a run of its own
+set noise_deck [file join $folder ambient_noise.sp]
+set channel [open $noise_deck w]
+puts -nonewline $channel [string cat \
+    "Ambient-light loop of the front end, noise with $full A cancelled at $corner\n" \
+    $circuit \
+    "iph photo 0 dc $full ac 1\n" \
+    ".control\n" \
+    "set filetype=ascii\n" \
+    "alter vmode dc = $vdd\n" \
     "noise v(out) iph dec 50 $noise_start $sweep_stop 1\n" \
     "setplot noise1\n" \
     "write [file tail [dict get $raws noise]] inoise_spectrum\n" \
@@ -109,8 +123,8 @@ puts -nonewline $channel [string cat \
     ".endc\n" \
     ".end\n"]
 close $channel
-if {[catch {ngspice::run $deck $folder} log]} {
-    fail $log
+if {[catch {ngspice::run $noise_deck $folder} noise_log]} {
+    fail $noise_log
 }
 
 # operating points
