@@ -30,41 +30,60 @@ XCSI vss sensein vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 nf=1 ad=4.35 as=4.35 
 XCSO vss senseout vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Integrator pair
-* The tail is about 1.9 uA at tt, a fifth of a bias unit, for about 20 mV/us
-* on the hold capacitor. Each side runs near 1 uA at W/L=2 (gm about 10 uS),
-* large for its flicker noise, with its body on the common source.
-XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail is about 3.8 uA at tt, for about 19 mV/us on the hold capacitor,
+* which the gate's travel of about 1 V after a 200 uA step needs at ss_cold.
+* Each side runs near 2 uA at W/L=2, large for its flicker noise, with its
+* body on the common source.
+XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTS common runb tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1 din sensein common common sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 XM2 dout senseout common common sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 
 * Mirrors to the integrating node
 * Their noise current reaches the hold capacitor whatever the pair's gm, so
-* they run at a high Vdsat and each is two devices of L=20 in series for its
-* flicker noise.
-XN1a din din n1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1b n1 din vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN4a integ din n4 vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN4b n4 din vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2a dout dout n2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2b n2 dout vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN3a pmir dout n3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN3b n3 dout vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS side at a Vdsat near 0.1 V, so that the gate can rise close to vdd and
-* turn the source off in the dark
-XP3 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8
-XP4 integ pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8
+* each is two devices of L=20 in series for its flicker noise. W=8 leaves
+* XN4 saturated with the gate at 0.15 V, where the source gives 200 uA at
+* ss_cold.
+XN1a din din n1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1b n1 din vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN4a integ din n4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN4b n4 din vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2a dout dout n2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2b n2 dout vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN3a pmir dout n3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN3b n3 dout vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS side at a low Vdsat, so that the gate can rise close to vdd, and at
+* L=20 for its noise, which is the largest of the integrator's
+XP3 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=4 ad=11.6 as=11.6 pd=85.8 ps=85.8
+XP4 integ pmir vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=4 ad=11.6 as=11.6 pd=85.8 ps=85.8
 
 * Hold switch, small so that its charge moves the gate by microvolts
 XTN integ run hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTP integ runb hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Hold capacitor on vdd
-* About 120 pF. It sets the loop's corner (about 35 kHz at 200 uA) and the
+* About 200 pF. It sets the loop's corner (about 30 kHz at 200 uA) and the
 * integrator's noise, which falls as its square root. It stays inverted up to
 * about 1.1 V and falls to about a third near vdd - 0.3 V, where the source
 * carries only its last microamps.
-XCH vdd hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=20 nf=40 ad=116 as=116 pd=1620 ps=1620
+XCH vdd hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=20 nf=64 ad=185.6 as=185.6 pd=2592 ps=2592
+
+* Keeper
+* About 4 uA from in while the block runs, so that the source never has to
+* turn off. At ff_hot the lvt source still carries several microamps with
+* its gate at the integrator's highest level, and without the keeper out
+* sits 15 mV low in the dark and a step of light back to zero never settles
+* within 1 uA. A resistor, because a transistor on nbias brings the bias
+* line's noise into in (10 nA at ff_hot), and 155 kOhm adds 2 nA.
+XRKa in k1 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRKb k1 k2 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRKc k2 k3 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRKd k3 k4 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRKe k4 k5 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRKf k5 k6 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRKg k6 k7 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRKh k7 keep vss sky130_fd_pr__res_high_po_0p35 l=20
+XKS keep enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Park the source off
 XPUH hold enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
