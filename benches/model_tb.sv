@@ -27,7 +27,7 @@ module model_sweep_tb;
       .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT)
   ) dut (
       .iph(iph), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out), .comp(comp)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out), .comp(comp)
   );
 
   integer low_tones, tones, k, n, settle_steps, window_steps;
@@ -101,7 +101,7 @@ module model_eye_tb;
       .NOISE_WHITE(NOISE_WHITE), .NOISE_RISE(NOISE_RISE), .SEED(SEED), .DT(DT)
   ) eye (
       .iph(iph_eye), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out_eye), .comp(comp_eye)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out_eye), .comp(comp_eye)
   );
 
   tia_model #(
@@ -110,7 +110,7 @@ module model_eye_tb;
       .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT)
   ) clean (
       .iph(iph_eye), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out_clean), .comp(comp_clean)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out_clean), .comp(comp_clean)
   );
 
   tia_model #(
@@ -119,7 +119,7 @@ module model_eye_tb;
       .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT)
   ) step (
       .iph(iph_step), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out_step), .comp(comp_step)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out_step), .comp(comp_step)
   );
 
   logic pattern[BITS];

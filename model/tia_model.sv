@@ -4,7 +4,9 @@
 // poles that block runs measure at a corner. The input-referred noise is added
 // to the photocurrent from a seeded generator. In test mode the model sinks
 // the mirror's step, holds the sampled dark level and gives the comparator's
-// decision against the two edges that the transistors show.
+// decision against the two edges that the transistors show. With dc_en high
+// an integrator on out - in drives the gate of a degenerated PMOS source into
+// the input, stepped on a coarser step of its own, and test_en holds it.
 `timescale 1ns / 1ps
 
 module tia_model #(
@@ -36,7 +38,17 @@ module tia_model #(
     parameter real MIRROR = 3.0,       // injected step over iref
     parameter real EDGE_LO = 0.2106,   // decision edges, as a step at out (V)
     parameter real EDGE_HI = 0.3905,
-    parameter real DECIDE = 5e-9       // comparator's delay after strobe (s)
+    parameter real DECIDE = 5e-9,      // comparator's delay after strobe (s)
+
+    // ambient-light loop
+    parameter real VDD = 1.8,
+    parameter real GM_INT = 5e-6,      // integrator, on out - in (A/V)
+    parameter real C_HOLD = 20e-12,    // hold node with the source's gate (F)
+    parameter real I_TAIL = 0.5e-6,    // integrator's largest output current (A)
+    parameter real VT_SOURCE = 0.45,   // source: |Vt| (V)
+    parameter real BETA_SOURCE = 10e-3,  // source: mu Cox W/L (A/V^2)
+    parameter real RS_SOURCE = 3.5e3,  // source: degeneration (Ohm)
+    parameter real LOOP_DT = 1e-9      // the loop's own time step (s)
 ) (
     input  real  iph,       // photocurrent (A), leaving the input
     input  real  iref,      // reference current (A)
@@ -45,6 +57,8 @@ module tia_model #(
     input  logic sel_lo,
     input  logic sel_hi,
     input  logic strobe,
+    input  logic dc_en,
+    input  logic test_en,
     output real  out,
     output logic comp
 );
@@ -98,6 +112,12 @@ module tia_model #(
   real v_a = 0.0;       // stage A's output
   real rise_last = 0.0;
 
+  // ambient-light loop
+  real gate = VDD;        // source's gate, from vss
+  real i_source = 0.0;    // source's current into the input
+  real sense_sum = 0.0;   // out - in summed over the fast steps
+  integer sense_count = 0;
+
   real i_noise, i_inject, rise_now;
   real d_pd, d_in, d_b, d_out, d_a;
 
@@ -119,8 +139,9 @@ module tia_model #(
     // photodiode: the photocurrent and the noise leave the junction
     d_pd = (-(iph + i_noise) + (v_in - v_pd) / RPD) / CPD;
 
-    // input node: photodiode, Rf, the mirror, and Cf to node a
-    d_in = ((v_pd - v_in) / RPD + (v_out - v_in) / RF - i_inject + CF * d_a) / (C0 + CF);
+    // input node: photodiode, Rf, the mirror, the ambient source, and Cf to node a
+    d_in = ((v_pd - v_in) / RPD + (v_out - v_in) / RF - i_inject + i_source + CF * d_a)
+        / (C0 + CF);
 
     // forward path
     d_b = (-GAIN_B * v_in - v_b) / TAU_B;
@@ -132,6 +153,62 @@ module tia_model #(
     v_b = v_b + DT * d_b;
     v_out = v_out + DT * d_out;
     out = DARK + v_out;
+
+    sense_sum = sense_sum + (v_out - v_in);
+    sense_count = sense_count + 1;
+  end
+
+  // Ambient-light loop. The integrator charges the hold node, which is the
+  // source's gate, at
+  //   d(gate)/dt = -GM_INT (out - in) / C_HOLD, within +-I_TAIL / C_HOLD,
+  // and the source's current follows its gate. The loop's corner is far below
+  // a megahertz, so it steps every LOOP_DT on the mean of out - in over the
+  // fast steps since its last step.
+
+  // degenerated square law, I = BETA/2 (VDD - gate - VT - I RS)^2, solved for I
+  function automatic real source_current(input real gate_level);
+    real drive, overdrive;
+    drive = VDD - gate_level - VT_SOURCE;
+    if (drive <= 0.0) return 0.0;
+
+    // this form of the root holds for RS = 0 too
+    overdrive = 2.0 * drive / (1.0 + $sqrt(1.0 + 2.0 * BETA_SOURCE * RS_SOURCE * drive));
+    return 0.5 * BETA_SOURCE * overdrive * overdrive;
+  endfunction
+
+  // dI/dVsg at a current, gm / (1 + gm RS)
+  function automatic real source_slope(input real current);
+    real gm;
+    gm = $sqrt(2.0 * BETA_SOURCE * current);
+    return gm / (1.0 + gm * RS_SOURCE);
+  endfunction
+
+  // the high-pass corner that the loop puts into the transimpedance (Hz)
+  function automatic real highpass_corner(input real current);
+    return GM_INT * source_slope(current) * RF / (2.0 * PI * C_HOLD);
+  endfunction
+
+  localparam real LOOP_STEP_NS = LOOP_DT * 1e9;
+  localparam real SLEW = I_TAIL / C_HOLD;
+
+  real gate_rate;
+
+  // dc_en low parks the gate at vdd. test_en high holds the integrator, and
+  // so does an unknown test_en at power-up.
+  always #(LOOP_STEP_NS) begin
+    if (dc_en !== 1'b1) begin
+      gate = VDD;
+    end else if (test_en === 1'b0 && sense_count > 0) begin
+      gate_rate = -GM_INT * (sense_sum / sense_count) / C_HOLD;
+      if (gate_rate > SLEW) gate_rate = SLEW;
+      if (gate_rate < -SLEW) gate_rate = -SLEW;
+      gate = gate + LOOP_DT * gate_rate;
+      if (gate > VDD) gate = VDD;
+      if (gate < 0.0) gate = 0.0;
+    end
+    sense_sum = 0.0;
+    sense_count = 0;
+    i_source = source_current(gate);
   end
 
   // sampler: the dark level follows out while sample is high
