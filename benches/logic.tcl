@@ -1,5 +1,6 @@
 # Self-test sequencer in Icarus: the self-checking bench with the behavioural
-# model in the loop for three front ends, and the reset test
+# model in the loop for three front ends and with the ambient loop on, and the
+# reset test with the ambient loop off and on
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -22,7 +23,8 @@ foreach path [concat $design [list [file join $here logic_tb.sv] [file join $her
 
 # Each run: its name, top module, parameters, plusargs and what it is. The
 # low front end's step falls below the low threshold (about 180 mV) and the
-# high one's clears both (about 420 mV).
+# high one's clears both (about 420 mV). With dc_en high the ambient loop
+# cancels 50 uA before the self-test, which must pass with the loop held.
 set runs {
     nominal logic_tb {RF 10.3e3 LOW 1 HIGH 0} {+toggles}
         "nominal front end, aborts and test_en toggled at every clock phase"
@@ -30,8 +32,12 @@ set runs {
         "front end with Rf 6.5 kOhm, and aborts"
     high logic_tb {RF 15e3 LOW 1 HIGH 1} {}
         "front end with Rf 15 kOhm, and aborts"
+    ambient logic_tb {RF 10.3e3 LOW 1 HIGH 0 DC_EN 1 AMBIENT 50e-6} {}
+        "nominal front end, 50 uA of ambient cancelled, aborts, then dc_en low"
     reset logic_reset_tb {} {}
         "reset test, test_en falling in each step and at power-up"
+    reset_ambient logic_reset_tb {DC_EN 1 AMBIENT 50e-6} {}
+        "reset test with dc_en high and 50 uA of ambient"
 }
 
 set totals [dict create failures 0 unknown_outputs 0]

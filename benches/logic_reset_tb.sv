@@ -2,15 +2,19 @@
 // whichever step it falls in
 `timescale 1ns / 1ps
 
-module logic_reset_tb;
+module logic_reset_tb #(
+    parameter bit DC_EN = 1'b0,  // ambient-light loop on
+    parameter real AMBIENT = 0.0  // DC photocurrent (A)
+);
 
   localparam real PERIOD = 50.0;  // 20 MHz
 
   logic clk = 1'b0;
   logic test_en;
+  logic dc_en = DC_EN;
   logic comp;
   logic sample, inject, sel_lo, sel_hi, strobe, pass;
-  real  iph = 0.0;
+  real  iph = AMBIENT;
   real  iref = 10e-6;
   real  out;
 
@@ -18,7 +22,8 @@ module logic_reset_tb;
 
   tia_seq sequencer (.*);
 
-  tia_model #(.DT(10e-12)) front_end (.*);
+  // the fast ambient loop of logic_tb
+  tia_model #(.DT(10e-12), .GM_INT(20e-6), .I_TAIL(10e-6)) front_end (.*);
 
   logic_check check (
       .want_pass(1'b1),
@@ -36,8 +41,15 @@ module logic_reset_tb;
     #1 test_en = 1'b1;
     repeat (4) @(posedge clk);
     #10;
-    $display("power-up: outputs %b with test_en high",
-             {sample, inject, sel_lo, sel_hi, strobe, pass});
+    $display("power-up: outputs %b with test_en high, source %.3f uA",
+             {sample, inject, sel_lo, sel_hi, strobe, pass}, front_end.i_source * 1e6);
+
+    // The integrator is held from power-up, so the source stays off.
+    if (front_end.i_source != 0.0) begin
+      failures = failures + 1;
+      $display("mismatch at %t: the ambient source is on at power-up with test_en high",
+               $realtime);
+    end
     test_en = 1'b0;
     repeat (2) @(posedge clk);
     $display("power-up: outputs %b after test_en fell",

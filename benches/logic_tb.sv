@@ -4,14 +4,18 @@
 module logic_tb #(
     parameter real RF = 10.3e3,  // feedback resistor of the front end
     parameter bit LOW = 1'b1,    // its test step clears the low threshold
-    parameter bit HIGH = 1'b0    // and the high one
+    parameter bit HIGH = 1'b0,   // and the high one
+    parameter bit DC_EN = 1'b0,  // ambient-light loop on
+    parameter real AMBIENT = 0.0  // DC photocurrent (A)
 );
 
   localparam real PERIOD = 50.0;  // 20 MHz
   localparam bit WANT_PASS = LOW && !HIGH;
+  localparam real SETTLE = 5000.0;
 
   logic clk = 1'b0;
   logic test_en;
+  logic dc_en = DC_EN;
   logic comp;
   logic sample, inject, sel_lo, sel_hi, strobe, pass;
   real  iph = 0.0;
@@ -22,9 +26,14 @@ module logic_tb #(
 
   tia_seq sequencer (.*);
 
+  // The ambient loop's corner is about 360 kHz at 50 uA, several times the
+  // fastest allowed, so that it settles in a few microseconds. If test_en did
+  // not hold it, it would cancel more than half of the step by the low strobe.
   tia_model #(
       .RF(RF),
-      .DT(10e-12)
+      .DT(10e-12),
+      .GM_INT(20e-6),
+      .I_TAIL(10e-6)
   ) front_end (.*);
 
   logic_check check (
@@ -91,6 +100,19 @@ module logic_tb #(
     #1 test_en = 1'b0;
     repeat (2) @(posedge clk);
 
+    // ambient light, cancelled before the self-test when the loop is on
+    if (AMBIENT > 0.0) begin
+      iph = AMBIENT;
+      #(SETTLE);
+      $display("ambient %.1f uA, dc_en %b: out %.4f V, dark %.4f V, source %.3f uA", AMBIENT * 1e6,
+               dc_en, out, front_end.DARK, front_end.i_source * 1e6);
+      if (dc_en && $abs(out - front_end.DARK) > 1e-3) begin
+        failures = failures + 1;
+        $display("mismatch at %t: the ambient loop left out %.2f mV from its dark level",
+                 $realtime, (out - front_end.DARK) * 1e3);
+      end
+    end
+
     full_run("full run");
 
     for (int k = 0; k < ABORTS; k++) begin
@@ -121,6 +143,14 @@ module logic_tb #(
       repeat (2) @(posedge clk);
 
       full_run("full run after the toggles");
+    end
+
+    // The source lets go of the ambient current at once, and the step rides on it.
+    if (dc_en) begin
+      dc_en = 1'b0;
+      repeat (4) @(posedge clk);
+      $display("dc_en low: out %.4f V, source %.3f uA", out, front_end.i_source * 1e6);
+      full_run("full run after dc_en fell");
     end
 
     $display("checks = %0d", check.checks);
