@@ -293,3 +293,167 @@ proc meas::eye_traces {times values count first ui latency phase} {
     }
     return $traces
 }
+
+# Fit of a degenerated square law to a DC sweep of a source's current against
+# its drive (Vsg, from the supply to the gate), over the points whose current
+# lies between from and to:
+#   drive = vt + sqrt(2 I / beta) + rs I
+# which is I = beta/2 (drive - vt - I rs)^2 solved for the drive, and is
+# linear in vt, sqrt(2/beta) and rs. Returns a dict of vt (V), beta (A/V^2),
+# rs (Ohm), the number of points and the largest error in drive (V).
+proc meas::source_law {drives currents from to} {
+    if {[llength $drives] != [llength $currents]} {
+        error "source law needs one current per drive ([llength $drives] drives,\
+               [llength $currents] currents)"
+    }
+    meas::CheckNumbers "drive" $drives
+    meas::CheckNumbers "source current" $currents
+    if {!($from > 0 && $from < $to)} {
+        error "source law's current range must be positive and rise (got $from to $to)"
+    }
+
+    # sums of the normal equations, with the current scaled to the range's top
+    set basis {}
+    set sums [lrepeat 3 [lrepeat 3 0.0]]
+    set targets [lrepeat 3 0.0]
+    set points 0
+    foreach drive $drives current $currents {
+        if {$current < $from || $current > $to} continue
+        set x [expr {$current / $to}]
+        set row [list 1.0 [expr {sqrt($x)}] $x]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset sums $i $j [expr {[lindex $sums $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lset targets $i [expr {[lindex $targets $i] + [lindex $row $i] * $drive}]
+        }
+        lappend basis [list $row $drive]
+        incr points
+    }
+    if {$points < 3} {
+        error "source law needs three or more points between $from and $to A, got $points"
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set k 0} {$k < 3} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            if {abs([lindex $sums $i $k]) > abs([lindex $sums $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $sums $pivot $k]) < 1e-12 * $points} {
+            error "source law fit is singular; the sweep holds too narrow a range of current"
+        }
+        if {$pivot != $k} {
+            set swap [lindex $sums $k]
+            lset sums $k [lindex $sums $pivot]
+            lset sums $pivot $swap
+            set swap [lindex $targets $k]
+            lset targets $k [lindex $targets $pivot]
+            lset targets $pivot $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            set factor [expr {[lindex $sums $i $k] / [lindex $sums $k $k]}]
+            for {set j $k} {$j < 3} {incr j} {
+                lset sums $i $j [expr {[lindex $sums $i $j] - $factor * [lindex $sums $k $j]}]
+            }
+            lset targets $i [expr {[lindex $targets $i] - $factor * [lindex $targets $k]}]
+        }
+    }
+    set solution [lrepeat 3 0.0]
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $targets $i]
+        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+            set sum [expr {$sum - [lindex $sums $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $sums $i $i]}]
+    }
+    lassign $solution vt root slope
+    if {$root <= 0} {
+        error "the sweep is not a square law between $from and $to A\
+               (fitted sqrt(2 I/beta) term $root V at the range's top)"
+    }
+    if {$slope < 0} {
+        error "the sweep gives a negative degeneration between $from and $to A\
+               ([expr {$slope / $to}] Ohm)"
+    }
+
+    set worst 0.0
+    foreach point $basis {
+        lassign $point row drive
+        set fitted [expr {$vt + $root * [lindex $row 1] + $slope * [lindex $row 2]}]
+        if {abs($fitted - $drive) > abs($worst)} {
+            set worst [expr {$fitted - $drive}]
+        }
+    }
+    return [dict create vt $vt beta [expr {2.0 * $to / ($root * $root)}] \
+        rs [expr {$slope / $to}] points $points worst $worst]
+}
+
+# Time constant of a decay that follows a step: from the trace's largest
+# excursion on, the points whose value lies between upper and lower times
+# that excursion, fitted as ln(value) against time. Returns a dict of tau (in
+# the trace's unit of time), the excursion, the number of points and the
+# largest error of the fit as a share of the value.
+proc meas::decay_constant {times values upper lower} {
+    if {[llength $times] != [llength $values] || [llength $times] < 3} {
+        error "decay needs three or more samples and one value per time\
+               ([llength $times] times, [llength $values] values)"
+    }
+    meas::CheckNumbers "decay trace" $times
+    meas::CheckNumbers "decay trace" $values
+    if {!(0 < $lower && $lower < $upper && $upper < 1)} {
+        error "decay's window must lie between 0 and 1 and rise (got $lower to $upper)"
+    }
+    set top 0
+    set i 0
+    foreach value $values {
+        if {abs($value) > abs([lindex $values $top])} {
+            set top $i
+        }
+        incr i
+    }
+    set peak [lindex $values $top]
+    if {$peak == 0} {
+        error "the trace does not move"
+    }
+
+    set points {}
+    foreach t [lrange $times $top end] value [lrange $values $top end] {
+        set share [expr {$value / $peak}]
+        if {$share <= $upper && $share >= $lower} {
+            lappend points [list $t [expr {log($share)}]]
+        }
+    }
+    if {[llength $points] < 3} {
+        error "decay needs three or more points between $lower and $upper of its excursion,\
+               got [llength $points]"
+    }
+    set n [llength $points]
+    set st 0.0
+    set sy 0.0
+    set stt 0.0
+    set sty 0.0
+    foreach point $points {
+        lassign $point t y
+        set st [expr {$st + $t}]
+        set sy [expr {$sy + $y}]
+        set stt [expr {$stt + $t * $t}]
+        set sty [expr {$sty + $t * $y}]
+    }
+    set slope [expr {($n * $sty - $st * $sy) / ($n * $stt - $st * $st)}]
+    if {$slope >= 0} {
+        error "the trace does not decay after its excursion"
+    }
+    set intercept [expr {($sy - $slope * $st) / $n}]
+    set worst 0.0
+    foreach point $points {
+        lassign $point t y
+        set error [expr {exp($intercept + $slope * $t - $y) - 1.0}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    return [dict create tau [expr {-1.0 / $slope}] peak $peak points $n worst $worst]
+}

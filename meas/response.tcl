@@ -107,3 +107,32 @@ proc meas::peaking_db {freqs mags reference} {
     }
     return $peak_db
 }
+
+# Frequency of the first downward crossing of reference/sqrt(2) below the
+# frequency at, going down: a high-pass corner. Interpolated in dB against
+# log f. Fails if the response stays above that level down to the sweep's start.
+proc meas::corner_below {freqs mags reference at} {
+    meas::CheckSweep $freqs $mags
+    if {$reference <= 0} {
+        error "corner needs a positive reference, got $reference"
+    }
+    if {$at <= [lindex $freqs 0] || $at > [lindex $freqs end]} {
+        error "frequency $at is outside the sweep ([lindex $freqs 0] to [lindex $freqs end])"
+    }
+    set level [expr {$reference / sqrt(2.0)}]
+    set top [lsearch -sorted -real -bisect $freqs $at]
+    for {set i $top} {$i > 0} {incr i -1} {
+        set m0 [lindex $mags [expr {$i - 1}]]
+        set m1 [lindex $mags $i]
+        if {$m1 >= $level && $m0 < $level} {
+            if {$m0 <= 0} {
+                error "response reaches zero at [lindex $freqs [expr {$i - 1}]] Hz"
+            }
+            set f0 [lindex $freqs [expr {$i - 1}]]
+            set f1 [lindex $freqs $i]
+            set t [expr {log($level / $m0) / log($m1 / $m0)}]
+            return [expr {$f0 * pow($f1 / $f0, $t)}]
+        }
+    }
+    error "response stays above the -3 dB level down to [lindex $freqs 0] Hz"
+}

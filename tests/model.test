@@ -250,3 +250,75 @@ test model-eye-traces {
     }
     expect_error {meas::eye_traces $times $values 20 0.0 10.0 3.0 4.0} "*outside the trace*"
 }
+
+# a source of |Vt| 0.45 V, beta 12 mA/V^2 and 3.2 kOhm, swept to 300 uA
+proc source_sweep {vt beta rs} {
+    set drives {}
+    set currents {}
+    for {set k 0} {$k <= 150} {incr k} {
+        set current [expr {$k * 2e-6}]
+        lappend currents $current
+        lappend drives [expr {$vt + sqrt(2.0 * $current / $beta) + $rs * $current}]
+    }
+    return [list $drives $currents]
+}
+
+test model-source-law {
+    lassign [source_sweep 0.45 12e-3 3.2e3] drives currents
+    set law [meas::source_law $drives $currents 9e-6 251e-6]
+    expect_near [dict get $law vt] 0.45 1e-6 "threshold"
+    expect_near [dict get $law beta] 12e-3 1e-6 "beta"
+    expect_near [dict get $law rs] 3.2e3 1e-6 "degeneration"
+    expect_equal [dict get $law points] 121 "points from 10 to 250 uA"
+    expect_within [dict get $law worst] 0.0 1e-9 "largest error"
+
+    # no degeneration
+    lassign [source_sweep 0.5 4e-3 0.0] drives currents
+    set law [meas::source_law $drives $currents 10e-6 250e-6]
+    expect_near [dict get $law beta] 4e-3 1e-6 "beta without degeneration"
+    expect_within [dict get $law rs] 0.0 1e-6 "no degeneration"
+}
+
+test model-source-law-bad-input {
+    lassign [source_sweep 0.45 12e-3 3.2e3] drives currents
+    expect_error {meas::source_law $drives $currents 250e-6 10e-6} "*must be positive and rise*"
+    expect_error {meas::source_law $drives $currents 10e-6 13e-6} "*three or more points*"
+    expect_error {meas::source_law [lrange $drives 1 end] $currents 10e-6 250e-6} "*one current per drive*"
+    expect_error {meas::source_law [lreplace $drives 4 4 x] $currents 10e-6 250e-6} "*not a number*"
+
+    # a drive that falls as the current rises
+    set falling [lmap current $currents {expr {1.0 - 1e3 * $current}}]
+    expect_error {meas::source_law $falling $currents 10e-6 250e-6} "*negative degeneration*"
+}
+
+# A fast rise of 20 ns and a decay of 2 us, sampled every 10 ns
+test model-decay-constant {
+    set times {}
+    set values {}
+    for {set k -10} {$k <= 800} {incr k} {
+        set t [expr {$k * 10e-9}]
+        lappend times $t
+        lappend values [expr {$t <= 0 ? 0.0 : 0.02 * (1 - exp(-$t / 20e-9)) * exp(-$t / 2e-6)}]
+    }
+    set decay [meas::decay_constant $times $values 0.7 0.15]
+    expect_near [dict get $decay tau] 2e-6 0.002 "time constant"
+    if {[dict get $decay peak] < 0.018 || [dict get $decay peak] > 0.02} {
+        error "excursion is [dict get $decay peak]"
+    }
+    if {abs([dict get $decay worst]) > 0.002} {
+        error "largest error of the fit is [dict get $decay worst]"
+    }
+
+    # a falling excursion
+    set decay [meas::decay_constant $times [lmap value $values {expr {-$value}}] 0.7 0.15]
+    expect_near [dict get $decay tau] 2e-6 0.002 "time constant of a falling excursion"
+}
+
+test model-decay-constant-bad-input {
+    set times {0.0 1.0 2.0 3.0 4.0}
+    expect_error {meas::decay_constant $times {0 0 0 0 0} 0.7 0.15} "*does not move*"
+    expect_error {meas::decay_constant $times {1.0 0.9 0.8 0.7 0.6} 0.7 0.15} "*three or more points*"
+    expect_error {meas::decay_constant $times {1.0 0.5 0.25 0.1} 0.7 0.15} "*one value per time*"
+    expect_error {meas::decay_constant $times {1.0 0.5 0.25 0.1 0.05} 0.15 0.7} "*must lie between*"
+    expect_error {meas::decay_constant $times {1.0 0.5 y 0.1 0.05} 0.7 0.15} "*not a number*"
+}

@@ -79,3 +79,23 @@ test response-peaking-at-edge {
     expect_within [meas::peaking_db {1e5 1e6 1e7} {1.0 1.0 2.0} 1.0] 6.0206 1e-3 "edge peak"
     expect_equal [meas::peaking_db {1e5 1e6 1e7} {1.0 0.9 0.5} 1.0] 0.0 "no peak"
 }
+
+# A band-pass from 20 kHz to 10 MHz: the corner below 1 MHz is the lower edge,
+# and a dip above the reference is not taken.
+test response-corner-below {
+    set freqs {}
+    set mags {}
+    for {set k 0} {$k <= 120} {incr k} {
+        set f [expr {100.0 * 10 ** ($k / 20.0)}]
+        lappend freqs $f
+        lappend mags [expr {($f / 20e3) / sqrt((1 + ($f / 20e3) ** 2) * (1 + ($f / 10e6) ** 2))}]
+    }
+    set midband [meas::value_at $freqs $mags 1e6]
+    set expected [expr {20e3 / sqrt(2.0 / $midband ** 2 - 1)}]
+    expect_near [meas::corner_below $freqs $mags $midband 1e6] $expected 0.005 "lower edge"
+    expect_near [meas::corner_below $freqs $mags 1.0 1e6] 20e3 0.005 "lower edge over the passband"
+    expect_error {meas::corner_below $freqs $mags $midband 1e9} "*outside the sweep*"
+    expect_error {meas::corner_below $freqs $mags 0.0 1e6} "*positive reference*"
+    set flat [lrepeat [llength $freqs] 1.0]
+    expect_error {meas::corner_below $freqs $flat 1.0 1e6} "*stays above*"
+}
