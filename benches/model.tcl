@@ -1,4 +1,5 @@
-# Behavioural model against the transistors: block runs, noise fit, Icarus sweep and eye
+# Behavioural model against the transistors: block runs, noise fit, Icarus sweep and eye, and the
+# ambient loop's high-pass corner
 
 set root [pwd]
 set here [file dirname [file normalize [info script]]]
@@ -137,7 +138,9 @@ write_file $stages_deck [string cat \
     "set filetype=ascii\n" \
     "op\n" \
     "let dark = v(out)\n" \
+    "let dark_in = v(in)\n" \
     "echo \"part dark_v \$&dark\"\n" \
+    "echo \"part dark_in_v \$&dark_in\"\n" \
     "ac dec 40 1e5 30e9\n" \
     "write [file tail $stages_raw] v(in) v(out) v($b) v($a)\n" \
     "alter itest acmag = 0\n" \
@@ -149,6 +152,7 @@ write_file $stages_deck [string cat \
     ".end\n"]
 set log [run_deck $stages_deck]
 set dark [echoed $log dark_v]
+set dark_in [echoed $log dark_in_v]
 
 # The stages' gains are read at 1 MHz, and stage A's at 5 MHz, above its
 # coupling corner. Cin and Ga come from the same run at 5 MHz.
@@ -253,6 +257,207 @@ if {[catch {
 set fitted_rms [expr {sqrt($white ** 2 * ($noise_stop - $noise_start)
     + $rise ** 2 * ($noise_stop ** 3 - $noise_start ** 3) / 3.0)}]
 
+# ambient-light loop at 200 uA, from runs of the front end with dc_en high
+
+# The front end as frontend.spice places it, with dc_en driven high and the
+# loop's pins (the source's own pin into in, the integrator's held output and
+# the source's gate) on the nets given. The source's pin reaches in through
+# vsource, which meters its current.
+set frontend_text [read_file [file join $root benches frontend.spice]]
+set loop_pins "dc_en test_en in dcc_gate dcc_gate tia_afe"
+if {![regexp -line -nocase "^(xafe\\s.*\\s)[string map {" " "\\s+"} $loop_pins]\\s*\$" \
+        $frontend_text -> frontend_head]} {
+    fail "benches/frontend.spice has no xafe line ending in '$loop_pins'"
+}
+
+proc ambient_circuit {code hold gate} {
+    global root header netlist frontend_head
+    set params {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend params "cf$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return [string cat \
+        ".include $header\n" \
+        ".include $netlist\n" \
+        ".param [join $params]\n" \
+        ".include [file join $root benches fixture.spice]\n" \
+        ".include [file join $root benches idle_pins.spice]\n" \
+        "vdcen dcen_drive 0 {vdd}\n" \
+        "rdcen dcen_drive dcen 1k\n" \
+        "${frontend_head}dcen test_en source_out $hold $gate tia_afe\n" \
+        "vsource source_out in dc 0\n" \
+        "iph photo 0 dc 0 ac 0\n"]
+}
+
+set vdd [sweep::supply $header]
+set ambient 200e-6
+set loop_freq 10e3
+set law_from 20e-6
+set law_to 250e-6
+
+# The source against its gate, with in held at its dark level and the loop cut
+# at the gate, and the hold node's capacitance at the gate level that gives
+# 200 uA. With in held, the source's current cannot reach out - in, so the
+# integrator adds no loop current to the hold node's admittance.
+set source_deck [file join $folder model_source.sp]
+set source_raw [file join $folder model_source.raw]
+file delete -force $source_raw
+write_file $source_deck [string cat \
+    "Ambient source against its gate and the hold node at Cf code $chosen at $corner\n" \
+    ".options num_threads=1\n" \
+    [ambient_circuit $chosen loop loop] \
+    "vin in 0 dc $dark_in\n" \
+    "vloop loop 0 dc $vdd ac 0\n" \
+    "\n" \
+    ".control\n" \
+    "set filetype=ascii\n" \
+    "dc vloop $vdd 0 -0.01\n" \
+    "write [file tail $source_raw] i(vsource)\n" \
+    "meas dc gate_level find v(loop) when i(vsource)=$ambient\n" \
+    "echo \"part gate_v \$&gate_level\"\n" \
+    "alter vloop dc = \$&gate_level\n" \
+    "alter vloop acmag = 1\n" \
+    "ac lin 1 $loop_freq $loop_freq\n" \
+    "let hold_cap = -imag(i(vloop)) / (2 * pi * $loop_freq)\n" \
+    "echo \"part hold_f \$&hold_cap\"\n" \
+    ".endc\n" \
+    ".end\n"]
+set log [run_deck $source_deck]
+set gate_level [echoed $log gate_v]
+set c_hold [echoed $log hold_f]
+if {$c_hold <= 0} {
+    fail "the hold node's capacitance comes out at $c_hold F"
+}
+if {[catch {
+    set plot [lindex [raw::read $source_raw] 0]
+    set gates [raw::scale $plot]
+    set currents [raw::real $plot i(vsource)]
+} message]} {
+    fail $message
+}
+set drives [lmap gate $gates {expr {$vdd - $gate}}]
+set top [tcl::mathfunc::max {*}$currents]
+if {$top < $law_to} {
+    fail [format "the source gives at most %.1f uA with its gate at 0 V, short of the %.0f uA that the law is fitted to" \
+        [expr {$top * 1e6}] [expr {$law_to * 1e6}]]
+}
+if {[catch {meas::source_law $drives $currents $law_from $law_to} law]} {
+    fail "source law: $law"
+}
+
+# The source's slope at 200 uA, from the sweep's points either side and from
+# the fitted law, as the model computes it
+set below ""
+foreach drive $drives current $currents {
+    if {$current < $ambient} {
+        set below [list $drive $current]
+    } elseif {$below ne ""} {
+        set slope_sweep [expr {($current - [lindex $below 1]) / ($drive - [lindex $below 0])}]
+        break
+    }
+}
+if {![info exists slope_sweep]} {
+    fail "the source's sweep never crosses [expr {$ambient * 1e6}] uA"
+}
+set gm_law [expr {sqrt(2.0 * [dict get $law beta] * $ambient)}]
+set slope_law [expr {$gm_law / (1.0 + $gm_law * [dict get $law rs])}]
+
+# The integrator at 200 uA with the loop cut at the gate: its transconductance
+# from a small photocurrent at 10 kHz, and its output current each way with
+# out - in near +-0.5 V
+set loop_deck [file join $folder model_loop.sp]
+set swing 50e-6
+write_file $loop_deck [string cat \
+    "Ambient loop's integrator at 200 uA, loop cut at the gate, Cf code $chosen at $corner\n" \
+    ".options num_threads=1\n" \
+    [ambient_circuit $chosen loop loop] \
+    "vloop loop 0 dc $gate_level ac 0\n" \
+    "\n" \
+    ".control\n" \
+    "alter iph dc = $ambient\n" \
+    "op\n" \
+    "let source_now = i(vsource)\n" \
+    "echo \"part source_a \$&source_now\"\n" \
+    "alter iph acmag = 1\n" \
+    "ac lin 1 $loop_freq $loop_freq\n" \
+    "let gm = -real(i(vloop) / (v(out) - v(in)))\n" \
+    "echo \"part gm_a_per_v \$&gm\"\n" \
+    "alter iph dc = [expr {$ambient + $swing}]\n" \
+    "op\n" \
+    "let sink = -i(vloop)\n" \
+    "let above = v(out) - v(in)\n" \
+    "echo \"part sink_a \$&sink\"\n" \
+    "echo \"part above_v \$&above\"\n" \
+    "alter iph dc = [expr {$ambient - $swing}]\n" \
+    "op\n" \
+    "let push = i(vloop)\n" \
+    "let under = v(out) - v(in)\n" \
+    "echo \"part push_a \$&push\"\n" \
+    "echo \"part under_v \$&under\"\n" \
+    ".endc\n" \
+    ".end\n"]
+set log [run_deck $loop_deck]
+set gm_int [echoed $log gm_a_per_v]
+set source_cut [echoed $log source_a]
+set sink [echoed $log sink_a]
+set push [echoed $log push_a]
+set above [echoed $log above_v]
+set under [echoed $log under_v]
+if {$gm_int <= 0} {
+    fail "the integrator's transconductance is $gm_int A/V, so the loop would run away"
+}
+if {$sink <= 0 || $push <= 0} {
+    fail "the integrator's output currents with out - in at $above and $under V are $sink and $push A; both must drive the gate back"
+}
+set i_tail [expr {min($sink, $push)}]
+
+# Transistors: the closed loop at 200 uA, AC from the photocurrent, against
+# the same sweep in the dark with dc_en low. Their ratio is the high-pass
+# alone, without the skirts of the front end's own response.
+set highpass_deck [file join $folder model_highpass.sp]
+set highpass_raw [file join $folder model_highpass.raw]
+set reference_raw [file join $folder model_highpass_off.raw]
+file delete -force $highpass_raw $reference_raw
+write_file $highpass_deck [string cat \
+    "High-pass corner of the ambient loop at 200 uA, Cf code $chosen at $corner\n" \
+    ".options num_threads=1\n" \
+    [ambient_circuit $chosen dcc_gate dcc_gate] \
+    "\n" \
+    ".control\n" \
+    "set filetype=ascii\n" \
+    "alter iph dc = $ambient\n" \
+    "alter iph acmag = 1\n" \
+    "op\n" \
+    "let source_now = i(vsource)\n" \
+    "let out_now = v(out)\n" \
+    "echo \"part source_a \$&source_now\"\n" \
+    "echo \"part out_v \$&out_now\"\n" \
+    "ac dec 40 100 2e6\n" \
+    "write [file tail $highpass_raw] v(out)\n" \
+    "alter iph dc = 0\n" \
+    "alter vdcen dc = 0\n" \
+    "ac dec 40 100 2e6\n" \
+    "write [file tail $reference_raw] v(out)\n" \
+    ".endc\n" \
+    ".end\n"]
+set log [run_deck $highpass_deck]
+set source_closed [echoed $log source_a]
+set out_closed [echoed $log out_v]
+if {[catch {
+    set plot [lindex [raw::read $highpass_raw] 0]
+    set freqs [raw::scale $plot]
+    set mags [raw::magnitude $plot v(out)]
+    set reference [lindex [raw::read $reference_raw] 0]
+    if {[raw::scale $reference] ne $freqs} {
+        error "the two sweeps have different frequencies"
+    }
+    set ratio [lmap on $mags off [raw::magnitude $reference v(out)] {expr {$on / $off}}]
+    set hp_midband [meas::value_at $freqs $mags $midband_freq]
+    set hp_transistors [meas::corner_below $freqs $ratio 1.0 $midband_freq]
+} message]} {
+    fail "closed ambient loop: $message"
+}
+
 # parameters
 
 set parameters [list \
@@ -269,7 +474,14 @@ set parameters [list \
     CPD $photo_cap F "the bench photodiode of benches/fixture.spice" \
     NOISE_WHITE $white A/rtHz "noise fit" \
     NOISE_RISE $rise A/Hz^1.5 "noise fit" \
-    DARK $dark V "v(out) at the operating point"]
+    DARK $dark V "v(out) at the operating point" \
+    VDD $vdd V "the corner's supply" \
+    GM_INT $gm_int A/V "-i(hold)/(v(out) - v(in)) at 10 kHz, loop cut at 200 uA" \
+    C_HOLD $c_hold F "hold node with the source's gate at 10 kHz, in held" \
+    I_TAIL $i_tail A "integrator's smaller output current, out - in at +-0.5 V" \
+    VT_SOURCE [dict get $law vt] V "law fitted to the source's DC sweep, 20 to 250 uA" \
+    BETA_SOURCE [dict get $law beta] A/V^2 "law fitted to the source's DC sweep, 20 to 250 uA" \
+    RS_SOURCE [dict get $law rs] Ohm "law fitted to the source's DC sweep, 20 to 250 uA"]
 
 proc include_text {parameters dt seed} {
     global corner chosen
@@ -312,6 +524,17 @@ puts [format "  the fit's largest error from %.3g kHz on is %.2f dB, from flicke
     [expr {$noise_start / 1e3}] $whole_error]
 puts [format "  noise 1 kHz to 35 MHz: %.3f nA from .noise, %.3f nA from the fit" \
     [expr {$noise_rms * 1e9}] [expr {$fitted_rms * 1e9}]]
+puts [format "  ambient source: gate %.4f V for %.0f uA with in held at %.4f V; law from %.0f to %.0f uA (%d points):\
+              |Vt| %.4f V, beta %.4g mA/V^2, Rs %.4g kOhm, largest error %.2f mV" \
+    $gate_level [expr {$ambient * 1e6}] $dark_in [expr {$law_from * 1e6}] [expr {$law_to * 1e6}] \
+    [dict get $law points] [dict get $law vt] [expr {[dict get $law beta] * 1e3}] \
+    [expr {[dict get $law rs] / 1e3}] [expr {[dict get $law worst] * 1e3}]]
+puts [format "  source's slope at %.0f uA: %.2f uS from the sweep, %.2f uS from the law" \
+    [expr {$ambient * 1e6}] [expr {$slope_sweep * 1e6}] [expr {$slope_law * 1e6}]]
+puts [format "  integrator: Gm %.4g uS at 10 kHz (source %.2f uA with the gate held there), output current %.4g uA\
+              with out - in at %.3f V and %.4g uA at %.3f V; hold node %.4g pF" \
+    [expr {$gm_int * 1e6}] [expr {$source_cut * 1e6}] [expr {$sink * 1e6}] $above \
+    [expr {$push * 1e6}] $under [expr {$c_hold * 1e12}]]
 
 # model in Icarus
 
@@ -361,16 +584,21 @@ proc sweep_tones {text log} {
     return $tones
 }
 
-# The sweep at the check's shorter step runs beside the sweep and the eye.
+# The sweep at the check's shorter step and the high-pass run go beside the
+# sweep and the eye.
 set sweep [compile model_sweep_tb $folder]
 set eye_binary [compile model_eye_tb $folder]
 set check [compile model_sweep_tb $check_folder]
+set highpass [compile model_highpass_tb $folder]
 set started [clock milliseconds]
+set highpass_channel [start $highpass]
 set check_channel [start $check]
 set sweep_text [finish [start $sweep] $sweep]
 set eye_text [finish [start $eye_binary] $eye_binary]
 set check_text [finish $check_channel $check]
 set icarus_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set highpass_text [finish $highpass_channel $highpass]
+set highpass_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # the model's own bandwidth from its sine sweeps
 set tones [sweep_tones $sweep_text [file rootname $sweep].log]
@@ -390,6 +618,39 @@ if {$step_effect > 0.5} {
     fail [format "the model's bandwidth moves by %.2f%% from DT %g to %g ps; shorten DT" \
         $step_effect [expr {$check_dt * 1e12}] [expr {$dt * 1e12}]]
 }
+
+# The model's corner from the decay of its step at 200 uA. The decay must
+# match the corner of the model's own equations, and the step must leave the
+# integrator's current inside the measured I_TAIL, whose limit the run lifts.
+set highpass_log [file rootname $highpass].log
+if {![regexp -line {^highpass ambient (\S+) step (\S+) corner (\S+) slope (\S+)$} $highpass_text \
+            -> model_ambient model_step hp_equations model_slope]
+        || ![regexp -line {^settled (\S+) us source (\S+) gate (\S+) out (\S+)$} $highpass_text \
+            -> settled_us model_source model_gate model_out]
+        || ![regexp -line {^highpass done$} $highpass_text]} {
+    fail "the high-pass run's log is incomplete; see $highpass_log"
+}
+set decay_times {}
+set decay_values {}
+foreach {line t value} [regexp -all -line -inline {^point (\S+) (\S+)$} $highpass_text] {
+    lappend decay_times [expr {$t * 1e-9}]
+    lappend decay_values $value
+}
+if {[catch {meas::decay_constant $decay_times $decay_values 0.7 0.15} decay]} {
+    fail "model's high-pass: $decay"
+}
+set hp_model [expr {1.0 / (2 * $pi * [dict get $decay tau])}]
+set hp_own [expr {100.0 * abs($hp_model - $hp_equations) / $hp_equations}]
+if {$hp_own > 2.0} {
+    fail [format "the model's step gives a corner of %.3f kHz, %.2f%% from its equations' %.3f kHz; see %s" \
+        [expr {$hp_model / 1e3}] $hp_own [expr {$hp_equations / 1e3}] $highpass_log]
+}
+set integrator_peak [expr {$gm_int * abs([dict get $decay peak])}]
+if {$integrator_peak > $i_tail} {
+    fail [format "the model's step drives %.3g uA from the integrator, more than I_TAIL (%.3g uA)" \
+        [expr {$integrator_peak * 1e6}] [expr {$i_tail * 1e6}]]
+}
+set hp_error [expr {100.0 * abs($hp_model - $hp_transistors) / $hp_transistors}]
 
 # eye
 if {![regexp -line {^eye ui (\S+) peak (\S+) bits (\d+) lead (\d+) tail (\d+) sample (\S+) seed (\d+) dt_ps (\d+)$} \
@@ -468,10 +729,22 @@ puts [format "model's settled 2 uA step %.4f mV, latency %.3f ns (noiseless step
 puts [format "model's eye: PRBS7 at 100 Mb/s, 0 and 2 uA, %d lead-in bits; best phase %.2f ns after the latency;\
               %.2f%% with the noise, %.2f%% without it" \
     $lead [dict get $eye phase] $eye_pct [expr {100.0 * [dict get $clean opening]}]]
+puts [format "model's ambient loop at %.0f uA, dc_en high, slew limit lifted: settled in %.2f us (source %.3f uA, gate %.4f V);\
+              %.2f uA step decays with tau %.4g us (%d points from 70%% to 15%%, largest error %.3f%%); %.1f s of Icarus" \
+    [expr {$model_ambient * 1e6}] $settled_us [expr {$model_source * 1e6}] $model_gate \
+    [expr {$model_step * 1e6}] [expr {[dict get $decay tau] * 1e6}] [dict get $decay points] \
+    [expr {100.0 * [dict get $decay worst]}] $highpass_seconds]
+puts [format "high-pass corner: model %.3f kHz from its step, %.3f kHz from Gm Gs Rf/(2 pi C);\
+              transistors %.3f kHz (source %.3f uA, out %.2f mV from dark, %.4f kOhm at 1 MHz)" \
+    [expr {$hp_model / 1e3}] [expr {$hp_equations / 1e3}] [expr {$hp_transistors / 1e3}] \
+    [expr {$source_closed * 1e6}] [expr {($out_closed - $dark) * 1e3}] [expr {$hp_midband / 1e3}]]
 puts "cf_code = $chosen"
 puts [format "bw_model_mhz = %.4f" [expr {$bw_model / 1e6}]]
 puts [format "bw_transistors_mhz = %.4f" [expr {$bw_transistors / 1e6}]]
 puts [format "bw_error_pct = %.3f" $bw_error]
 puts [format "eye_pct = %.3f" $eye_pct]
+puts [format "hp_model_khz = %.4f" [expr {$hp_model / 1e3}]]
+puts [format "hp_transistors_khz = %.4f" [expr {$hp_transistors / 1e3}]]
+puts [format "hp_error_pct = %.3f" $hp_error]
 
 bench::cpu

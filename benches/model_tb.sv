@@ -164,3 +164,74 @@ module model_eye_tb;
     $finish;
   end
 endmodule
+
+// High-pass corner of the ambient-light loop: the noiseless model settles
+// with 200 uA and dc_en high, then takes a small step of photocurrent, whose
+// excursion at out decays with the loop's time constant.
+module model_highpass_tb;
+  `include "model_params.svh"
+
+  localparam real PI = 3.14159265358979;
+  localparam real AMBIENT = 200e-6;
+  localparam real STEP = 2e-6;
+  localparam real SETTLED = 1e-2;    // of AMBIENT
+  localparam real POLL = 100e-9;
+  localparam real SAMPLE = 10e-9;
+  localparam real LIMIT = 300e-6;    // simulated time
+  localparam real STEP_NS = DT * 1e9;
+
+  real iph = AMBIENT;
+  real out;
+  logic comp;
+
+  // The integrator's slew limit is lifted, so that the loop reaches 200 uA in
+  // a few microseconds instead of the tens that I_TAIL gives. The step keeps
+  // the integrator's current far inside I_TAIL, which model.tcl checks, so the
+  // corner is that of the model as measured.
+  tia_model #(
+      .RF(RF), .GAIN_B(GAIN_B), .POLE_B(POLE_B), .GAIN_BUF(GAIN_BUF), .POLE_BUF(POLE_BUF),
+      .GAIN_A(GAIN_A), .POLE_A(POLE_A), .CF(CF), .C0(C0), .RPD(RPD), .CPD(CPD), .DARK(DARK),
+      .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT),
+      .VDD(VDD), .GM_INT(GM_INT), .C_HOLD(C_HOLD), .I_TAIL(1.0), .VT_SOURCE(VT_SOURCE),
+      .BETA_SOURCE(BETA_SOURCE), .RS_SOURCE(RS_SOURCE)
+  ) dut (
+      .iph(iph), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
+      .strobe(1'b0), .dc_en(1'b1), .test_en(1'b0), .out(out), .comp(comp)
+  );
+
+  real corner, start, peak;
+  integer calm;
+
+  initial begin
+    corner = dut.highpass_corner(AMBIENT + STEP / 2.0);
+    $display("highpass ambient %g step %g corner %.6e slope %.6e", AMBIENT, STEP, corner,
+             dut.source_slope(AMBIENT + STEP / 2.0));
+
+    // Settled once the source stays within 1% of the ambient for three polls.
+    // The rest of its settling decays with the same time constant as the step.
+    #(STEP_NS / 2.0);
+    calm = 0;
+    while (calm < 3) begin
+      #(POLL * 1e9);
+      if ($realtime * 1e-9 > LIMIT) $fatal(1, "the loop has not settled at 200 uA by %g s", LIMIT);
+      if ($abs(dut.i_source - AMBIENT) < SETTLED * AMBIENT) calm = calm + 1;
+      else calm = 0;
+    end
+    $display("settled %.3f us source %.6e gate %.6f out %.6f", $realtime * 1e-3, dut.i_source,
+             dut.gate, out);
+
+    // the step, and its excursion until it has fallen to a tenth
+    iph = AMBIENT + STEP;
+    start = $realtime;
+    peak = 0.0;
+    forever begin
+      #(SAMPLE * 1e9);
+      $display("point %.3f %.9e", $realtime - start, out - DARK);
+      if ($abs(out - DARK) > peak) peak = $abs(out - DARK);
+      if (peak > 0.0 && $abs(out - DARK) < 0.1 * peak) break;
+      if ($realtime * 1e-9 > LIMIT) $fatal(1, "the step has not decayed by %g s", LIMIT);
+    end
+    $display("highpass done");
+    $finish;
+  end
+endmodule
