@@ -23,7 +23,16 @@ module logic_reset_tb #(
   tia_seq sequencer (.*);
 
   // the fast ambient loop of logic_tb
-  tia_model #(.DT(10e-12), .GM_INT(20e-6), .I_TAIL(10e-6)) front_end (.*);
+  tia_model #(
+      .DT(10e-12),
+      .GM_INT(20e-6),
+      .POLE_INT(10e6),
+      .C_HOLD(20e-12),
+      .I_TAIL(10e-6),
+      .VT_SOURCE(0.45),
+      .BETA_SOURCE(10e-3),
+      .RS_SOURCE(3.5e3)
+  ) front_end (.*);
 
   logic_check check (
       .want_pass(1'b1),

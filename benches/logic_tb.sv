@@ -33,7 +33,12 @@ module logic_tb #(
       .RF(RF),
       .DT(10e-12),
       .GM_INT(20e-6),
-      .I_TAIL(10e-6)
+      .POLE_INT(10e6),
+      .C_HOLD(20e-12),
+      .I_TAIL(10e-6),
+      .VT_SOURCE(0.45),
+      .BETA_SOURCE(10e-3),
+      .RS_SOURCE(3.5e3)
   ) front_end (.*);
 
   logic_check check (

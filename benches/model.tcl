@@ -381,7 +381,9 @@ write_file $loop_deck [string cat \
     "alter iph acmag = 1\n" \
     "ac lin 1 $loop_freq $loop_freq\n" \
     "let gm = -real(i(vloop) / (v(out) - v(in)))\n" \
+    "let lag = -phase(-i(vloop) / (v(out) - v(in)))\n" \
     "echo \"part gm_a_per_v \$&gm\"\n" \
+    "echo \"part lag_rad \$&lag\"\n" \
     "alter iph dc = [expr {$ambient + $swing}]\n" \
     "op\n" \
     "let sink = -i(vloop)\n" \
@@ -398,6 +400,7 @@ write_file $loop_deck [string cat \
     ".end\n"]
 set log [run_deck $loop_deck]
 set gm_int [echoed $log gm_a_per_v]
+set lag [echoed $log lag_rad]
 set source_cut [echoed $log source_a]
 set sink [echoed $log sink_a]
 set push [echoed $log push_a]
@@ -410,6 +413,14 @@ if {$sink <= 0 || $push <= 0} {
     fail "the integrator's output currents with out - in at $above and $under V are $sink and $push A; both must drive the gate back"
 }
 set i_tail [expr {min($sink, $push)}]
+
+# The integrator's mirrors delay its output current, which the model takes as
+# one pole with the same phase at 10 kHz.
+if {$lag <= 0 || $lag >= $pi / 4} {
+    fail [format "the integrator's output lags by %.4g rad at %.0f kHz, outside what one pole above it can give" \
+        $lag [expr {$loop_freq / 1e3}]]
+}
+set pole_int [expr {$loop_freq / tan($lag)}]
 
 # Transistors: the closed loop at 200 uA, AC from the photocurrent, against
 # the same sweep in the dark with dc_en low. Their ratio is the high-pass
@@ -477,6 +488,7 @@ set parameters [list \
     DARK $dark V "v(out) at the operating point" \
     VDD $vdd V "the corner's supply" \
     GM_INT $gm_int A/V "-i(hold)/(v(out) - v(in)) at 10 kHz, loop cut at 200 uA" \
+    POLE_INT $pole_int Hz "one pole with that ratio's phase at 10 kHz" \
     C_HOLD $c_hold F "hold node with the source's gate at 10 kHz, in held" \
     I_TAIL $i_tail A "integrator's smaller output current, out - in at +-0.5 V" \
     VT_SOURCE [dict get $law vt] V "law fitted to the source's DC sweep, 20 to 250 uA" \
@@ -531,10 +543,10 @@ puts [format "  ambient source: gate %.4f V for %.0f uA with in held at %.4f V; 
     [expr {[dict get $law rs] / 1e3}] [expr {[dict get $law worst] * 1e3}]]
 puts [format "  source's slope at %.0f uA: %.2f uS from the sweep, %.2f uS from the law" \
     [expr {$ambient * 1e6}] [expr {$slope_sweep * 1e6}] [expr {$slope_law * 1e6}]]
-puts [format "  integrator: Gm %.4g uS at 10 kHz (source %.2f uA with the gate held there), output current %.4g uA\
-              with out - in at %.3f V and %.4g uA at %.3f V; hold node %.4g pF" \
-    [expr {$gm_int * 1e6}] [expr {$source_cut * 1e6}] [expr {$sink * 1e6}] $above \
-    [expr {$push * 1e6}] $under [expr {$c_hold * 1e12}]]
+puts [format "  integrator: Gm %.4g uS and %.4g mrad of lag at 10 kHz, so a pole at %.4g kHz (source %.2f uA with the gate held);\
+              output current %.4g uA with out - in at %.3f V and %.4g uA at %.3f V; hold node %.4g pF" \
+    [expr {$gm_int * 1e6}] [expr {$lag * 1e3}] [expr {$pole_int / 1e3}] [expr {$source_cut * 1e6}] \
+    [expr {$sink * 1e6}] $above [expr {$push * 1e6}] $under [expr {$c_hold * 1e12}]]
 
 # model in Icarus
 
@@ -619,12 +631,13 @@ if {$step_effect > 0.5} {
         $step_effect [expr {$check_dt * 1e12}] [expr {$dt * 1e12}]]
 }
 
-# The model's corner from the decay of its step at 200 uA. The decay must
-# match the corner of the model's own equations, and the step must leave the
-# integrator's current inside the measured I_TAIL, whose limit the run lifts.
+# The model's corner is the -3 dB point of its loop's equations at 200 uA.
+# Its step at 200 uA must decay at the slower root of the same equations, and
+# must leave the integrator's current inside the measured I_TAIL, whose limit
+# the run lifts.
 set highpass_log [file rootname $highpass].log
-if {![regexp -line {^highpass ambient (\S+) step (\S+) corner (\S+) slope (\S+)$} $highpass_text \
-            -> model_ambient model_step hp_equations model_slope]
+if {![regexp -line {^highpass ambient (\S+) step (\S+) corner (\S+) decay (\S+) slope (\S+)$} $highpass_text \
+            -> model_ambient model_step hp_model decay_equations model_slope]
         || ![regexp -line {^settled (\S+) us source (\S+) gate (\S+) out (\S+)$} $highpass_text \
             -> settled_us model_source model_gate model_out]
         || ![regexp -line {^highpass done$} $highpass_text]} {
@@ -636,14 +649,14 @@ foreach {line t value} [regexp -all -line -inline {^point (\S+) (\S+)$} $highpas
     lappend decay_times [expr {$t * 1e-9}]
     lappend decay_values $value
 }
-if {[catch {meas::decay_constant $decay_times $decay_values 0.7 0.15} decay]} {
+if {[catch {meas::decay_constant $decay_times $decay_values 0.5 0.12} decay]} {
     fail "model's high-pass: $decay"
 }
-set hp_model [expr {1.0 / (2 * $pi * [dict get $decay tau])}]
-set hp_own [expr {100.0 * abs($hp_model - $hp_equations) / $hp_equations}]
-if {$hp_own > 2.0} {
-    fail [format "the model's step gives a corner of %.3f kHz, %.2f%% from its equations' %.3f kHz; see %s" \
-        [expr {$hp_model / 1e3}] $hp_own [expr {$hp_equations / 1e3}] $highpass_log]
+set decay_model [expr {1.0 / (2 * $pi * [dict get $decay tau])}]
+set decay_own [expr {100.0 * abs($decay_model - $decay_equations) / $decay_equations}]
+if {$decay_own > 2.0} {
+    fail [format "the model's step decays at %.3f kHz, %.2f%% from its equations' %.3f kHz; see %s" \
+        [expr {$decay_model / 1e3}] $decay_own [expr {$decay_equations / 1e3}] $highpass_log]
 }
 set integrator_peak [expr {$gm_int * abs([dict get $decay peak])}]
 if {$integrator_peak > $i_tail} {
@@ -730,13 +743,15 @@ puts [format "model's eye: PRBS7 at 100 Mb/s, 0 and 2 uA, %d lead-in bits; best 
               %.2f%% with the noise, %.2f%% without it" \
     $lead [dict get $eye phase] $eye_pct [expr {100.0 * [dict get $clean opening]}]]
 puts [format "model's ambient loop at %.0f uA, dc_en high, slew limit lifted: settled in %.2f us (source %.3f uA, gate %.4f V);\
-              %.2f uA step decays with tau %.4g us (%d points from 70%% to 15%%, largest error %.3f%%); %.1f s of Icarus" \
+              %.2f uA step decays at %.3f kHz (%d points from 50%% to 12%%, largest error %.3f%%) against %.3f kHz\
+              from its equations; %.1f s of Icarus" \
     [expr {$model_ambient * 1e6}] $settled_us [expr {$model_source * 1e6}] $model_gate \
-    [expr {$model_step * 1e6}] [expr {[dict get $decay tau] * 1e6}] [dict get $decay points] \
-    [expr {100.0 * [dict get $decay worst]}] $highpass_seconds]
-puts [format "high-pass corner: model %.3f kHz from its step, %.3f kHz from Gm Gs Rf/(2 pi C);\
-              transistors %.3f kHz (source %.3f uA, out %.2f mV from dark, %.4f kOhm at 1 MHz)" \
-    [expr {$hp_model / 1e3}] [expr {$hp_equations / 1e3}] [expr {$hp_transistors / 1e3}] \
+    [expr {$model_step * 1e6}] [expr {$decay_model / 1e3}] [dict get $decay points] \
+    [expr {100.0 * [dict get $decay worst]}] [expr {$decay_equations / 1e3}] $highpass_seconds]
+puts [format "high-pass corner at %.0f uA: model %.3f kHz (Gm Gs Rf/(2 pi C) alone %.3f kHz); transistors %.3f kHz\
+              (source %.3f uA, out %.2f mV from dark, %.4f kOhm at 1 MHz)" \
+    [expr {$model_ambient * 1e6}] [expr {$hp_model / 1e3}] \
+    [expr {$gm_int * $model_slope * $rf / (2 * $pi * $c_hold) / 1e3}] [expr {$hp_transistors / 1e3}] \
     [expr {$source_closed * 1e6}] [expr {($out_closed - $dark) * 1e3}] [expr {$hp_midband / 1e3}]]
 puts "cf_code = $chosen"
 puts [format "bw_model_mhz = %.4f" [expr {$bw_model / 1e6}]]

@@ -165,9 +165,10 @@ module model_eye_tb;
   end
 endmodule
 
-// High-pass corner of the ambient-light loop: the noiseless model settles
-// with 200 uA and dc_en high, then takes a small step of photocurrent, whose
-// excursion at out decays with the loop's time constant.
+// Ambient-light loop at 200 uA: the noiseless model settles with dc_en high,
+// then takes a small step of photocurrent, whose excursion at out decays at
+// the slower root of the loop. The log also gives the corner of the model's
+// equations.
 module model_highpass_tb;
   `include "model_params.svh"
 
@@ -186,26 +187,26 @@ module model_highpass_tb;
 
   // The integrator's slew limit is lifted, so that the loop reaches 200 uA in
   // a few microseconds instead of the tens that I_TAIL gives. The step keeps
-  // the integrator's current far inside I_TAIL, which model.tcl checks, so the
-  // corner is that of the model as measured.
+  // the integrator's current inside I_TAIL, which model.tcl checks, so its
+  // decay is that of the model as measured.
   tia_model #(
       .RF(RF), .GAIN_B(GAIN_B), .POLE_B(POLE_B), .GAIN_BUF(GAIN_BUF), .POLE_BUF(POLE_BUF),
       .GAIN_A(GAIN_A), .POLE_A(POLE_A), .CF(CF), .C0(C0), .RPD(RPD), .CPD(CPD), .DARK(DARK),
       .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT),
-      .VDD(VDD), .GM_INT(GM_INT), .C_HOLD(C_HOLD), .I_TAIL(1.0), .VT_SOURCE(VT_SOURCE),
-      .BETA_SOURCE(BETA_SOURCE), .RS_SOURCE(RS_SOURCE)
+      .VDD(VDD), .GM_INT(GM_INT), .POLE_INT(POLE_INT), .C_HOLD(C_HOLD), .I_TAIL(1.0),
+      .VT_SOURCE(VT_SOURCE), .BETA_SOURCE(BETA_SOURCE), .RS_SOURCE(RS_SOURCE)
   ) dut (
       .iph(iph), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
       .strobe(1'b0), .dc_en(1'b1), .test_en(1'b0), .out(out), .comp(comp)
   );
 
-  real corner, start, peak;
+  real start, peak;
   integer calm;
 
   initial begin
-    corner = dut.highpass_corner(AMBIENT + STEP / 2.0);
-    $display("highpass ambient %g step %g corner %.6e slope %.6e", AMBIENT, STEP, corner,
-             dut.source_slope(AMBIENT + STEP / 2.0));
+    $display("highpass ambient %g step %g corner %.6e decay %.6e slope %.6e", AMBIENT, STEP,
+             dut.highpass_corner(AMBIENT), dut.highpass_decay(AMBIENT + STEP / 2.0),
+             dut.source_slope(AMBIENT));
 
     // Settled once the source stays within 1% of the ambient for three polls.
     // The rest of its settling decays with the same time constant as the step.

@@ -42,12 +42,13 @@ module tia_model #(
 
     // ambient-light loop
     parameter real VDD = 1.8,
-    parameter real GM_INT = 5e-6,      // integrator, on out - in (A/V)
-    parameter real C_HOLD = 20e-12,    // hold node with the source's gate (F)
-    parameter real I_TAIL = 0.5e-6,    // integrator's largest output current (A)
-    parameter real VT_SOURCE = 0.45,   // source: |Vt| (V)
-    parameter real BETA_SOURCE = 10e-3,  // source: mu Cox W/L (A/V^2)
-    parameter real RS_SOURCE = 3.5e3,  // source: degeneration (Ohm)
+    parameter real GM_INT = 10e-6,     // integrator, on out - in (A/V)
+    parameter real POLE_INT = 330e3,   // integrator's output lag (Hz)
+    parameter real C_HOLD = 120e-12,   // hold node with the source's gate (F)
+    parameter real I_TAIL = 1.8e-6,    // integrator's largest output current (A)
+    parameter real VT_SOURCE = 0.38,   // source: |Vt| (V)
+    parameter real BETA_SOURCE = 2.5e-3,  // source: mu Cox W/L (A/V^2)
+    parameter real RS_SOURCE = 2.8e3,  // source: degeneration (Ohm)
     parameter real LOOP_DT = 1e-9      // the loop's own time step (s)
 ) (
     input  real  iph,       // photocurrent (A), leaving the input
@@ -158,12 +159,13 @@ module tia_model #(
     sense_count = sense_count + 1;
   end
 
-  // Ambient-light loop. The integrator charges the hold node, which is the
-  // source's gate, at
-  //   d(gate)/dt = -GM_INT (out - in) / C_HOLD, within +-I_TAIL / C_HOLD,
-  // and the source's current follows its gate. The loop's corner is far below
-  // a megahertz, so it steps every LOOP_DT on the mean of out - in over the
-  // fast steps since its last step.
+  // Ambient-light loop. The integrator's output current follows
+  // -GM_INT (out - in), within +-I_TAIL, with the lag of one pole at POLE_INT,
+  // and charges the hold node, which is the source's gate:
+  //   d(gate)/dt = i_integrator / C_HOLD
+  // The source's current follows its gate. The loop's corner is far below a
+  // megahertz, so it steps every LOOP_DT on the mean of out - in over the fast
+  // steps since its last step.
 
   // degenerated square law, I = BETA/2 (VDD - gate - VT - I RS)^2, solved for I
   function automatic real source_current(input real gate_level);
@@ -183,28 +185,51 @@ module tia_model #(
     return gm / (1.0 + gm * RS_SOURCE);
   endfunction
 
-  // the high-pass corner that the loop puts into the transimpedance (Hz)
+  // The loop gain is T = wc / (s (1 + s tau)), with wc = GM_INT Gs RF / C_HOLD
+  // and tau = 1 / (2 pi POLE_INT), and the transimpedance gains the high-pass
+  // 1 / (1 + T). Its -3 dB corner (Hz) at a current solves
+  //   tau^2 w^4 + (1 + 2 wc tau) w^2 - wc^2 = 0
   function automatic real highpass_corner(input real current);
-    return GM_INT * source_slope(current) * RF / (2.0 * PI * C_HOLD);
+    real wc, tau, b, w2;
+    wc = GM_INT * source_slope(current) * RF / C_HOLD;
+    tau = 1.0 / (2.0 * PI * POLE_INT);
+    b = 1.0 + 2.0 * wc * tau;
+    w2 = 2.0 * wc * wc / (b + $sqrt(b * b + 4.0 * tau * tau * wc * wc));
+    return $sqrt(w2) / (2.0 * PI);
+  endfunction
+
+  // The rate at which a small step decays (Hz): the slower root of
+  // tau s^2 + s + wc, or the real part of the two when they are complex.
+  function automatic real highpass_decay(input real current);
+    real wc, tau;
+    wc = GM_INT * source_slope(current) * RF / C_HOLD;
+    tau = 1.0 / (2.0 * PI * POLE_INT);
+    if (4.0 * wc * tau >= 1.0) return 1.0 / (2.0 * tau) / (2.0 * PI);
+    return 2.0 * wc / (1.0 + $sqrt(1.0 - 4.0 * wc * tau)) / (2.0 * PI);
   endfunction
 
   localparam real LOOP_STEP_NS = LOOP_DT * 1e9;
-  localparam real SLEW = I_TAIL / C_HOLD;
+  localparam real TAU_INT = 1.0 / (2.0 * PI * POLE_INT);
 
-  real gate_rate;
+  real i_integrator = 0.0;
+  real i_steered;
 
   // dc_en low parks the gate at vdd. test_en high holds the integrator, and
   // so does an unknown test_en at power-up.
   always #(LOOP_STEP_NS) begin
     if (dc_en !== 1'b1) begin
+      i_integrator = 0.0;
       gate = VDD;
     end else if (test_en === 1'b0 && sense_count > 0) begin
-      gate_rate = -GM_INT * (sense_sum / sense_count) / C_HOLD;
-      if (gate_rate > SLEW) gate_rate = SLEW;
-      if (gate_rate < -SLEW) gate_rate = -SLEW;
-      gate = gate + LOOP_DT * gate_rate;
+      i_steered = -GM_INT * (sense_sum / sense_count);
+      if (i_steered > I_TAIL) i_steered = I_TAIL;
+      if (i_steered < -I_TAIL) i_steered = -I_TAIL;
+      i_integrator = i_integrator + LOOP_DT * (i_steered - i_integrator) / TAU_INT;
+      gate = gate + LOOP_DT * i_integrator / C_HOLD;
       if (gate > VDD) gate = VDD;
       if (gate < 0.0) gate = 0.0;
+    end else begin
+      i_integrator = 0.0;
     end
     sense_sum = 0.0;
     sense_count = 0;
