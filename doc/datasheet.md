@@ -203,6 +203,8 @@ Note that the supply rejection is only what the outer loop gives. A supply rippl
 
 model/tia_model.sv is a real-number model of the front end for Icarus. It steps the node equations of the photodiode, the input, stage B, the buffer and stage A, with the input-referred noise of .noise added to the photocurrent from a seeded generator. In test mode it sinks the mirror's step, holds the sampled dark level, and decides against the two edges above. The model bench takes every parameter from block runs at its corner (each stage measured in place on the front end extracted whole, Rf from its own units, Cf from one MIM unit, Cp from the input's admittance and the noise from .noise), and never from the whole circuit's response. Its bandwidth is then compared with the transistors' in the same run (model_agreement in the results table).
 
+With dc_en high the model also runs the ambient-light loop. The integrator's output current follows -Gm (out - in), limited to its tail current and delayed by one pole, and charges the hold node on which the source's gate sits. The source's current follows a degenerated square law of its gate. The loop is stepped every nanosecond on the mean of out - in, so it costs the fast benches nothing. test_en high holds it, and dc_en low parks the gate at vdd. The model bench measures each part at 200 uA on the front end with the loop cut at the source's gate: the source's current against its gate with in held at its dark level (the law is fitted from 20 to 250 uA), the integrator's transconductance, its phase and its largest output current, and the hold node's capacitance. The -3 dB corner of the model's loop is then compared with the transistors', which is where the front end's response at 200 uA with dc_en high falls 3 dB below its response in the dark with dc_en low (hp_error_pct).
+
 The eye row is the model's 127-bit PRBS7 eye at 100 Mb/s and 2 uA peak, with the noise of .noise. The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
 
 ![Model eye at tt](plots/eye.png)
