@@ -182,7 +182,7 @@ if {[catch {
         set freqs [raw::scale $plot]
         set mags [raw::magnitude $plot v(out)]
         set midband [meas::value_at $freqs $mags $midband_freq]
-        set corner_hz [meas::highpass $freqs $mags $midband]
+        set corner_hz [meas::corner_below $freqs $mags $midband $midband_freq]
         puts [format "%6.1f uA: midband %.3f kOhm, high-pass corner %.2f kHz" \
             [expr {$current * 1e6}] [expr {$midband / 1e3}] [expr {$corner_hz / 1e3}]]
         lappend corners $corner_hz

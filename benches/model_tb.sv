@@ -27,7 +27,7 @@ module model_sweep_tb;
       .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT)
   ) dut (
       .iph(iph), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out), .comp(comp)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out), .comp(comp)
   );
 
   integer low_tones, tones, k, n, settle_steps, window_steps;
@@ -101,7 +101,7 @@ module model_eye_tb;
       .NOISE_WHITE(NOISE_WHITE), .NOISE_RISE(NOISE_RISE), .SEED(SEED), .DT(DT)
   ) eye (
       .iph(iph_eye), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out_eye), .comp(comp_eye)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out_eye), .comp(comp_eye)
   );
 
   tia_model #(
@@ -110,7 +110,7 @@ module model_eye_tb;
       .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT)
   ) clean (
       .iph(iph_eye), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out_clean), .comp(comp_clean)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out_clean), .comp(comp_clean)
   );
 
   tia_model #(
@@ -119,7 +119,7 @@ module model_eye_tb;
       .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT)
   ) step (
       .iph(iph_step), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
-      .strobe(1'b0), .out(out_step), .comp(comp_step)
+      .strobe(1'b0), .dc_en(1'b0), .test_en(1'b0), .out(out_step), .comp(comp_step)
   );
 
   logic pattern[BITS];
@@ -161,6 +161,78 @@ module model_eye_tb;
     end
     $fclose(trace);
     $display("eye done");
+    $finish;
+  end
+endmodule
+
+// Ambient-light loop at 200 uA: the noiseless model settles with dc_en high,
+// then takes a small step of photocurrent, whose excursion at out decays at
+// the slower root of the loop. The log also gives the corner of the model's
+// equations.
+module model_highpass_tb;
+  `include "model_params.svh"
+
+  localparam real PI = 3.14159265358979;
+  localparam real AMBIENT = 200e-6;
+  localparam real STEP = 2e-6;
+  localparam real SETTLED = 1e-2;    // of AMBIENT
+  localparam real POLL = 100e-9;
+  localparam real SAMPLE = 10e-9;
+  localparam real LIMIT = 300e-6;    // simulated time
+  localparam real STEP_NS = DT * 1e9;
+
+  real iph = AMBIENT;
+  real out;
+  logic comp;
+
+  // The integrator's slew limit is lifted, so that the loop reaches 200 uA in
+  // a few microseconds instead of the tens that I_TAIL gives. The step keeps
+  // the integrator's current inside I_TAIL, which model.tcl checks, so its
+  // decay is that of the model as measured.
+  tia_model #(
+      .RF(RF), .GAIN_B(GAIN_B), .POLE_B(POLE_B), .GAIN_BUF(GAIN_BUF), .POLE_BUF(POLE_BUF),
+      .GAIN_A(GAIN_A), .POLE_A(POLE_A), .CF(CF), .C0(C0), .RPD(RPD), .CPD(CPD), .DARK(DARK),
+      .NOISE_WHITE(0.0), .NOISE_RISE(0.0), .SEED(SEED), .DT(DT),
+      .VDD(VDD), .GM_INT(GM_INT), .POLE_INT(POLE_INT), .C_HOLD(C_HOLD), .I_TAIL(1.0),
+      .VT_SOURCE(VT_SOURCE), .BETA_SOURCE(BETA_SOURCE), .RS_SOURCE(RS_SOURCE)
+  ) dut (
+      .iph(iph), .iref(0.0), .inject(1'b0), .sample(1'b0), .sel_lo(1'b0), .sel_hi(1'b0),
+      .strobe(1'b0), .dc_en(1'b1), .test_en(1'b0), .out(out), .comp(comp)
+  );
+
+  real start, peak;
+  integer calm;
+
+  initial begin
+    $display("highpass ambient %g step %g corner %.6e decay %.6e slope %.6e", AMBIENT, STEP,
+             dut.highpass_corner(AMBIENT), dut.highpass_decay(AMBIENT + STEP / 2.0),
+             dut.source_slope(AMBIENT));
+
+    // Settled once the source stays within 1% of the ambient for three polls.
+    // The rest of its settling decays with the same time constant as the step.
+    #(STEP_NS / 2.0);
+    calm = 0;
+    while (calm < 3) begin
+      #(POLL * 1e9);
+      if ($realtime * 1e-9 > LIMIT) $fatal(1, "the loop has not settled at 200 uA by %g s", LIMIT);
+      if ($abs(dut.i_source - AMBIENT) < SETTLED * AMBIENT) calm = calm + 1;
+      else calm = 0;
+    end
+    $display("settled %.3f us source %.6e gate %.6f out %.6f", $realtime * 1e-3, dut.i_source,
+             dut.gate, out);
+
+    // the step, and its excursion until it has fallen to a tenth
+    iph = AMBIENT + STEP;
+    start = $realtime;
+    peak = 0.0;
+    forever begin
+      #(SAMPLE * 1e9);
+      $display("point %.3f %.9e", $realtime - start, out - DARK);
+      if ($abs(out - DARK) > peak) peak = $abs(out - DARK);
+      if (peak > 0.0 && $abs(out - DARK) < 0.1 * peak) break;
+      if ($realtime * 1e-9 > LIMIT) $fatal(1, "the step has not decayed by %g s", LIMIT);
+    end
+    $display("highpass done");
     $finish;
   end
 endmodule

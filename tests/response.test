@@ -80,17 +80,22 @@ test response-peaking-at-edge {
     expect_equal [meas::peaking_db {1e5 1e6 1e7} {1.0 0.9 0.5} 1.0] 0.0 "no peak"
 }
 
-# A first-order high-pass at 20 kHz under a flat top, and one whose edge lies
-# below the sweep.
-test response-highpass {
+# A band-pass from 20 kHz to 10 MHz: the corner below 1 MHz is the lower edge,
+# and a dip above the reference is not taken.
+test response-corner-below {
     set freqs {}
     set mags {}
     for {set k 0} {$k <= 120} {incr k} {
-        set f [expr {10 ** (1 + $k / 20.0)}]
+        set f [expr {100.0 * 10 ** ($k / 20.0)}]
         lappend freqs $f
-        set ratio [expr {$f / 2e4}]
-        lappend mags [expr {$ratio / sqrt(1 + $ratio * $ratio)}]
+        lappend mags [expr {($f / 20e3) / sqrt((1 + ($f / 20e3) ** 2) * (1 + ($f / 10e6) ** 2))}]
     }
-    expect_near [meas::highpass $freqs $mags [lindex $mags end]] 2e4 0.01 "lower edge"
-    expect_error {meas::highpass {1e3 1e4 1e5} {0.9 0.95 1.0} 1.0} "*never falls below*"
+    set midband [meas::value_at $freqs $mags 1e6]
+    set expected [expr {20e3 / sqrt(2.0 / $midband ** 2 - 1)}]
+    expect_near [meas::corner_below $freqs $mags $midband 1e6] $expected 0.005 "lower edge"
+    expect_near [meas::corner_below $freqs $mags 1.0 1e6] 20e3 0.005 "lower edge over the passband"
+    expect_error {meas::corner_below $freqs $mags $midband 1e9} "*outside the sweep*"
+    expect_error {meas::corner_below $freqs $mags 0.0 1e6} "*positive reference*"
+    set flat [lrepeat [llength $freqs] 1.0]
+    expect_error {meas::corner_below $freqs $flat 1.0 1e6} "*stays above*"
 }
