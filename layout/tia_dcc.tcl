@@ -1,0 +1,393 @@
+# Layout of the ambient-light block, drawn from the kit's device generators
+
+set top tia_dcc
+source [file join [file dirname [info script]] draw.tcl]
+
+# Sizes as the schematic gives them (total width, length, fingers)
+set hold {w 800 l 20 nf 40}
+set holdrows 4
+set source {w 120 l 1 nf 12}
+set pair {w 20 l 10 nf 2}
+set pmirror {w 40 l 10 nf 2}
+set nmirror {w 4 l 20}
+set gatecap {w 15 l 15}
+set sense {l 20}
+set degeneration {l 26}
+set tail {w 2 l 1.5}
+set tailswitch {w 2 l 0.15}
+set switch {w 1 l 0.15}
+set holdswitch {w 0.42 l 0.5}
+set pullup {w 1 l 0.15}
+set detector {w 2 l 0.5}
+set detectorload {w 0.42 l 19}
+set nmin {w 0.42 l 0.15}
+set pmin {w 0.84 l 0.15}
+set nand {w 0.84 l 0.15}
+
+# per-finger sizes for the generators, and single-finger units
+proc fingers {size} {
+    dict with size {return [list w [expr {$w / double($nf)}] l $l nf $nf]}
+}
+proc unit {size} {
+    dict with size {return [list w [expr {$w / double($nf)}] l $l nf 1]}
+}
+proc single {size} {return [list {*}$size nf 1]}
+
+# Parts of a row placed from x, 1.5 um apart and 2 um between pfets, with
+# room kept for the drawn parts ({gap name width} entries, whose x goes to
+# at). Returns the parts with their centres.
+proc row {x parts} {
+    set placed {}
+    set last ""
+    foreach part $parts {
+        if {[lindex $part 0] eq "gap"} {
+            if {$last ne ""} {set x [expr {$x + 1.5}]}
+            set ::at([lindex $part 1]) $x
+            set x [expr {$x + [lindex $part 2]}]
+            set last gap
+            continue
+        }
+        lassign $part name model size
+        lassign [footprint $model {*}$size topc 0 viag[lindex $part 6] 100] w
+        if {$last ne ""} {
+            set x [expr {$x + ([string match pfet* $model] && [string match pfet* $last] ? 2.0 : 1.5)}]
+        }
+        lappend placed [linsert $part 3 [expr {$x + $w / 2.0}]]
+        set x [expr {$x + $w}]
+        set last $model
+    }
+    return $placed
+}
+
+proc centre {parts name} {
+    foreach part $parts {
+        if {[lindex $part 0] eq $name} {return [lindex $part 3]}
+    }
+    error "no part $name"
+}
+
+# Track heights of a channel from y upwards, 0.6 apart. A net spans the
+# parts that reach it (stripes and ring for the channel above a row, gates
+# for the one below) and its other ends: the extra {net x} given and the
+# jumpers of its net. The supplies come first; other nets share a height
+# where their spans leave 1 um between them. Returns the heights and the y
+# above the last.
+proc heights {y parts half extra} {
+    foreach part $parts {
+        lassign $part name model size cx stripes gate ring side
+        lassign [footprint $model {*}$size topc 0 viag$side 100] w
+        set nets [expr {$half eq "upper" ? [list {*}$stripes $ring] : [list $gate]}]
+        foreach net $nets {
+            lappend xs($net) [expr {$cx - $w / 2.0}] [expr {$cx + $w / 2.0}]
+        }
+    }
+    foreach {net x} $extra {lappend xs($net) $x}
+    foreach {net x} $::jumps {
+        if {[info exists xs($net)]} {lappend xs($net) $x}
+    }
+    set found {}
+    foreach net {vss vdd} {
+        if {[info exists xs($net)]} {
+            dict set found $net $y
+            set y [expr {$y + 0.6}]
+            unset xs($net)
+        }
+    }
+    set spans {}
+    foreach net [array names xs] {
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs($net)] [tcl::mathfunc::max {*}$xs($net)]]
+    }
+    set levels {}
+    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $span net x1 x2
+        set level 0
+        while {$level < [llength $levels] && [lindex $levels $level] + 1.0 >= $x1} {incr level}
+        if {$level == [llength $levels]} {lappend levels $x2} else {lset levels $level $x2}
+        dict set found $net [expr {$y + 0.6 * $level}]
+    }
+    return [list $found [expr {$y + 0.6 * [llength $levels] - 0.3}]]
+}
+
+# Nets that share a track height must not meet along it
+proc overlaps {} {
+    foreach key [array names ::trk] {
+        lassign $key net y
+        lappend spans($y) [list $net [tcl::mathfunc::min {*}$::trk($key)] [tcl::mathfunc::max {*}$::trk($key)]]
+    }
+    foreach y [array names spans] {
+        set list $spans($y)
+        for {set i 0} {$i < [llength $list]} {incr i} {
+            lassign [lindex $list $i] net a1 a2
+            for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
+                lassign [lindex $list $j] other b1 b2
+                if {$a1 < $b2 + 0.6 && $b1 < $a2 + 0.6} {
+                    error "tracks of $net and $other meet at y = $y"
+                }
+            }
+        }
+    }
+}
+
+# metal1 from a point to a track, with its via
+proc tie {net x y ty {width 0.23}} {
+    vwire metal1 $x $y $ty $width
+    via via1 $x $ty
+    reach $net $ty $x
+}
+
+
+# The rows are placed along x first, so that the jumpers between them and
+# the track heights are known before anything is drawn.
+set left 2.0
+
+# Logic row: input switches, hold switch and pull-ups, tail, bias
+# detector, run and enable gates, pin buffers
+set partsL [row $left [list \
+    [list XSWI nfet_01v8 [single $switch] {ri3 sensein} run vss l] \
+    [list XSWO nfet_01v8 [single $switch] {ro1 senseout} run vss l] \
+    [list XTN nfet_01v8 [single $holdswitch] {integ hold} run vss l] \
+    [list XTP pfet_01v8 [single $holdswitch] {integ hold} runb vdd l] \
+    [list XPUH pfet_01v8 [single $pullup] {hold vdd} enable vdd l] \
+    [list XPUG pfet_01v8 [single $pullup] {gate vdd} enable vdd l] \
+    [list XMT pfet_01v8_lvt [single $tail] {tail vdd} pbias vdd l] \
+    [list XMTS pfet_01v8 [single $tailswitch] {common tail} runb vdd l] \
+    [list XBDN nfet_01v8 [single $detector] {biasdown vss} nbias vss l] \
+    [list XBDP pfet_01v8 [single $detectorload] {biasdown vdd} vss vdd l] \
+    [list XBIN nfet_01v8 [single $nmin] {biasup vss} biasdown vss l] \
+    [list XBIP pfet_01v8 [single $pmin] {biasup vdd} biasdown vdd l] \
+    [list XRUIN nfet_01v8 [single $nmin] {run vss} runb vss l] \
+    [list XRUIP pfet_01v8 [single $pmin] {run vdd} runb vdd l] \
+    [list XRUN1 nfet_01v8 [single $nand] {runb runn} enable vss l] \
+    [list XRUN2 nfet_01v8 [single $nand] {runn vss} teb vss l] \
+    [list XRUP1 pfet_01v8 [single $nand] {runb vdd} enable vdd l] \
+    [list XRUP2 pfet_01v8 [single $nand] {runb vdd} teb vdd l] \
+    [list XENIN nfet_01v8 [single $nmin] {enable vss} enableb vss l] \
+    [list XENIP pfet_01v8 [single $pmin] {enable vdd} enableb vdd l] \
+    [list XENN1 nfet_01v8 [single $nand] {enableb enn} dcbuf vss l] \
+    [list XENN2 nfet_01v8 [single $nand] {enn vss} biasup vss l] \
+    [list XENP1 pfet_01v8 [single $nand] {enableb vdd} dcbuf vdd l] \
+    [list XENP2 pfet_01v8 [single $nand] {enableb vdd} biasup vdd l] \
+    [list XDIN1 nfet_01v8 [single $nmin] {dcb vss} dc_en vss l] \
+    [list XDIP1 pfet_01v8 [single $pmin] {dcb vdd} dc_en vdd l] \
+    [list XDIN2 nfet_01v8 [single $nmin] {dcbuf vss} dcb vss l] \
+    [list XDIP2 pfet_01v8 [single $pmin] {dcbuf vdd} dcb vdd l] \
+    [list XTIN1 nfet_01v8 [single $nmin] {teb vss} test_en vss l] \
+    [list XTIP1 pfet_01v8 [single $pmin] {teb vdd} test_en vdd l]]]
+
+# Mirror row, each pair's two series halves about one centre
+set nunit [single $nmirror]
+set partsM [row $left [list \
+    [list XN1a nfet_01v8 $nunit {din n1} din vss l] \
+    [list XN4a nfet_01v8 $nunit {integ n4} din vss l] \
+    [list XN4b nfet_01v8 $nunit {n4 vss} din vss l] \
+    [list XN1b nfet_01v8 $nunit {n1 vss} din vss l] \
+    [list XN2a nfet_01v8 $nunit {dout n2} dout vss l] \
+    [list XN3a nfet_01v8 $nunit {pmir n3} dout vss l] \
+    [list XN3b nfet_01v8 $nunit {n3 vss} dout vss l] \
+    [list XN2b nfet_01v8 $nunit {n2 vss} dout vss l]]]
+
+# Sensing row: the degeneration resistor and the source next to the in
+# pin, the sense resistors, the PMOS mirror, the gate capacitors and the
+# pair. The mirror and the pair are single-finger units about one centre,
+# the pair between dummies.
+set degenerationsize [list {*}$degeneration viagl 100 viagr 100]
+set sensesize [list {*}$sense nx 6 viagl 100 viagr 100]
+lassign [footprint res_high_po_2p85 {*}$degenerationsize] width
+set partsT [list [list gap XRS $width]]
+set nets [lrepeat [expr {[dict get $source nf] / 2}] srcdeg in]
+lappend partsT [list XMS pfet_01v8_lvt [fingers $source] [list {*}$nets srcdeg] gate srcdeg l]
+lassign [footprint res_high_po_0p35 {*}$sensesize] width
+lappend partsT [list gap RES $width]
+foreach name {XP3a XP4a XP4b XP3b} {
+    set nets [expr {[string match XP3* $name] ? {pmir vdd} : {integ vdd}}]
+    lappend partsT [list $name pfet_01v8 [unit $pmirror] $nets pmir vdd l]
+}
+lappend partsT [list XCSI nfet_01v8 [single $gatecap] {vss vss} sensein vss l]
+lappend partsT [list XCSO nfet_01v8 [single $gatecap] {vss vss} senseout vss l]
+foreach name {DM0 XM1a XM2a XM2b XM1b DM1} {
+    switch -glob $name {
+        DM* {set nets {common common}; set gate common}
+        XM1a {set nets {din common}; set gate sensein}
+        XM1b {set nets {common din}; set gate sensein}
+        XM2a {set nets {common dout}; set gate senseout}
+        XM2b {set nets {dout common}; set gate senseout}
+    }
+    lappend partsT [list $name pfet_01v8_lvt [unit $pair] $nets $gate common l]
+}
+set partsT [row $left $partsT]
+
+# the resistor heads, relative to the device, from a trial placement
+device XRS res_high_po_2p85 0 0 {*}$degenerationsize
+lassign [heads XRS] rslow rshigh
+device RES res_high_po_0p35 0 0 {*}$sensesize
+lassign [heads RES] senselow sensehigh
+set headx {}
+foreach head $senselow {lappend headx [expr {$at(RES) + [lindex $head 0]}]}
+set rsx [expr {$at(XRS) + [lindex $rslow 0 0]}]
+foreach name {XRS RES} {
+    select cell $name
+    delete
+}
+select clear
+
+set capunit [list w [expr {[dict get $hold w] / double([dict get $hold nf])}] \
+    l [dict get $hold l] nf [expr {[dict get $hold nf] / $holdrows}]]
+set capsize [list {*}$capunit botc 0 viagb 100]
+lassign [footprint pfet_01v8_lvt {*}$capsize] capwidth
+set capright [expr {$left + $capwidth}]
+set xhold [expr {$left - 0.7}]
+set edge [expr {$capright + 3.5}]
+set xpins [list dc_en [expr {$capright + 2.4}] test_en [expr {$capright + 3.2}]]
+
+# Other ends of each channel's tracks: the capacitor's ring, resistor
+# heads and pins
+set extra [dict create \
+    lowerL [list vdd [expr {$capright - 0.1}] pbias $edge nbias $edge {*}$xpins] \
+    upperL [list vss $edge vdd $edge hold 0.2] \
+    lowerM {} upperM {} \
+    lowerT [list vdd $rsx ri3 [lindex $headx 3] ro1 [lindex $headx 4] gate 0.2] \
+    upperT [list vss $at(XRS) srcdeg $rsx in 0.2 in [lindex $headx 1] out [lindex $headx 4] out $edge]]
+
+# Jumpers between the channels, each at the x asked for or moved right
+# until it clears every jumper whose channels it shares
+set wanted [list \
+    hold $xhold \
+    vdd [expr {$capright + 0.8}] \
+    vss [expr {$capright + 1.6}] \
+    gate [expr {[centre $partsT XMS] + 7.0}] \
+    ri3 [expr {[lindex $headx 3] + 0.3}] \
+    ro1 [expr {[lindex $headx 4] + 0.6}] \
+    integ [expr {[centre $partsT XP4a] + 1.0}] \
+    pmir [expr {[centre $partsT XP3b] + 1.0}] \
+    sensein [expr {[centre $partsT XCSI] - 2.0}] \
+    senseout [expr {[centre $partsT XCSO] - 2.0}] \
+    din [expr {[centre $partsT XM1a] + 1.5}] \
+    dout [expr {[centre $partsT XM2b] + 1.5}] \
+    common [expr {[centre $partsT DM0] + 1.0}] \
+    run [expr {[centre $partsL XRUIN] + 0.6}] \
+    runb [expr {[centre $partsL XRUP2] + 0.8}] \
+    enable [expr {[centre $partsL XENIN] + 0.6}] \
+    enableb [expr {[centre $partsL XENP1] + 0.8}] \
+    biasdown [expr {[centre $partsL XBIN] + 0.6}] \
+    biasup [expr {[centre $partsL XENN2] + 0.6}] \
+    dcb [expr {[centre $partsL XDIN2] + 0.6}] \
+    dcbuf [expr {[centre $partsL XENP2] + 0.8}] \
+    teb [expr {[centre $partsL XRUN2] + 0.6}]]
+set channels {lowerL upperL lowerM upperM lowerT upperT}
+set index 0
+foreach channel $channels parts [list $partsL $partsL $partsM $partsM $partsT $partsT] {
+    set nets [dict keys [dict get $extra $channel]]
+    foreach part $parts {
+        lassign $part name model size cx stripes gate ring
+        if {[string match upper* $channel]} {lappend nets {*}$stripes $ring} else {lappend nets $gate}
+    }
+    foreach net $nets {lappend reached($net) $index}
+    incr index
+}
+lappend reached(hold) -1
+set jumps {}
+foreach {net x} $wanted {
+    set low [tcl::mathfunc::min {*}$reached($net)]
+    set high [tcl::mathfunc::max {*}$reached($net)]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach {other span} [array get taken] {
+            lassign $span ox olow ohigh
+            if {abs($x - $ox) < 0.79 && $low <= $ohigh && $olow <= $high} {
+                set x [expr {$ox + 0.8}]
+                set moved 1
+            }
+        }
+    }
+    set taken($net) [list $x $low $high]
+    lappend jumps $net $x
+}
+
+
+# Hold capacitor: units stacked on shared rings, stripes tied to the ring
+# below, gates joined above and brought out at the left
+set y 0.5
+for {set i 0} {$i < $holdrows} {incr i} {
+    fet CH$i pfet_01v8_lvt $left $y {*}$capsize
+    stripetie CH$i below [lsearch -all [get CH$i stripes] *]
+    gates CH$i left
+    reach hold [lindex [get CH$i gate] 1] $xhold
+    set y [get CH$i y2]
+}
+set captop $y
+
+# Logic row and its channels
+lassign [heights [expr {$captop + 1.0}] $partsL lower [dict get $extra lowerL]] lowerL y
+set rowL [expr {$y + 0.8}]
+lassign [heights [expr {[height $rowL $partsL] + 0.8}] $partsL upper [dict get $extra upperL]] upperL y
+slice $rowL $partsL $upperL $lowerL
+
+# Mirror row and its channels
+lassign [heights [expr {$y + 0.6}] $partsM lower [dict get $extra lowerM]] lowerM y
+set rowM [expr {$y + 0.8}]
+lassign [heights [expr {[height $rowM $partsM] + 0.8}] $partsM upper [dict get $extra upperM]] upperM y
+slice $rowM $partsM $upperM $lowerM
+
+# Sensing row and its channels
+lassign [heights [expr {$y + 0.6}] $partsT lower [dict get $extra lowerT]] lowerT y
+set rowT [expr {$y + 0.8}]
+device XRS res_high_po_2p85 $at(XRS) $rowT {*}$degenerationsize
+device RES res_high_po_0p35 $at(RES) $rowT {*}$sensesize
+set rowTtop [tcl::mathfunc::max [height $rowT $partsT] [get XRS y2] [get RES y2]]
+lassign [heights [expr {$rowTtop + 0.8}] $partsT upper [dict get $extra upperT]] upperT y
+slice $rowT $partsT $upperT $lowerT
+
+# Degeneration: vdd at its foot, srcdeg at its head, the ring's sides to vss
+lassign [heads XRS] low high
+tie vdd {*}[lindex $low 0] [dict get $lowerT vdd] 0.5
+tie srcdeg {*}[lindex $high 0] [dict get $upperT srcdeg] 0.5
+foreach name {XRS RES} {
+    foreach side {x1 x2} {tie vss [get $name $side] [get $name cy] [dict get $upperT vss]}
+}
+
+# Sense resistors: a dummy, RIa to RIc in series from in to ri3, RO from
+# out to ro1, and a dummy
+lassign [heads RES] low high
+set lowy [lindex $low 0 1]
+set highy [lindex $high 0 1]
+hwire metal1 [expr {[lindex $low 1 0] - 0.125}] [expr {[lindex $low 2 0] + 0.125}] $lowy 0.4
+hwire metal1 [expr {[lindex $high 2 0] - 0.125}] [expr {[lindex $high 3 0] + 0.125}] $highy 0.4
+foreach {net list index tracks} [list in $high 1 $upperT out $high 4 $upperT \
+    ri3 $low 3 $lowerT ro1 $low 4 $lowerT] {
+    lassign [lindex $list $index] x hy
+    tie $net $x $hy [dict get $tracks $net]
+}
+# dummies: both heads on the ring's side
+foreach index {0 5} side {x1 x2} {
+    set x [lindex $low $index 0]
+    vwire metal1 $x $lowy $highy 0.23
+    foreach hy [list $lowy $highy] {hwire metal1 $x [get RES $side] $hy 0.23}
+}
+
+# the capacitor's ring to vdd from its right side
+tie vdd [expr {$capright - 0.1}] [get CH0 y1] [dict get $lowerL vdd]
+
+foreach {net x} $jumps {jump $net $x}
+
+# Pins: in, gate and hold at the left edge, out, pbias, nbias and the
+# supplies at the right, dc_en and test_en at the bottom right of the
+# capacitor
+foreach {net tracks} [list in $upperT gate $lowerT hold $upperL] {
+    reach $net [dict get $tracks $net] 0.2
+    label_on $net metal2 0.3 [dict get $tracks $net]
+}
+foreach {net tracks} [list out $upperT pbias $lowerL nbias $lowerL vss $upperL vdd $upperL] {
+    reach $net [dict get $tracks $net] $edge
+    label_on $net metal2 [expr {$edge - 0.1}] [dict get $tracks $net]
+}
+foreach {net x} $xpins {
+    pin $net $net [dict get $lowerL $net] $x 0.2
+}
+
+overlaps
+tracklines
+
+gds write $out/tia_dcc.gds
+save $out/tia_dcc
+quit -noprompt
