@@ -385,6 +385,10 @@ foreach {net x} $xpins {
     pin $net $net [dict get $lowerL $net] $x 0.2
 }
 
+# inner nets that benches may probe
+label_on srcdeg metal2 $rsx [dict get $upperT srcdeg]
+label_on integ metal2 [expr {[dict get $jumps integ] - 1.0}] [dict get $upperM integ]
+
 overlaps
 tracklines
 
