@@ -3,7 +3,7 @@
 set top tia_afe
 source [file join [file dirname [info script]] draw.tcl]
 
-set blocks {tia_core tia_bias st_inject st_sampler st_comparator}
+set blocks {tia_core tia_bias st_inject st_sampler st_comparator tia_dcc}
 addpath [pwd]/$out
 foreach block $blocks {addpath [pwd]/$out/cells/$block}
 
@@ -54,7 +54,7 @@ proc crossing {x1 y1 x2 y2} {
 # Port of tia_afe: a label over a metal rectangle at the outer edge, made a
 # Magic port numbered in the order of the schematic
 set order {vdd vss in gate out iref thr_com thr_lo thr_hi cf0 cf1 cf2 cf3
-    sample inject sel_lo sel_hi strobe comp}
+    sample inject sel_lo sel_hi strobe comp dc_en test_en in_dcc dcc_hold dcc_gate}
 set drawn {}
 proc terminal {name layer x1 y1 x2 y2} {
     set index [lsearch $::order $name]
@@ -66,7 +66,7 @@ proc terminal {name layer x1 y1 x2 y2} {
     switch $name {
         vdd {port use power; port class bidirectional}
         vss {port use ground; port class bidirectional}
-        out - comp {port use signal; port class output}
+        out - comp - in_dcc - dcc_hold {port use signal; port class output}
         default {port use signal; port class input}
     }
     lappend ::drawn $name
@@ -79,18 +79,20 @@ proc probe {name layer x y} {
 }
 
 
-# Floorplan. The test mirror sits at the bottom left under the core's in, the
-# core keeps the left edge, and right of the core's pins a column holds the
-# sampler and the comparator at the bottom and the bias block above them.
-# Every block stands on a channel that carries inject between the three
-# blocks that take it.
+# Floorplan. The test mirror sits at the bottom left, the ambient-light block
+# above it next to in, and the core above both keeps the left edge. Right of
+# the core's pins a column holds the sampler and the comparator at the
+# bottom and the bias block above them. Every block stands on a channel
+# that carries inject between the three blocks that take it, so that no
+# clocked line comes near the hold capacitor or the sense nets.
 set channel 3.0
 set gap 3.1
 set lanes 15.8
 set between 7.0
 
 place XINJECT st_inject 0.0 $channel
-place XCORE tia_core 0.0 [expr {[edge XINJECT y2] + $gap}]
+place XDCC tia_dcc 3.0 [expr {[edge XINJECT y2] + $gap}]
+place XCORE tia_core 0.0 [expr {[edge XDCC y2] + $gap}]
 set xright [expr {[edge XCORE x2] + $lanes}]
 place XSAMPLER st_sampler $xright $channel
 place XCOMP st_comparator [expr {[edge XSAMPLER x2] + $between}] $channel
@@ -108,7 +110,7 @@ set height [expr {max([edge XCORE y2], [edge XBIAS y2])}]
 
 
 # in and gate. The mirror's switch drain rises into the core's input line at
-# the left edge under a vss plate. gate leaves the core under its vss rail
+# the left edge, past the ambient-light block, under a vss plate. gate leaves the core under its vss rail
 # rather than over the mirror's switch, whose gate lines are clocked.
 set xin [px XCORE in]
 set yjog [expr {[edge XINJECT y2] + 0.4}]
@@ -226,7 +228,7 @@ hwire metal4 $xpin [expr {$xout + 0.26}] [py XCORE out] 0.8
 via via3 $xout [py XCORE out]
 hwire metal2 [expr {$xout - 0.19}] [expr {[edge XSAMPLER x1] + 0.4}] [py XSAMPLER out] 0.3
 via via2 $xout [py XSAMPLER out]
-vwire metal3 $xout [expr {[py XSAMPLER out] - 0.19}] [expr {$outy + 0.3}] 0.6
+vwire metal3 $xout [expr {[py XSAMPLER out] - 0.19}] [expr {max($outy, [py XCORE out]) + 0.3}] 0.6
 via via3 $xout $outy
 hwire metal4 [expr {$xout - 0.26}] [expr {$width - 0.5}] $outy 0.8
 terminal out metal4 [expr {$width - 0.5}] [expr {$outy - 0.4}] $width [expr {$outy + 0.4}]
@@ -273,6 +275,46 @@ foreach {name net} {XSAMPLER sample XSAMPLER sel_lo XSAMPLER sel_hi XCOMP strobe
 }
 
 
+# Ambient-light block. The source's own pin and the loop's cut leave at the
+# left edge under in's plate, and are joined outside. out is taken from its
+# lane, nbias from its lane extended down, and pbias from a lane of its own
+# right of out's. The supplies reach the trunks on metal4 above and below
+# the block's pins, and dc_en and test_en drop to the bottom edge right of
+# the test mirror.
+foreach {net name} {in in_dcc hold dcc_hold gate dcc_gate} {
+    set y [py XDCC $net]
+    hwire metal2 0.4 [expr {[px XDCC $net] + 0.2}] $y 0.3
+    terminal $name metal2 0.0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
+}
+
+set xpbias [expr {$xout + 1.0}]
+foreach net {out nbias pbias} x [list $xout $xnbias $xpbias] {
+    set y [py XDCC $net]
+    hwire metal2 [expr {[px XDCC $net] - 0.2}] [expr {$x + 0.19}] $y 0.3
+    via via2 $x $y
+}
+vwire metal3 $xnbias [expr {[py XDCC nbias] - 0.3}] [py XCORE nbias] 0.6
+vwire metal3 $xpbias [expr {[py XDCC pbias] - 0.3}] [expr {[py XCORE pbias] + 0.3}] 0.6
+via via3 $xpbias [py XCORE pbias]
+
+foreach net {vss vdd} dx {1.0 2.0} dy {-3.0 3.0} {
+    set x [expr {[edge XDCC x2] + $dx}]
+    set y [py XDCC $net]
+    set ystrap [expr {$y + $dy}]
+    hwire metal2 [expr {[px XDCC $net] - 0.2}] [expr {$x + 0.19}] $y 0.3
+    via via2 $x $y
+    vwire metal3 $x [expr {min($y, $ystrap) - 0.3}] [expr {max($y, $ystrap) + 0.3}] 0.6
+    rect metal4 [expr {$x - 0.5}] [expr {$ystrap - 1.5}] [set ${net}2] [expr {$ystrap + 1.5}]
+    via via3 $x $ystrap
+    crossing [set ${net}1] [expr {$ystrap - 1.5}] [set ${net}2] [expr {$ystrap + 1.5}]
+}
+
+foreach net {dc_en test_en} {
+    set x [px XDCC $net]
+    vwire metal3 $x 0.5 [expr {[py XDCC $net] + 0.1}] 0.4
+    terminal $net metal3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.5
+}
+
 # Inner nets that the benches probe, labelled where the blocks label them
 foreach {name net} {XCORE a XCORE b XCORE x XSAMPLER inp XSAMPLER inm XSAMPLER far_out XSAMPLER far_thr} {
     lassign $pin($name,$net) layer x y
@@ -283,6 +325,7 @@ foreach {name net} {XCORE a XCORE b XCORE x XSAMPLER inp XSAMPLER inm XSAMPLER f
 # extraction gives it, so that the start-up bench finds it under a layout
 # fault too, when nets are named by this cell's labels alone
 probe xbias_nsrc {*}$pin(XBIAS,nsrc)
+foreach net {srcdeg integ} {probe xdcc_$net {*}$pin(XDCC,$net)}
 
 foreach name $order {
     if {$name ni $drawn} {error "port $name is not drawn"}
