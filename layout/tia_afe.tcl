@@ -91,7 +91,7 @@ set lanes 15.8
 set between 7.0
 
 place XINJECT st_inject 0.0 $channel
-place XDCC tia_dcc 3.0 [expr {[edge XINJECT y2] + $gap}]
+place XDCC tia_dcc 6.0 [expr {[edge XINJECT y2] + $gap}]
 place XCORE tia_core 0.0 [expr {[edge XDCC y2] + $gap}]
 set xright [expr {[edge XCORE x2] + $lanes}]
 place XSAMPLER st_sampler $xright $channel
