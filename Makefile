@@ -112,7 +112,7 @@ TIA_NETLISTS := {front end extracted whole} {model_agreement=model against the e
     {flow_setup=sequencer placed and routed} {flow_hold=sequencer placed and routed} \
     {flow_violations=sequencer placed and routed}
 
-BLOCKS := tia_afe tia_core tia_bias st_inject st_sampler st_comparator
+BLOCKS := tia_afe tia_core tia_bias st_inject st_sampler st_comparator tia_dcc
 
 # the results tables of the README and the datasheet, from the values and
 # trim logs of the last signoff run of each configuration
@@ -170,9 +170,9 @@ test: rtl-check logic $(COSIM_SO)
 PLOT_CORNERS := tt,ss_cold,ff_hot,ff_hot_high,tt_cold_high
 LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: plots plots-response plots-selftest plots-layout plots-eye
+.PHONY: plots plots-response plots-selftest plots-ambient plots-layout plots-eye
 
-plots: plots-response plots-selftest plots-layout
+plots: plots-response plots-selftest plots-ambient plots-layout
 	$(MAKE) --no-print-directory plots-eye
 
 plots-response: $(LAYOUTS)
@@ -184,6 +184,10 @@ plots-response: $(LAYOUTS)
 plots-selftest: $(COSIM_SO) $(LAYOUTS)
 	signoff sim signoff/tia.toml top --corner tt --samples 0 --out build/plots/top
 	tclsh doc/plots.tcl selftest build/plots/top doc/plots/selftest.png
+
+plots-ambient: $(LAYOUTS)
+	signoff sim signoff/tia.toml ambient_step --corner tt --samples 0 --out build/plots/ambient_step
+	tclsh doc/plots.tcl ambient build/plots/ambient_step doc/plots/ambient.png
 
 # one picture a drawn block: doc/plots/layout.png is the core's
 plots-layout: $(LAYOUTS)

@@ -19,6 +19,10 @@ iph photo 0 pwl(0 0 10u 0 10.1u 200u 160u 200u 160.1u 0)
 save i(vmeter) v(out) v(in) v(gate)
 tran 100n 310u 0 1u
 
+* waveforms for the datasheet's plot, into the run's folder
+set filetype=ascii
+write ambient_step.raw v(out) i(vmeter)
+
 * the source's miss against the photocurrent, settled once it stays within 1 uA
 let target = 200u * (time gt 10.05u) * (time lt 160.05u)
 let miss = abs(i(vmeter) - target)

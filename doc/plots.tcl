@@ -1,6 +1,6 @@
 # Datasheet plots from the runs of `make plots`, drawn with gnuplot
 #
-#   tclsh doc/plots.tcl response|noise|selftest|eye RUN_FOLDER PNG
+#   tclsh doc/plots.tcl response|noise|selftest|ambient|eye RUN_FOLDER PNG
 #   tclsh doc/plots.tcl layout PICTURE PNG
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -264,6 +264,36 @@ proc plots::selftest {out png} {
         "unset multiplot\n"] $png "the top run in $folder"
 }
 
+# out and the ambient source's current while the DC photocurrent steps from 0
+# to 200 uA and back, at tt
+proc plots::ambient {out png} {
+    set folder [plots::run_folder $out ambient_step tt]
+    set run [lindex [raw::read [file join $folder ambient_step.raw]] 0]
+    set data "# time (us), out (V), source (uA)\n"
+    foreach time [raw::scale $run] level [raw::real $run v(out)] \
+            source [raw::real $run i(vmeter)] {
+        append data "[expr {$time * 1e6}] $level [expr {$source * 1e6}]\n"
+    }
+    plots::draw ambient $data [string cat \
+        "set multiplot title 'Ambient steps of 200 uA at tt, front end extracted whole, [plots::commit]'\n" \
+        "set xrange \[0:310\]\n" \
+        "set lmargin 10\n" \
+        "set rmargin 3\n" \
+        "set origin 0, 0.45\n" \
+        "set size 1, 0.48\n" \
+        "set format x ''\n" \
+        "set ylabel 'out (V)'\n" \
+        "set key top right\n" \
+        "plot data using 1:2 with lines lw 1.5 title 'out'\n" \
+        "set origin 0, 0\n" \
+        "set size 1, 0.47\n" \
+        "set format x '%g'\n" \
+        "set xlabel 'time (us)'\n" \
+        "set ylabel 'source (uA)'\n" \
+        "plot data using 1:3 with lines lw 1.5 title 'source into in'\n" \
+        "unset multiplot\n"] $png "the ambient_step run in $folder"
+}
+
 # PRBS7 eye of the behavioural model. Its 127 noisy traces are drawn by the
 # png terminal, without antialiasing, which keeps the file small.
 proc plots::eye {out png} {
@@ -313,8 +343,8 @@ proc plots::layout {picture png} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh doc/plots.tcl response|noise|selftest|eye RUN_FOLDER PNG, or layout PICTURE PNG"
-    if {[llength $argv] != 3 || [lindex $argv 0] ni {response noise selftest eye layout}} {
+    set usage "usage: tclsh doc/plots.tcl response|noise|selftest|ambient|eye RUN_FOLDER PNG, or layout PICTURE PNG"
+    if {[llength $argv] != 3 || [lindex $argv 0] ni {response noise selftest ambient eye layout}} {
         puts stderr $usage
         exit 1
     }

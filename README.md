@@ -117,6 +117,7 @@ Each of the other drawn blocks alone, from its own configuration in the same run
 | Test mirror | signoff/st_inject.toml | inject_step | the step over 3 iref with in over its dark range, 16 mismatch samples |
 | Sampler | signoff/st_sampler.toml | sampler_edge_error | the held error at each strobe, referred to out, with the comparator's input load |
 | Comparator | signoff/st_comparator.toml | comparator_offset | the input offset, mean and 3 sigma of 8 mismatch samples |
+| Ambient-light block | signoff/tia_dcc.toml | dcc_reach | the source's current into in at 0.67 V with its gate at the integrator's lowest level |
 
 <!-- results of tia_bias: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
@@ -141,6 +142,10 @@ Each of the other drawn blocks alone, from its own configuration in the same run
 |---|---|---|---|---|---|---|---|---|---|
 | comparator_offset | at least -30.0, at most 30.0 mV | -6.794 | -7.009 | -7.083 | -6.73 | -5.658 | -7.083 | extracted | met |
 <!-- results of st_comparator: end -->
+
+<!-- results of tia_dcc: begin (written by doc/results.tcl) -->
+<!-- results of tia_dcc: end -->
+
 
 ![Core layout](doc/plots/layout.png)
 

@@ -126,6 +126,10 @@ Each of the other drawn blocks alone, from its own configuration in the same run
 | comparator_offset | at least -30.0, at most 30.0 mV | -6.794 | -7.009 | -7.083 | -6.73 | -5.658 | -7.083 | extracted | met |
 <!-- results of st_comparator: end -->
 
+<!-- results of tia_dcc: begin (written by doc/results.tcl) -->
+<!-- results of tia_dcc: end -->
+
+
 
 The plots in this datasheet are drawn by `make plots` from the runs that doc/plots/README.md names.
 
