@@ -4,18 +4,19 @@ set top tia_dcc
 source [file join [file dirname [info script]] draw.tcl]
 
 # Sizes as the schematic gives them (total width, length, fingers)
-set hold {w 800 l 20 nf 40}
-set holdrows 4
+set hold {w 1280 l 20 nf 64}
+set holdrows 8
 set source {w 120 l 1 nf 12}
 set pair {w 20 l 10 nf 2}
-set pmirror {w 40 l 10 nf 2}
-set nmirror {w 4 l 20}
+set pmirror {w 80 l 20 nf 4}
+set nmirror {w 8 l 20}
 set gatecap {w 15 l 15}
 set sense {l 20}
 set degeneration {l 26}
-set tail {w 2 l 1.5}
+set tail {w 4 l 1.5}
 set tailswitch {w 2 l 0.15}
 set switch {w 1 l 0.15}
+set keepswitch {w 1 l 0.15}
 set holdswitch {w 0.42 l 0.5}
 set pullup {w 1 l 0.15}
 set detector {w 2 l 0.5}
@@ -57,6 +58,16 @@ proc row {x parts} {
         set last $model
     }
     return $placed
+}
+
+# right end of a placed row
+proc rowend {parts} {
+    set end 0
+    foreach part $parts {
+        lassign [footprint [lindex $part 1] {*}[lindex $part 2] topc 0 viag[lindex $part 7] 100] w
+        set end [expr {max($end, [lindex $part 3] + $w / 2.0)}]
+    }
+    return $end
 }
 
 proc centre {parts name} {
@@ -140,11 +151,12 @@ proc tie {net x y ty {width 0.23}} {
 # the track heights are known before anything is drawn.
 set left 2.0
 
-# Logic row: input switches, hold switch and pull-ups, tail, bias
-# detector, run and enable gates, pin buffers
+# Logic row: input switches, the keeper's switch, hold switch and
+# pull-ups, tail, bias detector, run and enable gates, pin buffers
 set partsL [row $left [list \
     [list XSWI nfet_01v8 [single $switch] {ri3 sensein} run vss l] \
     [list XSWO nfet_01v8 [single $switch] {ro1 senseout} run vss l] \
+    [list XKS nfet_01v8 [single $keepswitch] {keep vss} enable vss l] \
     [list XTN nfet_01v8 [single $holdswitch] {integ hold} run vss l] \
     [list XTP pfet_01v8 [single $holdswitch] {integ hold} runb vdd l] \
     [list XPUH pfet_01v8 [single $pullup] {hold vdd} enable vdd l] \
@@ -186,22 +198,25 @@ set partsM [row $left [list \
     [list XN3b nfet_01v8 $nunit {n3 vss} dout vss l] \
     [list XN2b nfet_01v8 $nunit {n2 vss} dout vss l]]]
 
+# PMOS mirror row, single-finger units interdigitated about one centre
+set partsP {}
+foreach name {XP3a XP4a XP4b XP3b XP3c XP4c XP4d XP3d} {
+    set nets [expr {[string match XP3* $name] ? {pmir vdd} : {integ vdd}}]
+    lappend partsP [list $name pfet_01v8 [unit $pmirror] $nets pmir vdd l]
+}
+set partsP [row $left $partsP]
+
 # Sensing row: the degeneration resistor and the source next to the in
-# pin, the sense resistors, the PMOS mirror, the gate capacitors and the
-# pair. The mirror and the pair are single-finger units about one centre,
-# the pair between dummies.
+# pin, the keeper and sense resistors, the gate capacitors and the pair.
+# The pair is single-finger units about one centre, between dummies.
 set degenerationsize [list {*}$degeneration viagl 100 viagr 100]
-set sensesize [list {*}$sense nx 6 viagl 100 viagr 100]
+set sensesize [list {*}$sense nx 14 viagl 100 viagr 100]
 lassign [footprint res_high_po_2p85 {*}$degenerationsize] width
 set partsT [list [list gap XRS $width]]
 set nets [lrepeat [expr {[dict get $source nf] / 2}] srcdeg in]
 lappend partsT [list XMS pfet_01v8_lvt [fingers $source] [list {*}$nets srcdeg] gate srcdeg l]
 lassign [footprint res_high_po_0p35 {*}$sensesize] width
 lappend partsT [list gap RES $width]
-foreach name {XP3a XP4a XP4b XP3b} {
-    set nets [expr {[string match XP3* $name] ? {pmir vdd} : {integ vdd}}]
-    lappend partsT [list $name pfet_01v8 [unit $pmirror] $nets pmir vdd l]
-}
 lappend partsT [list XCSI nfet_01v8 [single $gatecap] {vss vss} sensein vss l]
 lappend partsT [list XCSO nfet_01v8 [single $gatecap] {vss vss} senseout vss l]
 foreach name {DM0 XM1a XM2a XM2b XM1b DM1} {
@@ -215,6 +230,11 @@ foreach name {DM0 XM1a XM2a XM2b XM1b DM1} {
     lappend partsT [list $name pfet_01v8_lvt [unit $pair] $nets $gate common l]
 }
 set partsT [row $left $partsT]
+
+# Units of the resistor row from the left. The keeper's first unit sits
+# beside RIa, so that the two share in's head.
+set resunits {dummy XRKh XRKg XRKf XRKe XRKd XRKc XRKb XRKa XRIa XRIb XRIc XRO dummy}
+proc unitof {name} {return [lsearch $::resunits $name]}
 
 # the resistor heads, relative to the device, from a trial placement
 device XRS res_high_po_2p85 0 0 {*}$degenerationsize
@@ -236,7 +256,9 @@ set capsize [list {*}$capunit botc 0 viagb 100]
 lassign [footprint pfet_01v8_lvt {*}$capsize] capwidth
 set capright [expr {$left + $capwidth}]
 set xhold [expr {$left - 0.7}]
-set edge [expr {$capright + 3.5}]
+set right [tcl::mathfunc::max $capright [rowend $partsL] [rowend $partsM] \
+    [rowend $partsP] [rowend $partsT]]
+set edge [expr {$right + 3.5}]
 set xpins [list dc_en [expr {$capright + 2.4}] test_en [expr {$capright + 3.2}]]
 
 # Other ends of each channel's tracks: the capacitor's ring, resistor
@@ -244,21 +266,23 @@ set xpins [list dc_en [expr {$capright + 2.4}] test_en [expr {$capright + 3.2}]]
 set extra [dict create \
     lowerL [list vdd [expr {$capright - 0.1}] pbias $edge nbias $edge {*}$xpins] \
     upperL [list vss $edge vdd $edge hold 0.2] \
-    lowerM {} upperM {} \
-    lowerT [list vdd $rsx ri3 [lindex $headx 3] ro1 [lindex $headx 4] gate 0.2] \
-    upperT [list vss $at(XRS) srcdeg $rsx in 0.2 in [lindex $headx 1] out [lindex $headx 4] out $edge]]
+    lowerM {} upperM {} lowerP {} upperP {} \
+    lowerT [list vdd $rsx ri3 [lindex $headx [unitof XRIc]] ro1 [lindex $headx [unitof XRO]] gate 0.2] \
+    upperT [list vss $at(XRS) srcdeg $rsx in 0.2 in [lindex $headx [unitof XRIa]] \
+        keep [lindex $headx [unitof XRKh]] out [lindex $headx [unitof XRO]] out $edge]]
 
 # Jumpers between the channels, each at the x asked for or moved right
 # until it clears every jumper whose channels it shares
 set wanted [list \
     hold $xhold \
-    vdd [expr {$capright + 0.8}] \
-    vss [expr {$capright + 1.6}] \
+    vdd [expr {$right + 0.8}] \
+    vss [expr {$right + 1.6}] \
     gate [expr {[centre $partsT XMS] + 7.0}] \
-    ri3 [expr {[lindex $headx 3] + 0.3}] \
-    ro1 [expr {[lindex $headx 4] + 0.6}] \
-    integ [expr {[centre $partsT XP4a] + 1.0}] \
-    pmir [expr {[centre $partsT XP3b] + 1.0}] \
+    ri3 [expr {[lindex $headx [unitof XRIc]] + 0.3}] \
+    ro1 [expr {[lindex $headx [unitof XRO]] + 0.6}] \
+    keep [expr {[lindex $headx [unitof XRKh]] + 0.3}] \
+    integ [expr {[centre $partsP XP4a] + 1.0}] \
+    pmir [expr {[centre $partsP XP3b] + 1.0}] \
     sensein [expr {[centre $partsT XCSI] - 2.0}] \
     senseout [expr {[centre $partsT XCSO] - 2.0}] \
     din [expr {[centre $partsT XM1a] + 1.5}] \
@@ -273,9 +297,9 @@ set wanted [list \
     dcb [expr {[centre $partsL XDIN2] + 0.6}] \
     dcbuf [expr {[centre $partsL XENP2] + 0.8}] \
     teb [expr {[centre $partsL XRUN2] + 0.6}]]
-set channels {lowerL upperL lowerM upperM lowerT upperT}
+set channels {lowerL upperL lowerM upperM lowerP upperP lowerT upperT}
 set index 0
-foreach channel $channels parts [list $partsL $partsL $partsM $partsM $partsT $partsT] {
+foreach channel $channels parts [list $partsL $partsL $partsM $partsM $partsP $partsP $partsT $partsT] {
     set nets [dict keys [dict get $extra $channel]]
     foreach part $parts {
         lassign $part name model size cx stripes gate ring
@@ -329,6 +353,12 @@ set rowM [expr {$y + 0.8}]
 lassign [heights [expr {[height $rowM $partsM] + 0.8}] $partsM upper [dict get $extra upperM]] upperM y
 slice $rowM $partsM $upperM $lowerM
 
+# PMOS mirror row and its channels
+lassign [heights [expr {$y + 0.6}] $partsP lower [dict get $extra lowerP]] lowerP y
+set rowP [expr {$y + 0.8}]
+lassign [heights [expr {[height $rowP $partsP] + 0.8}] $partsP upper [dict get $extra upperP]] upperP y
+slice $rowP $partsP $upperP $lowerP
+
 # Sensing row and its channels
 lassign [heights [expr {$y + 0.6}] $partsT lower [dict get $extra lowerT]] lowerT y
 set rowT [expr {$y + 0.8}]
@@ -346,20 +376,25 @@ foreach name {XRS RES} {
     foreach side {x1 x2} {tie vss [get $name $side] [get $name cy] [dict get $upperT vss]}
 }
 
-# Sense resistors: a dummy, RIa to RIc in series from in to ri3, RO from
-# out to ro1, and a dummy
+# Resistor row: a dummy, the keeper from keep up to in (XRKh to XRKa),
+# RIa to RIc in series from in to ri3, RO from out to ro1, and a dummy.
+# Neighbours are joined at the ends that alternate along each chain.
 lassign [heads RES] low high
 set lowy [lindex $low 0 1]
 set highy [lindex $high 0 1]
-hwire metal1 [expr {[lindex $low 1 0] - 0.125}] [expr {[lindex $low 2 0] + 0.125}] $lowy 0.4
-hwire metal1 [expr {[lindex $high 2 0] - 0.125}] [expr {[lindex $high 3 0] + 0.125}] $highy 0.4
-foreach {net list index tracks} [list in $high 1 $upperT out $high 4 $upperT \
-    ri3 $low 3 $lowerT ro1 $low 4 $lowerT] {
-    lassign [lindex $list $index] x hy
+foreach {first second end} {XRKh XRKg low XRKg XRKf high XRKf XRKe low XRKe XRKd high
+    XRKd XRKc low XRKc XRKb high XRKb XRKa low XRKa XRIa high XRIa XRIb low XRIb XRIc high} {
+    set list [set $end]
+    hwire metal1 [expr {[lindex $list [unitof $first] 0] - 0.125}] \
+        [expr {[lindex $list [unitof $second] 0] + 0.125}] [set ${end}y] 0.4
+}
+foreach {net list name tracks} [list in $high XRIa $upperT out $high XRO $upperT \
+    keep $high XRKh $upperT ri3 $low XRIc $lowerT ro1 $low XRO $lowerT] {
+    lassign [lindex $list [unitof $name]] x hy
     tie $net $x $hy [dict get $tracks $net]
 }
 # dummies: both heads on the ring's side
-foreach index {0 5} side {x1 x2} {
+foreach index [list 0 [expr {[llength $resunits] - 1}]] side {x1 x2} {
     set x [lindex $low $index 0]
     vwire metal1 $x $lowy $highy 0.23
     foreach hy [list $lowy $highy] {hwire metal1 $x [get RES $side] $hy 0.23}
