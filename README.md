@@ -12,9 +12,12 @@ The input capacitance is too large for a plain shunt-feedback stage to reach 35 
                   +--- Cf bank <-- a <-- stage A (-A')               +--> sampler --> StrongARM --> comp
                   |      ^ cf[3:0]                                                                  |
                   +--- test mirror (30 uA) <-- inject                   sequencer (RTL) <--------------+
-                                                                          clk, test_en --> pass
- beta multiplier --> bias of stage B, stage A and the buffer
+                  |                                                       clk, test_en --> pass
+                  +--- ambient source <-- hold -- integrator (out - in) <-- dc_en, test_en
+ beta multiplier --> bias of stage B, stage A, the buffer and the integrator
 ```
+
+With dc_en high, a slow loop cancels the DC photocurrent (ambient light and the signal's average): an integrator on out - in drives a degenerated PMOS source that feeds that current into in, so out's average stays at its dark level. The loop is held while test_en is high, so the self-test's step is not cancelled.
 
 ## Key parameters
 

@@ -46,6 +46,7 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 | thr_lo, thr_hi | input | threshold levels | thr_com + 210 mV and thr_com + 390 mV |
 | test_en | input | high runs the self-test, low holds the sequencer in reset (asynchronous) | 0 and vdd levels |
 | cf[3:0] | input | static Cf trim code | 0 and vdd levels, every code 0 to 15 |
+| dc_en | input | static, high cancels the DC photocurrent (ambient light and the signal's average) | 0 and vdd levels; up to 200 uA of DC photocurrent |
 | pass | output | self-test result | valid once the sequence is done and while test_en stays high |
 
 ## Electrical characteristics

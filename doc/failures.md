@@ -223,3 +223,85 @@ Fix: the bias block sits on out's channel when the level would be lower, and pbi
 The start-up fault was not caught in the first CI run of the whole front end: the bench stopped with "net xbias_nsrc does not appear in tia_afe".
 Cause: when the layout does not match the schematic, signoff names the extracted nets by the top cell's labels alone, and the reference branch's source net had none.
 Fix: tia_bias labels its nsrc track, and the top cell labels that point xbias_nsrc, the name that the matched extraction gives it, so the ammeter is inserted in both cases. Under the fault the bench reads 0 uA at tt.
+
+## The integrator's mirrors were the loudest part of the front end
+
+The ambient block's first try gave 64 nA of input noise at tt with 200 uA cancelled, against 25 nA.
+Cause: the integrator's mirror noise currents land on the hold capacitor whatever the pair's gm, and the first mirrors were small NMOS devices with a large flicker noise.
+Fix: each NMOS mirror is two devices of L = 20 in series, the PMOS mirror is at L = 20, and the hold capacitor went from 92 pF to about 200 pF with the tail doubled to keep the slew rate.
+
+## The gate could not rise far enough to turn the source off
+
+At tt the first cut's gate stopped near 1.52 V, the lvt source still carried 0.5 uA in the dark, and out sat 5 mV low. At ff_hot the source carried 8 uA at the integrator's highest level, out sat 17 mV low, and after a step of light back to zero the source never came within 1 uA of it.
+Cause: an lvt PMOS of W = 120 um at 85 C conducts microamps at 0.25 V of Vsg, and the integrator's output cannot get closer than that to vdd at its bias.
+Fix: a keeper of about 4 uA from in to vss runs while the block is on, so the loop always holds the source at a few microamps, where it still has gain. The lvt source stays, because a regular PMOS would need 0.2 V more of gate drive at 200 uA, which ss_cold at 1.7 V does not have.
+
+## The first keeper added 10 nA
+
+A keeper transistor on nbias brought the input noise at ff_hot from 28 to 31 nA.
+Cause: the bias line's noise and the small device's flicker noise go straight into in.
+Fix: the keeper is a resistor of about 155 kOhm (eight units of the sense resistors' poly), which adds about 2 nA.
+
+## An xhigh_po keeper gave a false operating point
+
+With the keeper in res_xhigh_po, the operating point at ss_cold with the block off put in at -1.28 V and 4.9 mA into the block.
+Cause: not found; the same keeper in res_high_po converges to the right point at every corner.
+Fix: the keeper uses the same res_high_po units as the sense resistors.
+
+## The NMOS mirror left saturation at 200 uA and ss_cold
+
+At ss_cold with 200 uA cancelled, the gate sat at 0.14 V, the integrator's NMOS output device was in triode, the loop's gain fell to about 20, and out sat 13.9 mV above its dark level.
+Cause: the stacked mirror devices were 4 um wide, which left them a Vdsat of about 0.3 V.
+Fix: the mirror devices are 8 um wide. out now sits about 7 mV above its dark level there on the schematic.
+
+## Opening the hold kicked the input
+
+Cutting the integrator's tail at the start of the self-test kicked the pair's gates, and through the 60 kOhm sense resistor that put 0.3 uA and 3 mV on in and out as the self-test began.
+Cause: the sense resistors stayed connected to the pair while it was held.
+Fix: the sense switches open on run, so the pair is cut from in and out whenever the loop is held or off.
+
+## The source leaked with the block off
+
+With dc_en low the lvt source at L = 0.5 leaked 0.63 uA at ff_hot, which moved out by 6 mV.
+Cause: short-channel leakage at Vsg = 0 and 85 C.
+Fix: the source is drawn at L = 1, which leaks tens of nA.
+
+## The varactor stopped ngspice
+
+A cap_var_lvt hold capacitor stopped ngspice at the operating point with "out of range for cosh".
+Fix: the hold capacitor is a pfet_01v8_lvt with its source, drain and body on vdd.
+
+## Noise and loop runs in one ngspice deck lost the noise plots
+
+The ambient bench's noise analysis, run after the loop's AC sweeps in the same ngspice session, left no plot named noise1.
+Cause: not found; the same command in a deck of its own writes both plots.
+Fix: the noise runs in its own ngspice run.
+
+## A self-test from power-up failed with the clock running from the start
+
+With dc_en and test_en high from power-up and the bench clock running from the ramp, pass stayed low at tt, with dc_en high or low.
+Cause: out comes down to its dark level about 2 us after a 100 ns ramp (the bias lines' filters and stage A's coupling), while the sequence samples the dark level two clocks after its first edge.
+Fix: the start-up bench starts the clock 3 us after the ramp, and the datasheet asks for the first clock edge at least 3 us after the supply is up when test_en is high from power-up.
+
+## The ambient block's layout shorted three nets
+
+The first LVS of tia_dcc merged sensein, senseout and biasdown.
+Cause: metal3 jumpers from different rows landed 0.35 um apart with overlapping heights.
+Fix: each jumper moves right until it clears every jumper whose channels it shares.
+
+## Magic spun on a jumper test
+
+Building tia_dcc ran for 40 CPU minutes without ending.
+Cause: the clearance test compared x + 0.8 - x with 0.8 in floating point and never passed.
+Fix: the threshold is 0.79.
+
+## Contacts at the hold capacitor's seams broke DRC
+
+mcon and metal1 spacing failed where the abutted capacitor units' ring contacts met.
+Fix: the units' right-ring contacts are left out, and every unit's ring reaches vdd through its bottom ring.
+
+## The model's corner was 11.6 % high
+
+The behavioural model's high-pass corner at 200 uA was 37.3 kHz against the transistors' 33.4 kHz.
+Cause: the integrator's output lags by about 30 mrad at 10 kHz, from the poles of its mirrors, which the model left out.
+Fix: the model gives the integrator one pole, from its phase measured on the block at 10 kHz.
