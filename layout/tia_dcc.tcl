@@ -80,10 +80,12 @@ proc centre {parts name} {
 # Track heights of a channel from y upwards, 0.6 apart. A net spans the
 # parts that reach it (stripes and ring for the channel above a row, gates
 # for the one below) and its other ends: the extra {net x} given and the
-# jumpers of its net. The supplies come first; other nets share a height
-# where their spans leave 1 um between them. Returns the heights and the y
-# above the last.
-proc heights {y parts half extra} {
+# jumpers of its net. The supplies come first, then the nets of below in
+# order, one height each, then the other nets, which share a height where
+# their spans leave 1 um between them, and last the nets of above. A
+# "shield" in below or above is a vss track across the span of its group.
+# Returns the heights and the y above the last.
+proc heights {y parts half extra {below {}} {above {}}} {
     foreach part $parts {
         lassign $part name model size cx stripes gate ring side
         lassign [footprint $model {*}$size topc 0 viag$side 100] w
@@ -104,17 +106,69 @@ proc heights {y parts half extra} {
             unset xs($net)
         }
     }
+
+    # fixed groups: their nets in order, and the group's span
+    foreach group {below above} {
+        set $group [lmap net [set $group] {
+            if {$net ne "shield" && ![info exists xs($net)]} continue
+            set net
+        }]
+        set ends {}
+        foreach net [set $group] {
+            if {$net eq "shield"} continue
+            lappend ends {*}$xs($net)
+            unset xs($net)
+        }
+        if {$ends ne ""} {
+            set extent($group) [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+        }
+    }
+
+    # below's heights, kept clear over its span
+    set levels {}
+    foreach net $below {
+        set level [llength $levels]
+        lassign $extent(below) x1 x2
+        if {$net eq "shield"} {
+            foreach x [list $x1 $x2] {reach shield [expr {$y + 0.6 * $level}] $x}
+        } else {
+            dict set found $net [expr {$y + 0.6 * $level}]
+        }
+        lappend levels [list [list [expr {$x1 - 1.0}] $x2]]
+    }
+
     set spans {}
     foreach net [array names xs] {
         lappend spans [list $net [tcl::mathfunc::min {*}$xs($net)] [tcl::mathfunc::max {*}$xs($net)]]
     }
-    set levels {}
     foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
         lassign $span net x1 x2
         set level 0
-        while {$level < [llength $levels] && [lindex $levels $level] + 1.0 >= $x1} {incr level}
-        if {$level == [llength $levels]} {lappend levels $x2} else {lset levels $level $x2}
+        foreach taken $levels {
+            set clear 1
+            foreach interval $taken {
+                lassign $interval a b
+                if {$x1 <= $b + 1.0 && $a <= $x2 + 1.0} {set clear 0}
+            }
+            if {$clear} break
+            incr level
+        }
+        if {$level == [llength $levels]} {
+            lappend levels [list [list $x1 $x2]]
+        } else {
+            lset levels $level [linsert [lindex $levels $level] end [list $x1 $x2]]
+        }
         dict set found $net [expr {$y + 0.6 * $level}]
+    }
+
+    foreach net $above {
+        set level [llength $levels]
+        if {$net eq "shield"} {
+            foreach x $extent(above) {reach shield [expr {$y + 0.6 * $level}] $x}
+        } else {
+            dict set found $net [expr {$y + 0.6 * $level}]
+        }
+        lappend levels {}
     }
     return [list $found [expr {$y + 0.6 * [llength $levels] - 0.3}]]
 }
@@ -151,18 +205,18 @@ proc tie {net x y ty {width 0.23}} {
 # the track heights are known before anything is drawn.
 set left 2.0
 
-# Logic row: input switches, the keeper's switch, hold switch and
-# pull-ups, tail, bias detector, run and enable gates, pin buffers
+# Logic row: hold switch and pull-ups, tail, the switches of keep, ri3 and
+# ro1 under their jumpers, bias detector, run and enable gates, pin buffers
 set partsL [row $left [list \
-    [list XSWI nfet_01v8 [single $switch] {ri3 sensein} run vss l] \
-    [list XSWO nfet_01v8 [single $switch] {ro1 senseout} run vss l] \
-    [list XKS nfet_01v8 [single $keepswitch] {keep vss} enable vss l] \
     [list XTN nfet_01v8 [single $holdswitch] {integ hold} run vss l] \
     [list XTP pfet_01v8 [single $holdswitch] {integ hold} runb vdd l] \
     [list XPUH pfet_01v8 [single $pullup] {hold vdd} enable vdd l] \
     [list XPUG pfet_01v8 [single $pullup] {gate vdd} enable vdd l] \
     [list XMT pfet_01v8_lvt [single $tail] {tail vdd} pbias vdd l] \
     [list XMTS pfet_01v8 [single $tailswitch] {common tail} runb vdd l] \
+    [list XKS nfet_01v8 [single $keepswitch] {keep vss} enable vss l] \
+    [list XSWI nfet_01v8 [single $switch] {ri3 sensein} run vss l] \
+    [list XSWO nfet_01v8 [single $switch] {ro1 senseout} run vss l] \
     [list XBDN nfet_01v8 [single $detector] {biasdown vss} nbias vss l] \
     [list XBDP pfet_01v8 [single $detectorload] {biasdown vdd} vss vdd l] \
     [list XBIN nfet_01v8 [single $nmin] {biasup vss} biasdown vss l] \
@@ -206,11 +260,19 @@ foreach name {XP3a XP4a XP4b XP3b XP3c XP4c XP4d XP3d} {
 }
 set partsP [row $left $partsP]
 
+# Units of the resistor row from the left. The keeper's first unit sits
+# beside RIa, so that the two share in's head. A dummy on vss parts RIc from
+# RO, because the TIA's gain multiplies any coupling from in's side to out's
+# about fifteenfold.
+set resunits {dummy XRKh XRKg XRKf XRKe XRKd XRKc XRKb XRKa XRIa XRIb XRIc parting XRO dummy}
+proc unitof {name} {return [lsearch $::resunits $name]}
+
 # Sensing row: the degeneration resistor and the source next to the in
-# pin, the keeper and sense resistors, the gate capacitors and the pair.
-# The pair is single-finger units about one centre, between dummies.
+# pin, the keeper and sense resistors, and the pair between its gate
+# capacitors. The pair is single-finger units about one centre, between
+# dummies.
 set degenerationsize [list {*}$degeneration viagl 100 viagr 100]
-set sensesize [list {*}$sense nx 14 viagl 100 viagr 100]
+set sensesize [list {*}$sense nx [llength $resunits] viagl 100 viagr 100]
 lassign [footprint res_high_po_2p85 {*}$degenerationsize] width
 set partsT [list [list gap XRS $width]]
 set nets [lrepeat [expr {[dict get $source nf] / 2}] srcdeg in]
@@ -218,7 +280,6 @@ lappend partsT [list XMS pfet_01v8_lvt [fingers $source] [list {*}$nets srcdeg] 
 lassign [footprint res_high_po_0p35 {*}$sensesize] width
 lappend partsT [list gap RES $width]
 lappend partsT [list XCSI nfet_01v8 [single $gatecap] {vss vss} sensein vss l]
-lappend partsT [list XCSO nfet_01v8 [single $gatecap] {vss vss} senseout vss l]
 foreach name {DM0 XM1a XM2a XM2b XM1b DM1} {
     switch -glob $name {
         DM* {set nets {common common}; set gate common}
@@ -229,12 +290,8 @@ foreach name {DM0 XM1a XM2a XM2b XM1b DM1} {
     }
     lappend partsT [list $name pfet_01v8_lvt [unit $pair] $nets $gate common l]
 }
+lappend partsT [list XCSO nfet_01v8 [single $gatecap] {vss vss} senseout vss l]
 set partsT [row $left $partsT]
-
-# Units of the resistor row from the left. The keeper's first unit sits
-# beside RIa, so that the two share in's head.
-set resunits {dummy XRKh XRKg XRKf XRKe XRKd XRKc XRKb XRKa XRIa XRIb XRIc XRO dummy}
-proc unitof {name} {return [lsearch $::resunits $name]}
 
 # the resistor heads, relative to the device, from a trial placement
 device XRS res_high_po_2p85 0 0 {*}$degenerationsize
@@ -272,13 +329,15 @@ set extra [dict create \
         keep [lindex $headx [unitof XRKh]] out [lindex $headx [unitof XRO]] out $edge]]
 
 # Jumpers between the channels, each at the x asked for or moved right
-# until it clears every jumper whose channels it shares
+# until it clears every jumper whose channels it shares. The shield is vss
+# on metal3 between ri3's jumper and ro1's.
 set wanted [list \
     hold $xhold \
     vdd [expr {$right + 0.8}] \
     vss [expr {$right + 1.6}] \
     gate [expr {[centre $partsT XMS] + 7.0}] \
     ri3 [expr {[lindex $headx [unitof XRIc]] + 0.3}] \
+    shield [expr {[lindex $headx [unitof parting]] + 0.45}] \
     ro1 [expr {[lindex $headx [unitof XRO]] + 0.6}] \
     keep [expr {[lindex $headx [unitof XRKh]] + 0.3}] \
     integ [expr {[centre $partsP XP4a] + 1.0}] \
@@ -309,6 +368,7 @@ foreach channel $channels parts [list $partsL $partsL $partsM $partsM $partsP $p
     incr index
 }
 lappend reached(hold) -1
+set reached(shield) [lsearch -all -regexp $channels {upperL|lowerT}]
 set jumps {}
 foreach {net x} $wanted {
     set low [tcl::mathfunc::min {*}$reached($net)]
@@ -344,7 +404,10 @@ set captop $y
 # Logic row and its channels
 lassign [heights [expr {$captop + 1.0}] $partsL lower [dict get $extra lowerL]] lowerL y
 set rowL [expr {$y + 0.8}]
-lassign [heights [expr {[height $rowL $partsL] + 0.8}] $partsL upper [dict get $extra upperL]] upperL y
+# Out's tracks lie under a shield and in's above it, in the order that
+# keeps each side's jumpers and stripes off the other side's tracks.
+lassign [heights [expr {[height $rowL $partsL] + 0.8}] $partsL upper [dict get $extra upperL] \
+    {ro1 senseout shield ri3 sensein keep}] upperL y
 slice $rowL $partsL $upperL $lowerL
 
 # Mirror row and its channels
@@ -359,8 +422,10 @@ set rowP [expr {$y + 0.8}]
 lassign [heights [expr {[height $rowP $partsP] + 0.8}] $partsP upper [dict get $extra upperP]] upperP y
 slice $rowP $partsP $upperP $lowerP
 
-# Sensing row and its channels
-lassign [heights [expr {$y + 0.6}] $partsT lower [dict get $extra lowerT]] lowerT y
+# Sensing row and its channels. The pair's own interleaving leaves one
+# crossing of sensein and senseout.
+lassign [heights [expr {$y + 0.6}] $partsT lower [dict get $extra lowerT] \
+    {ro1 sensein shield senseout}] lowerT y
 set rowT [expr {$y + 0.8}]
 device XRS res_high_po_2p85 $at(XRS) $rowT {*}$degenerationsize
 device RES res_high_po_0p35 $at(RES) $rowT {*}$sensesize
@@ -377,7 +442,8 @@ foreach name {XRS RES} {
 }
 
 # Resistor row: a dummy, the keeper from keep up to in (XRKh to XRKa),
-# RIa to RIc in series from in to ri3, RO from out to ro1, and a dummy.
+# RIa to RIc in series from in to ri3, a dummy, RO from out to ro1, and a
+# dummy.
 # Neighbours are joined at the ends that alternate along each chain.
 lassign [heads RES] low high
 set lowy [lindex $low 0 1]
@@ -399,11 +465,20 @@ foreach index [list 0 [expr {[llength $resunits] - 1}]] side {x1 x2} {
     vwire metal1 $x $lowy $highy 0.23
     foreach hy [list $lowy $highy] {hwire metal1 $x [get RES $side] $hy 0.23}
 }
+# the parting dummy's heads to vss
+set x [lindex $low [unitof parting] 0]
+vwire metal1 $x $lowy $highy 0.23
+tie vss $x $highy [dict get $upperT vss]
 
 # the capacitor's ring to vdd from its right side
 tie vdd [expr {$capright - 0.1}] [get CH0 y1] [dict get $lowerL vdd]
 
 foreach {net x} $jumps {jump $net $x}
+
+# the shield to vss
+set x [dict get $jumps shield]
+via via2 $x [dict get $upperM vss]
+reach vss [dict get $upperM vss] $x
 
 # Pins: in, gate and hold at the left edge, out, pbias, nbias and the
 # supplies at the right, dc_en and test_en at the bottom right of the
