@@ -330,7 +330,8 @@ set extra [dict create \
 
 # Jumpers between the channels, each at the x asked for or moved right
 # until it clears every jumper whose channels it shares. The shield is vss
-# on metal3 between ri3's jumper and ro1's.
+# on metal3 between ri3's jumper and ro1's. integ floats while the block is
+# off, so its jumper stays left of the resistor row, away from ro1's.
 set wanted [list \
     hold $xhold \
     vdd [expr {$right + 0.8}] \
@@ -340,7 +341,7 @@ set wanted [list \
     shield [expr {[lindex $headx [unitof parting]] + 0.45}] \
     ro1 [expr {[lindex $headx [unitof XRO]] + 0.6}] \
     keep [expr {[lindex $headx [unitof XRKh]] + 0.3}] \
-    integ [expr {[centre $partsP XP4a] + 1.0}] \
+    integ [expr {$at(RES) - 1.5}] \
     pmir [expr {[centre $partsP XP3b] + 1.0}] \
     sensein [expr {[centre $partsT XCSI] - 2.0}] \
     senseout [expr {[centre $partsT XCSO] - 2.0}] \
@@ -368,7 +369,7 @@ foreach channel $channels parts [list $partsL $partsL $partsM $partsM $partsP $p
     incr index
 }
 lappend reached(hold) -1
-set reached(shield) [lsearch -all -regexp $channels {upperL|lowerT}]
+set reached(shield) [lsearch -all -regexp $channels {upperL|lowerT|upperT}]
 set jumps {}
 foreach {net x} $wanted {
     set low [tcl::mathfunc::min {*}$reached($net)]
@@ -423,15 +424,21 @@ lassign [heights [expr {[height $rowP $partsP] + 0.8}] $partsP upper [dict get $
 slice $rowP $partsP $upperP $lowerP
 
 # Sensing row and its channels. The pair's own interleaving leaves one
-# crossing of sensein and senseout.
+# crossing of sensein and senseout. out runs on top of its channel, so that
+# the pair's stripes, which float while the block is off, do not cross it.
 lassign [heights [expr {$y + 0.6}] $partsT lower [dict get $extra lowerT] \
     {ro1 sensein shield senseout}] lowerT y
 set rowT [expr {$y + 0.8}]
 device XRS res_high_po_2p85 $at(XRS) $rowT {*}$degenerationsize
 device RES res_high_po_0p35 $at(RES) $rowT {*}$sensesize
 set rowTtop [tcl::mathfunc::max [height $rowT $partsT] [get XRS y2] [get RES y2]]
-lassign [heights [expr {$rowTtop + 0.8}] $partsT upper [dict get $extra upperT]] upperT y
-slice $rowT $partsT $upperT $lowerT
+lassign [heights [expr {$rowTtop + 0.8}] $partsT upper [dict get $extra upperT] {} {shield out}] upperT y
+
+# The source sits at the top of the row, because its in and srcdeg stripes
+# rise side by side to their tracks and each micron of that adds to in.
+set sourcepart [lsearch -inline -all -index 0 $partsT XMS]
+slice $rowT [lsearch -inline -all -not -index 0 $partsT XMS] $upperT $lowerT
+slice [expr {$rowTtop - [height 0 $sourcepart]}] $sourcepart $upperT $lowerT
 
 # Degeneration: vdd at its foot, srcdeg at its head, the ring's sides to vss
 lassign [heads XRS] low high
@@ -497,7 +504,7 @@ foreach {net x} $xpins {
 
 # inner nets that benches may probe
 label_on srcdeg metal2 $rsx [dict get $upperT srcdeg]
-label_on integ metal2 [expr {[dict get $jumps integ] - 1.0}] [dict get $upperM integ]
+label_on integ metal2 [dict get $jumps integ] [dict get $upperM integ]
 
 overlaps
 tracklines
