@@ -171,7 +171,11 @@ if {[catch {
     fail $message
 }
 
-# high-pass corner at each DC photocurrent
+# High-pass corner at each DC photocurrent, and below it the loop's margin.
+# A loop that does not cancel (a fault, say) has no corner or no crossing.
+# Its figure is then left out, which fails its row, and the other figures
+# are still printed.
+set unmeasured {}
 set corners {}
 if {[catch {
     set plots [raw::read [dict get $raws hp]]
@@ -188,7 +192,7 @@ if {[catch {
         lappend corners $corner_hz
     }
 } message]} {
-    fail $message
+    dict set unmeasured hp_corner_khz $message
 }
 
 # loop margin at the two currents
@@ -210,7 +214,7 @@ if {[catch {
         lappend margins $margin
     }
 } message]} {
-    fail $message
+    dict set unmeasured loop_pm_deg $message
 }
 
 # noise with the full current cancelled, its largest devices named by their nets
@@ -232,8 +236,15 @@ foreach line [meas::noise_lines $report 8] {
 }
 
 puts [format "dc_error_mv = %.3f" [expr {($full_level - $dark) * 1e3}]]
-puts [format "hp_corner_khz = %.3f" [expr {[tcl::mathfunc::max {*}$corners] / 1e3}]]
-puts [format "loop_pm_deg = %.3f" [tcl::mathfunc::min {*}$margins]]
+dict for {figure message} $unmeasured {
+    puts "no $figure: $message"
+}
+if {![dict exists $unmeasured hp_corner_khz]} {
+    puts [format "hp_corner_khz = %.3f" [expr {[tcl::mathfunc::max {*}$corners] / 1e3}]]
+}
+if {![dict exists $unmeasured loop_pm_deg]} {
+    puts [format "loop_pm_deg = %.3f" [tcl::mathfunc::min {*}$margins]]
+}
 puts [format "dc_noise_na = %.3f" [expr {[dict get $report inoise] * 1e9}]]
 puts [format "cin_added_pf = %.4f" [expr {[tcl::mathfunc::max {*}$added] * 1e12}]]
 

@@ -99,9 +99,9 @@ foreach ramp {fast slow} {
 
 # With the ambient loop and the self-test on from power-up, the loop must stay
 # off while the bias starts, and the self-test must still pass. Only the fast
-# ramp runs this way. The clock starts 3 us after the ramp, because the dark
-# level at out settles about 2 us after power-up and the sequence samples it
-# two clocks after its first edge.
+# ramp runs this way. The clock starts 10 us after the ramp, because out comes
+# down to its dark level about 2 us after power-up at tt and 5 us at ss_cold,
+# and the sequence samples it two clocks after its first edge.
 set ip_file [file join $folder tia_ip.spice]
 set channel [open $ip_file w]
 puts $channel [string map [list {$ROOT} $root] [bench::text [file join $root spice tia_ip.spice]]]
@@ -117,7 +117,7 @@ puts $channel [string cat \
     ".param cf0=0 cf1=0 cf2=0 cf3=1\n" \
     ".include $fixture\n" \
     "vramp supply 0 pwl(0 0 100n $vdd)\n" \
-    "vclk clksrc 0 pulse(0 $vdd 3.1u 0.5n 0.5n 24.5n 50n)\n" \
+    "vclk clksrc 0 pulse(0 $vdd 10u 0.5n 0.5n 24.5n 50n)\n" \
     "rclk clksrc clk 50\n" \
     "rdcen supply dc_en 1k\n" \
     "rtesten supply test_en 1k\n" \
@@ -127,12 +127,12 @@ puts $channel [string cat \
     "iph photo 0 dc 0\n" \
     ".control\n" \
     "save i(v.$scope.vreference) v(pass) v(gate) v(in)\n" \
-    "tran 1n 5u 0 2n\n" \
+    "tran 1n 12u 0 2n\n" \
     "let last = length(time) - 1\n" \
     "let branch = i(v.$scope.vreference)\[last\]\n" \
-    "meas tran passlevel find v(pass) at=4.9u\n" \
+    "meas tran passlevel find v(pass) at=11.9u\n" \
     "meas tran gateleast min v(gate) from=100n\n" \
-    "meas tran inlast find v(in) at=4.9u\n" \
+    "meas tran inlast find v(in) at=11.9u\n" \
     "echo \"part mode_branch \$&branch\"\n" \
     "echo \"part mode_pass \$&passlevel\"\n" \
     "echo \"part mode_gate \$&gateleast\"\n" \

@@ -77,7 +77,7 @@ The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a c
 
 ### The front end as one block
 
-tia_afe is 369.7 um wide and 293.7 um high (108596 um2). The core holds the left edge with in and gate, and the test mirror sits under it, next to in. A column of supply trunks and the filtered bias lines runs up the core's right side. The sampler and the comparator sit at the bottom right, on out, with the bias block above them beside the core's bias pins. Every port is a label on metal at the block's edge, and build/layout/tia_afe.lef is its LEF abstract.
+tia_afe is 369.7 um wide and 566.9 um high (209590 um2). The core holds the left edge with in and gate. Under it sit the ambient-light block (tia_dcc), whose hold capacitor takes most of its 51600 um2, and at the bottom left the test mirror. A column of supply trunks and the filtered bias lines runs up the core's right side. The sampler and the comparator sit at the bottom right, on out, and the bias block sits beside the core's bias pins, with its pbias level with the core's. That leaves about 136 by 285 um of the right column empty between the comparator and the bias block, so the ambient-light block roughly doubled the front end's area; a floorplan that brings the bias block down beside the ambient-light block would recover most of it. Every port is a label on metal at the block's edge, and build/layout/tia_afe.lef is its LEF abstract.
 
 | Pin | Edge | Metal | Pin | Edge | Metal |
 |---|---|---|---|---|---|
@@ -85,9 +85,10 @@ tia_afe is 369.7 um wide and 293.7 um high (108596 um2). The core holds the left
 | gate | left | metal2 | thr_com, thr_lo, thr_hi | bottom | metal3 |
 | iref | left | metal4 | sample, inject, sel_lo, sel_hi, strobe | bottom | metal3 |
 | vdd, vss | top | metal5 | comp | bottom | metal3 |
-| cf0 to cf3 | top | metal5 | | | |
+| cf0 to cf3 | top | metal5 | dc_en, test_en | bottom | metal3 |
+| in_dcc, dcc_hold, dcc_gate | left | metal2 | | | |
 
-in and gate are two pins, joined one level up in tia_ip, so that the stability bench can still cut the loop between them on the flat extraction. The nets that benches probe inside the block (a, b, x, inp, inm, far_out, far_thr) are nets of tia_afe's own level, labelled in the layout, and named alike in the schematic and the extraction.
+in and gate are two pins, joined one level up in tia_ip, so that the stability bench can still cut the loop between them on the flat extraction. The ambient-light block's source reaches in through a pin of its own, in_dcc, and its loop is cut between dcc_hold (the integrator's held output) and dcc_gate (the source's gate). tia_ip joins in_dcc to in and dcc_hold to dcc_gate, so that the ambient benches can meter the source and cut its loop on the extraction. The nets that benches probe inside the block (a, b, x, inp, inm, far_out, far_thr) are nets of tia_afe's own level, labelled in the layout, and named alike in the schematic and the extraction.
 
 `signoff run signoff/tia_afe.toml` in the same run holds tia_afe to zero DRC errors (KLayout's deck and Magic's full rules), an LVS match, its LEF, the self-test step on the block alone, and the extracted coupling at the input: from in to a outside the fixed bank units' own plates (budget 1 fF), from in and gate to b (2 fF), and from in and gate to each net that switches in the self-test (0.2 fF, a twentieth of the self-test's edge budget).
 

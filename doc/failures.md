@@ -280,8 +280,8 @@ Fix: the noise runs in its own ngspice run.
 ## A self-test from power-up failed with the clock running from the start
 
 With dc_en and test_en high from power-up and the bench clock running from the ramp, pass stayed low at tt, with dc_en high or low.
-Cause: out comes down to its dark level about 2 us after a 100 ns ramp (the bias lines' filters and stage A's coupling), while the sequence samples the dark level two clocks after its first edge.
-Fix: the start-up bench starts the clock 3 us after the ramp, and the datasheet asks for the first clock edge at least 3 us after the supply is up when test_en is high from power-up.
+Cause: out comes down to its dark level about 2 us after a 100 ns ramp at tt and about 5 us at ss_cold, while the sequence samples the dark level two clocks after its first edge. A first fix that started the clock 3 us after the ramp still failed at ss_cold in CI.
+Fix: the start-up bench starts the clock 10 us after the ramp, and the datasheet asks for the first clock edge at least 10 us after the supply is up when test_en is high from power-up.
 
 ## The ambient block's layout shorted three nets
 
