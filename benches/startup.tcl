@@ -127,7 +127,7 @@ puts $channel [string cat \
     "iph photo 0 dc 0\n" \
     ".control\n" \
     "save i(v.$scope.vreference) v(pass) v(gate) v(in)\n" \
-    "tran 1n 12u 0 2n\n" \
+    "tran 5n 12u 0 10n\n" \
     "let last = length(time) - 1\n" \
     "let branch = i(v.$scope.vreference)\[last\]\n" \
     "meas tran passlevel find v(pass) at=11.9u\n" \
