@@ -376,8 +376,8 @@ mode beyond the specification, the cancellation of ambient light (dc_en).
 Both were read against the specification and the measured figures before
 either was built, and cases were worked by hand. D1 belongs to the front
 end drawn whole, which is built. D2 to D6 belong to the ambient-light
-cancellation, which is not built yet, and stand in signoff/pending under
-ambient_cancellation until it is.
+cancellation, which is built now, and each is covered by a row of
+signoff/tia.toml on the front end extracted whole.
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +410,11 @@ ambient_cancellation until it is.
      - serious
      - The reference is taken while the integrator is still held (a 2 uA
        step after the sequence, test_en still high).
-     - Not built yet: the self-test's match and pass with dc_en high.
+     - dc_selftest_match and dc_selftest_pass (benches/top_dc.sp, five
+       corners on tia_afe extracted whole, CI run of cf0284c): the reference
+       is a 2 uA step after the sequence with test_en still high; the worst
+       match is 1.83 % at ff_hot_high, and pass is set in the nominal run and in every
+       mismatch sample.
    * - D3
      - The loop makes out - in follow the integrator's input noise below
        its corner, 100 times v/Z0 at 1 kHz, and a small gate pair across
@@ -418,20 +422,27 @@ ambient_cancellation until it is.
      - serious
      - Sense through resistors of some tens of kOhm into a large
        pfet_01v8_lvt pair, and list the noise contributors in this mode.
-     - Not built yet: the mode's noise row with 200 uA cancelled.
+     - dc_noise (benches/ambient.tcl, which lists the largest contributors
+       by device and net): met at four corners, worst 23.62 nA at tt; missed at
+       ff_hot with 27.81 nA, which stands in signoff/pending with three
+       attempts. The sense resistors and the pair are not the largest
+       terms; the integrator's mirrors and the degeneration resistor are.
    * - D4
      - After a step of 200 uA the integrator slews while the source's gate
        travels about 0.9 V, 35 to 66 us against the first budget of 50 us.
      - serious
      - Settling budget of 100 us with the slew rate budgeted against it,
        and the loop's margin checked at 1 uA and at 200 uA.
-     - Not built yet: the settling row in both directions.
+     - dc_settling (benches/ambient_step.sp, both directions) and
+       dc_loop_margin at 1 uA and 200 uA (benches/ambient.tcl): worst
+       settling 85.1 us at ss_cold, worst margin 81.4 deg at tt_cold_high, CI run of cf0284c.
    * - D5
      - 0.3 uA of droop over the self-test is 1 % of the step, where the
        match's budget has 0.9 % left.
      - minor
      - Droop under 0.1 uA over the self-test.
-     - Not built yet: the droop row and the match with ambient current.
+     - dc_droop and dc_selftest_match with 200 uA of ambient
+       (benches/top_dc.sp): worst droop 0.077 uA at ff_hot_high, CI run of cf0284c.
    * - D6
      - With the hold capacitor to vss and test_en high from power-up the
        source starts full on, pushes about 127 uA into in, and a good part
@@ -439,4 +450,8 @@ ambient_cancellation until it is.
      - minor
      - The capacitor sits on vdd, and the source's gate is held at vdd
        while dc_en is low or the bias is starting.
-     - Not built yet: start-up with dc_en and test_en high from power-up.
+     - dc_startup and dc_startup_pass (benches/startup.tcl): a 100 ns ramp
+       with dc_en and test_en high, the source's gate at vdd through the
+       ramp, the reference current at least 13.39 uA (ss_cold) and pass set at every
+       corner, CI run of cf0284c. The clock starts 10 us after the ramp,
+       because the front end itself needs about 5 us at ss_cold to settle.

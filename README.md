@@ -26,12 +26,12 @@ Supply 1.7 to 1.9 V, temperature -20 to 85 C. The least and greatest values are 
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
 | Parameter | Least | Typical (tt) | Greatest | Unit |
 |---|---|---|---|---|
-| Transimpedance before trim (code 8) | 8.751 | 9.892 | 11.66 | kOhm |
-| Bandwidth at the trimmed code | 40.19 | 42.47 | 45.9 | MHz |
-| Peaking at the trimmed code | 0.006 | 0.024 | 0.044 | dB |
-| Input noise, 1 kHz to 35 MHz | 11.93 | 13.21 | 14.57 | nA |
-| Supply current |  | 5.082 |  | mA |
-| Area of the front end | | 108596 | | um2 |
+| Transimpedance before trim (code 8) | 8.748 | 9.888 | 11.66 | kOhm |
+| Bandwidth at the trimmed code | 40.27 | 41.31 | 44.77 | MHz |
+| Peaking at the trimmed code | 0.009 | 0.027 | 0.048 | dB |
+| Input noise, 1 kHz to 35 MHz | 12.01 | 13.29 | 14.68 | nA |
+| Supply current |  | 5.083 |  | mA |
+| Area of the front end | | 209587 | | um2 |
 <!-- keys of tia: end -->
 
 ## Results
@@ -46,33 +46,46 @@ The front end is drawn as one block, tia_afe, by layout/tia_afe.tcl, which place
 | ff_hot_high | ff | 1.7 V | 85 C | high |
 | tt_cold_high | tt | 1.9 V | -20 C | high |
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of ad86e65:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of cf0284c:
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | front end extracted whole | met |
-| bandwidth | at least 35.0 MHz | 42.47 | 40.19 | 45.9 | 40.65 | 43.83 | 40.19 | front end extracted whole | met |
-| peaking | at most 1.5 dB | 0.024 | 0.01 | 0.044 | 0.006 | 0.008 | 0.044 | front end extracted whole | met |
-| noise | at most 70.0 nA | 13.21 | 12.11 | 14.57 | 14.5 | 11.93 | 14.57 | front end extracted whole | met |
-| phase_margin | at least 45.0 deg | 67.7 | 63.87 | 72.65 | 62.89 | 60.13 | 60.13 | front end extracted whole | met |
-| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | front end extracted whole | met |
-| selftest_match | at most 3.0 % | 0.581 | 1.174 | 0.001944 | 0.761 | 0.7976 | 1.174 | front end extracted whole | met |
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.888 | 10.95 | 8.748 | 11.66 | 11.06 | 11.66 | front end extracted whole | met |
+| bandwidth | at least 35.0 MHz | 41.31 | 40.27 | 44.77 | 40.89 | 42.58 | 40.27 | front end extracted whole | met |
+| peaking | at most 1.5 dB | 0.027 | 0.014 | 0.048 | 0.009 | 0.01 | 0.048 | front end extracted whole | met |
+| noise | at most 70.0 nA | 13.29 | 12.2 | 14.68 | 14.64 | 12.01 | 14.68 | front end extracted whole | met |
+| phase_margin | at least 45.0 deg | 68.78 | 65.13 | 73.31 | 63.88 | 61.7 | 61.7 | front end extracted whole | met |
+| supply_current | at most 10.0 mA | 5.083 | | | | | 5.083 | front end extracted whole | met |
+| selftest_match | at most 3.0 % | 0.3281 | 0.9822 | 0.3397 | 0.6104 | 0.6103 | 0.9822 | front end extracted whole | met |
 | selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
 | function_typical | at least 1.0 | 1 | | | | | 1 | front end extracted whole | met |
 | function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
-| startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.59 | 13.39 | front end extracted whole | met |
-| relief_cin | at least 0.0, at most 10.0 % | 3.029 | 3.065 | 2.702 | 3.646 | 4.863 | 4.863 | front end extracted whole | met |
-| relief_bw | at least 0.0, at most 20.0 % | 3.136 | 3.05 | 4.506 | 5.133 | 5.824 | 5.824 | front end extracted whole | met |
-| model_agreement | at least 0.0, at most 10.0 % | 0.864 | | | | | 0.864 | model against the extracted front end | met |
-| eye | at least 70.0 % | 74.08 | | | | | 74.08 | model | met, stretch |
+| startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.6 | 13.39 | front end extracted whole | met |
+| relief_cin | at least 0.0, at most 10.0 % | 2.861 | 2.875 | 2.577 | 3.408 | 4.463 | 4.463 | front end extracted whole | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.38 | 2.725 | 4.872 | 4.719 | 5.435 | 5.435 | front end extracted whole | met |
+| model_agreement | at least 0.0, at most 10.0 % | 1.323 | | | | | 1.323 | model against the extracted front end | met |
+| eye | at least 70.0 % | 73.26 | | | | | 73.26 | model | met, stretch |
 | logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
 | flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
 | flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
-| selftest_edges | at most 20.0 mV | 8.246 | 7.996 | 8.376 | 7.902 | 7.66 | 8.376 | front end extracted whole | met |
-| return_loop | at least 20.0 dB | 31.86 | 31.31 | 32.62 | 32.33 | 32.28 | 31.31 | front end extracted whole | met |
+| selftest_edges | at most 20.0 mV | 6.119 | 5.843 | 7.176 | 6.57 | 5.508 | 7.176 | front end extracted whole | met |
+| return_loop | at least 20.0 dB | 31.86 | 31.31 | 32.63 | 32.33 | 32.28 | 31.31 | front end extracted whole | met |
+| dc_cancel | at least -10.0, at most 10.0 mV | 1.314 | 7.609 | 2.457 | 5.393 | 1.829 | 7.609 | front end extracted whole | met |
+| dc_highpass | at most 100.0 kHz | 30.55 | 25.21 | 29.38 | 25.04 | 29.96 | 30.55 | front end extracted whole | met |
+| dc_settling | at most 100.0 us | 57.38 | 85.05 | 59.25 | 72.24 | 83.53 | 85.05 | front end extracted whole | met |
+| dc_loop_margin | at least 60.0 deg | 81.41 | 81.84 | 82.79 | 82.44 | 81.38 | 81.38 | front end extracted whole | met |
+| dc_noise | at most 25.0 nA | 23.62 | 18.5 | 27.81 | 22.99 | 20.07 | 27.81 | front end extracted whole | missed |
+| dc_selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| dc_selftest_match | at most 3.0 % | 0.9787 | 1.637 | 1.014 | 1.826 | 1.116 | 1.826 | front end extracted whole | met |
+| dc_droop | at most 0.1 uA | 0.0203 | 0.0251 | 0.0704 | 0.077 | 0.0164 | 0.077 | front end extracted whole | met |
+| dc_function | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| dc_startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.6 | 13.39 | front end extracted whole | met |
+| dc_startup_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| dc_off_capacitance | at most 0.2 pF | 0.0925 | 0.0966 | 0.0881 | 0.0918 | 0.0931 | 0.0966 | front end extracted whole | met |
+| model_highpass | at least 0.0, at most 10.0 % | 0.002 | | | | | 0.002 | front end extracted whole | met |
 <!-- results of tia: end -->
 
 ### The front end as one block
@@ -98,10 +111,22 @@ in and gate are two pins, joined one level up in tia_ip, so that the stability b
 | afe_selftest_step | at least 240.0, at most 360.0 mV | 305.4 | 337.9 | 270.1 | 359.5 | 341.1 | 359.5 | extracted | met |
 | in_a_wiring | at most 1.0 fF | 0.3198 | | | | | 0.3198 | extracted | met |
 | in_gate_b | at most 2.0 fF | 0 | | | | | 0 | extracted | met |
-| switched_coupling | at most 0.2 fF | 0.0829 | | | | | 0.0829 | extracted | met |
+| switched_coupling | at most 0.2 fF | 0.0728 | | | | | 0.0728 | extracted | met |
 <!-- results of tia_afe: end -->
 
 ![Front end layout](doc/plots/layout_tia_afe.png)
+
+### Ambient-light cancellation
+
+With dc_en high the ambient-light block (spice/tia_dcc.spice, layout/tia_dcc.tcl) cancels up to 200 uA of DC photocurrent, as the datasheet describes. Its rows are rows of the project's own in signoff/tia.toml (dc_cancel to dc_off_capacitance in the table above), run at the five corners on tia_afe extracted whole by benches/ambient.tcl, benches/ambient_step.sp, benches/top_dc.sp and benches/startup.tcl. Every other row of the table runs with dc_en low. The noise row with 200 uA cancelled misses its 25 nA at ff_hot and stands in signoff/pending with its three attempts. `signoff run signoff/tia_dcc.toml` holds the block alone to zero DRC errors, an LVS match and one row, the source's reach.
+
+<!-- results of tia_dcc: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| dcc_reach | at least 220.0 uA | 303 | 230.4 | 380.6 | 246.4 | 296.1 | 230.4 | extracted | met |
+<!-- results of tia_dcc: end -->
+
+![Ambient steps at tt](doc/plots/ambient.png)
 
 ### The drawn blocks
 
@@ -147,8 +172,6 @@ Each of the other drawn blocks alone, from its own configuration in the same run
 | comparator_offset | at least -30.0, at most 30.0 mV | -6.794 | -7.009 | -7.083 | -6.73 | -5.658 | -7.083 | extracted | met |
 <!-- results of st_comparator: end -->
 
-<!-- results of tia_dcc: begin (written by doc/results.tcl) -->
-<!-- results of tia_dcc: end -->
 
 
 ![Core layout](doc/plots/layout.png)
@@ -176,43 +199,49 @@ Longer runs are make targets of their own, and their results are recorded where 
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl), here the CI run of ad86e65 on this 8-core machine, which took 70.4 CPU minutes and 680 s of wall time. A fault that a layout check catches runs no simulation, so its row names that check in place of a count of runs. The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
+`.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl), here the CI run of cf0284c on this 8-core machine, which took 101.9 CPU minutes and 996 s of wall time. That is over the 90-minute budget, and signoff/pending lists it: the ambient-light block's rows add about 19 CPU minutes, and its devices make every other simulation of the front end about a fifth slower (stability, edges and top went from 51 to 62 minutes). A fault that a layout check catches runs no simulation, so its row names that check in place of a count of runs. The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
 
 <!-- cpu of ci: begin (written by doc/cputime.tcl) -->
 | Configuration | Bench, fault or check | Runs | CPU (min) |
 |---|---|---|---|
-| st_comparator | comparator | 40 | 1.4 |
-| st_comparator | drc 5 s, lvs 1 s, pex 1 s (wall) | | |
-| st_inject | step | 80 | 0.5 |
-| st_inject | drc 6 s, lvs 1 s, pex 1 s (wall) | | |
-| st_sampler | sampler | 5 | 0.5 |
-| st_sampler | fault sampler_dummies_on_sample_b | 5 | 0.5 |
-| st_sampler | drc 5 s, lvs 1 s, pex 1 s (wall) | | |
-| tia | ac | 5 | 0.3 |
-| tia | edges | 40 | 14.4 |
-| tia | flow | 1 | 1.2 |
-| tia | logic | 1 | 0.5 |
-| tia | model | 1 | 1.0 |
-| tia | relief | 5 | 1.3 |
-| tia | return | 5 | 0.4 |
-| tia | stability | 80 | 22.6 |
-| tia | startup | 5 | 1.5 |
-| tia | top | 45 | 14.0 |
-| tia | trim | 5 | 2.5 |
-| tia | fault pass_high_early | 1 | 0.5 |
-| tia | fault stage_b_load_half_length | 5 | 1.4 |
-| tia | fault startup_no_kick | 5 | 1.2 |
+| st_comparator | comparator | 40 | 1.0 |
+| st_comparator | drc 4 s, lvs 1 s, pex 1 s (wall) | | |
+| st_inject | step | 80 | 0.3 |
+| st_inject | drc 4 s, lvs 1 s, pex 1 s (wall) | | |
+| st_sampler | sampler | 5 | 0.4 |
+| st_sampler | fault sampler_dummies_on_sample_b | 5 | 0.4 |
+| st_sampler | drc 4 s, lvs 1 s, pex 1 s (wall) | | |
+| tia | ac | 5 | 0.2 |
+| tia | ambient | 5 | 3.0 |
+| tia | ambient_step | 5 | 0.6 |
+| tia | edges | 40 | 17.9 |
+| tia | flow | 1 | 1.1 |
+| tia | logic | 1 | 0.8 |
+| tia | model | 1 | 2.3 |
+| tia | relief | 5 | 2.1 |
+| tia | return | 5 | 0.5 |
+| tia | stability | 80 | 26.2 |
+| tia | startup | 5 | 5.3 |
+| tia | top | 45 | 18.2 |
+| tia | top_dc | 15 | 5.4 |
+| tia | trim | 5 | 1.8 |
+| tia | fault dcc_hold_switch_inverted | 5 | 2.2 |
+| tia | fault pass_high_early | 1 | 0.8 |
+| tia | fault stage_b_load_half_length | 5 | 1.6 |
+| tia | fault startup_no_kick | 5 | 3.9 |
 | tia_afe | afe_step | 5 | 0.3 |
 | tia_afe | coupling | 1 | 0.0 |
 | tia_afe | fault afe_trim_straps_exchanged | none, caught by lvs | |
-| tia_afe | drc 17 s, lvs 10 s, pex 9 s (wall) | | |
+| tia_afe | drc 19 s, lvs 11 s, pex 10 s (wall) | | |
 | tia_bias | bias | 5 | 0.1 |
-| tia_bias | drc 8 s, lvs 2 s, pex 2 s (wall) | | |
-| tia_core | core | 5 | 0.2 |
+| tia_bias | drc 7 s, lvs 2 s, pex 1 s (wall) | | |
+| tia_core | core | 5 | 0.1 |
 | tia_core | fault bank_unit_wrong_bit | none, caught by lvs | |
-| tia_core | drc 10 s, lvs 6 s, pex 5 s (wall) | | |
-| all | builds, layout checks, extraction and signoff itself | | 4.2 |
-| all | whole of .ci/run | | 70.4 |
+| tia_core | drc 8 s, lvs 5 s, pex 5 s (wall) | | |
+| tia_dcc | tia_dcc | 5 | 0.0 |
+| tia_dcc | drc 9 s, lvs 4 s, pex 3 s (wall) | | |
+| all | builds, layout checks, extraction and signoff itself | | 5.2 |
+| all | whole of .ci/run | | 101.9 |
 <!-- cpu of ci: end -->
 
 ## Tools

@@ -17,12 +17,12 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 <!-- keys of tia: begin (written by doc/keys.tcl) -->
 | Parameter | Least | Typical (tt) | Greatest | Unit |
 |---|---|---|---|---|
-| Transimpedance before trim (code 8) | 8.751 | 9.892 | 11.66 | kOhm |
-| Bandwidth at the trimmed code | 40.19 | 42.47 | 45.9 | MHz |
-| Peaking at the trimmed code | 0.006 | 0.024 | 0.044 | dB |
-| Input noise, 1 kHz to 35 MHz | 11.93 | 13.21 | 14.57 | nA |
-| Supply current |  | 5.082 |  | mA |
-| Area of the front end | | 108596 | | um2 |
+| Transimpedance before trim (code 8) | 8.748 | 9.888 | 11.66 | kOhm |
+| Bandwidth at the trimmed code | 40.27 | 41.31 | 44.77 | MHz |
+| Peaking at the trimmed code | 0.009 | 0.027 | 0.048 | dB |
+| Input noise, 1 kHz to 35 MHz | 12.01 | 13.29 | 14.68 | nA |
+| Supply current |  | 5.083 |  | mA |
+| Area of the front end | | 209587 | | um2 |
 <!-- keys of tia: end -->
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
@@ -53,33 +53,46 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 
 Each table in this section is written by a generator from the run that it names, so a figure can't drift from its run. A corner's column holds the worst of its mismatch samples where a row has them.
 
-The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of ad86e65, with the front end extracted whole:
+The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a clean clone of cf0284c, with the front end extracted whole. Rows other than the ambient-light block's run with dc_en low. Figures in the text that name the run of ad86e65 were measured before the ambient-light block was added. The locked rows moved little since (for example the worst bandwidth from 40.19 to 40.27 MHz and the worst noise from 14.57 to 14.68 nA):
 
 <!-- results of tia: begin (written by doc/results.tcl) -->
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | at least 8.0, at most 12.0 kOhm | 9.892 | 10.96 | 8.751 | 11.66 | 11.06 | 11.66 | front end extracted whole | met |
-| bandwidth | at least 35.0 MHz | 42.47 | 40.19 | 45.9 | 40.65 | 43.83 | 40.19 | front end extracted whole | met |
-| peaking | at most 1.5 dB | 0.024 | 0.01 | 0.044 | 0.006 | 0.008 | 0.044 | front end extracted whole | met |
-| noise | at most 70.0 nA | 13.21 | 12.11 | 14.57 | 14.5 | 11.93 | 14.57 | front end extracted whole | met |
-| phase_margin | at least 45.0 deg | 67.7 | 63.87 | 72.65 | 62.89 | 60.13 | 60.13 | front end extracted whole | met |
-| supply_current | at most 10.0 mA | 5.082 | | | | | 5.082 | front end extracted whole | met |
-| selftest_match | at most 3.0 % | 0.581 | 1.174 | 0.001944 | 0.761 | 0.7976 | 1.174 | front end extracted whole | met |
+| transimpedance | at least 8.0, at most 12.0 kOhm | 9.888 | 10.95 | 8.748 | 11.66 | 11.06 | 11.66 | front end extracted whole | met |
+| bandwidth | at least 35.0 MHz | 41.31 | 40.27 | 44.77 | 40.89 | 42.58 | 40.27 | front end extracted whole | met |
+| peaking | at most 1.5 dB | 0.027 | 0.014 | 0.048 | 0.009 | 0.01 | 0.048 | front end extracted whole | met |
+| noise | at most 70.0 nA | 13.29 | 12.2 | 14.68 | 14.64 | 12.01 | 14.68 | front end extracted whole | met |
+| phase_margin | at least 45.0 deg | 68.78 | 65.13 | 73.31 | 63.88 | 61.7 | 61.7 | front end extracted whole | met |
+| supply_current | at most 10.0 mA | 5.083 | | | | | 5.083 | front end extracted whole | met |
+| selftest_match | at most 3.0 % | 0.3281 | 0.9822 | 0.3397 | 0.6104 | 0.6103 | 0.9822 | front end extracted whole | met |
 | selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
 | function_typical | at least 1.0 | 1 | | | | | 1 | front end extracted whole | met |
 | function_corners | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
-| startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.59 | 13.39 | front end extracted whole | met |
-| relief_cin | at least 0.0, at most 10.0 % | 3.029 | 3.065 | 2.702 | 3.646 | 4.863 | 4.863 | front end extracted whole | met |
-| relief_bw | at least 0.0, at most 20.0 % | 3.136 | 3.05 | 4.506 | 5.133 | 5.824 | 5.824 | front end extracted whole | met |
-| model_agreement | at least 0.0, at most 10.0 % | 0.864 | | | | | 0.864 | model against the extracted front end | met |
-| eye | at least 70.0 % | 74.08 | | | | | 74.08 | model | met, stretch |
+| startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.6 | 13.39 | front end extracted whole | met |
+| relief_cin | at least 0.0, at most 10.0 % | 2.861 | 2.875 | 2.577 | 3.408 | 4.463 | 4.463 | front end extracted whole | met |
+| relief_bw | at least 0.0, at most 20.0 % | 3.38 | 2.725 | 4.872 | 4.719 | 5.435 | 5.435 | front end extracted whole | met |
+| model_agreement | at least 0.0, at most 10.0 % | 1.323 | | | | | 1.323 | model against the extracted front end | met |
+| eye | at least 70.0 % | 73.26 | | | | | 73.26 | model | met, stretch |
 | logic_bench | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | logic_reset | at most 0.0 | 0 | | | | | 0 | RTL with the model | met |
 | flow_setup | at least 0.0 ns | 4.986 | | | | | 4.986 | sequencer placed and routed | met |
 | flow_hold | at least 0.0 ns | 0.1202 | | | | | 0.1202 | sequencer placed and routed | met |
 | flow_violations | at most 0.0 | 0 | | | | | 0 | sequencer placed and routed | met |
-| selftest_edges | at most 20.0 mV | 8.246 | 7.996 | 8.376 | 7.902 | 7.66 | 8.376 | front end extracted whole | met |
-| return_loop | at least 20.0 dB | 31.86 | 31.31 | 32.62 | 32.33 | 32.28 | 31.31 | front end extracted whole | met |
+| selftest_edges | at most 20.0 mV | 6.119 | 5.843 | 7.176 | 6.57 | 5.508 | 7.176 | front end extracted whole | met |
+| return_loop | at least 20.0 dB | 31.86 | 31.31 | 32.63 | 32.33 | 32.28 | 31.31 | front end extracted whole | met |
+| dc_cancel | at least -10.0, at most 10.0 mV | 1.314 | 7.609 | 2.457 | 5.393 | 1.829 | 7.609 | front end extracted whole | met |
+| dc_highpass | at most 100.0 kHz | 30.55 | 25.21 | 29.38 | 25.04 | 29.96 | 30.55 | front end extracted whole | met |
+| dc_settling | at most 100.0 us | 57.38 | 85.05 | 59.25 | 72.24 | 83.53 | 85.05 | front end extracted whole | met |
+| dc_loop_margin | at least 60.0 deg | 81.41 | 81.84 | 82.79 | 82.44 | 81.38 | 81.38 | front end extracted whole | met |
+| dc_noise | at most 25.0 nA | 23.62 | 18.5 | 27.81 | 22.99 | 20.07 | 27.81 | front end extracted whole | missed |
+| dc_selftest_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| dc_selftest_match | at most 3.0 % | 0.9787 | 1.637 | 1.014 | 1.826 | 1.116 | 1.826 | front end extracted whole | met |
+| dc_droop | at most 0.1 uA | 0.0203 | 0.0251 | 0.0704 | 0.077 | 0.0164 | 0.077 | front end extracted whole | met |
+| dc_function | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| dc_startup | at least 5.0 uA | 19.21 | 13.39 | 28.03 | 20.38 | 14.6 | 13.39 | front end extracted whole | met |
+| dc_startup_pass | at least 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | front end extracted whole | met |
+| dc_off_capacitance | at most 0.2 pF | 0.0925 | 0.0966 | 0.0881 | 0.0918 | 0.0931 | 0.0966 | front end extracted whole | met |
+| model_highpass | at least 0.0, at most 10.0 % | 0.002 | | | | | 0.002 | front end extracted whole | met |
 <!-- results of tia: end -->
 
 The front end as one block, from `signoff run signoff/tia_afe.toml` in the same run: the self-test step at out on the block alone, and the extracted coupling at the input that the relief and stage B multiply. in to a counts the wiring only, because the fringe between the fixed bank units' own plates is part of the fixed Cf. The switched nets are the self-test's control pins, their buffered copies inside the blocks and the comparator's latch, and 0.2 fF is 1 mV held at out, a twentieth of the self-test's edge budget.
@@ -90,7 +103,7 @@ The front end as one block, from `signoff run signoff/tia_afe.toml` in the same 
 | afe_selftest_step | at least 240.0, at most 360.0 mV | 305.4 | 337.9 | 270.1 | 359.5 | 341.1 | 359.5 | extracted | met |
 | in_a_wiring | at most 1.0 fF | 0.3198 | | | | | 0.3198 | extracted | met |
 | in_gate_b | at most 2.0 fF | 0 | | | | | 0 | extracted | met |
-| switched_coupling | at most 0.2 fF | 0.0829 | | | | | 0.0829 | extracted | met |
+| switched_coupling | at most 0.2 fF | 0.0728 | | | | | 0.0728 | extracted | met |
 <!-- results of tia_afe: end -->
 
 The core alone, from `signoff run signoff/tia_core.toml` in the same run:
@@ -128,6 +141,9 @@ Each of the other drawn blocks alone, from its own configuration in the same run
 <!-- results of st_comparator: end -->
 
 <!-- results of tia_dcc: begin (written by doc/results.tcl) -->
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| dcc_reach | at least 220.0 uA | 303 | 230.4 | 380.6 | 246.4 | 296.1 | 230.4 | extracted | met |
 <!-- results of tia_dcc: end -->
 
 
@@ -147,10 +163,10 @@ The trim rule picks the lowest code that gives at least 40 MHz with at most 1.0 
 <!-- figures of trim: begin (written by doc/figures.tcl) -->
 | Figure | tt | ss_cold | ff_hot | ff_hot_high | tt_cold_high |
 |---|---|---|---|---|---|
-| Trimmed Cf code | 0 | 2 | 0 | 2 | 0 |
-| Bandwidth (MHz) | 42.47 | 40.19 | 45.9 | 40.65 | 43.83 |
-| Peaking (dB) | 0.024 | 0.01 | 0.044 | 0.006 | 0.008 |
-| Input noise, 1 kHz to 35 MHz (nA) | 13.21 | 12.11 | 14.57 | 14.5 | 11.93 |
+| Trimmed Cf code | 0 | 3 | 0 | 3 | 0 |
+| Bandwidth (MHz) | 41.31 | 40.27 | 44.77 | 40.89 | 42.58 |
+| Peaking (dB) | 0.027 | 0.014 | 0.048 | 0.009 | 0.01 |
+| Input noise, 1 kHz to 35 MHz (nA) | 13.29 | 12.2 | 14.68 | 14.64 | 12.01 |
 <!-- figures of trim: end -->
 
 ## Self-test
@@ -187,6 +203,46 @@ The decision edges, referred to the step at out, are found by the edges bench, w
 
 These come from the edges bench's 8 mismatch samples at each corner in the CI run of ad86e65, with the front end extracted whole, and the selftest_edges row gives the worst distance of an edge from its threshold (8.4 mV at ff_hot). Eight samples give only a rough sigma. Both edges sit about 3.1 mV below their thresholds on average, where they sat 1.7 mV below with each block extracted on its own (the run of 5bb37dc), so the top's straps between the sampler and the comparator add about 1.4 mV. The block runs point at the extracted sampler's 11 fF between inp and inm and the 0.7 fF of imbalance on the comparator's inputs, but the share of each, and of the straps, was not measured. The spread of the edges is 3.2 to 3.4 mV at each corner (one standard deviation of its 16 edges), so three times the spread with the systematic 3.1 mV is about 13 mV, inside the 20 mV that the row allows. The other 10 mV of the 30 mV between the step of a part at the specification's limits (240 to 360 mV) and each threshold is left for the error of the injected current.
 
+## Ambient-light cancellation
+
+A receiver in a room sees ambient light, and the average of its own signal, as a DC photocurrent. Without help, out rises by Z0 times that current, and 45 uA already compresses the front end by 1 dB at ss_cold. With dc_en high, the ambient-light block (tia_dcc) cancels it. An integrator senses out - in through resistors of Rf's poly (about 55 kOhm from in and 18 kOhm from out) into a large pfet_01v8_lvt pair, and charges a hold capacitor of about 200 pF that sits on vdd. The capacitor's voltage is the gate of a PMOS source, degenerated by about 3.1 kOhm, which feeds current from vdd into in. The loop settles where no current flows in Rf, so out's average returns to in's level, which is the dark level, whatever the DC photocurrent. A keeper of about 4 uA from in runs with the block, because at ff_hot the lvt source cannot be turned fully off, and the loop then holds the source at a few microamps instead.
+
+The loop gives the transimpedance a high-pass corner near 30 kHz at 200 uA and lower at small currents. A 100 Mb/s PRBS7 pattern has no content below about 400 kHz, so the data does not see it. Only DC and slow ambient changes are cancelled: after a step of 200 uA the loop slews for about 50 us, because the source's gate travels about 1 V, and settles within 1 uA in well under 100 us.
+
+While test_en is high the integrator is held. Its sense switches open and its output is cut from the hold capacitor, so the source keeps its current and the self-test's 30 uA step is not cancelled. A tester that checks the match in this mode must take the photodiode-path reference while test_en is still high, after the sequence is done, because with the loop running again the reference would be cancelled. While dc_en is low, or while the bias is starting, the source's gate and the hold capacitor are held at vdd, so the loop never starts from full-on and never winds up on light. If test_en is high from power-up, the first clock edge must come at least 10 us after the supply is up, because out takes about 5 us at ss_cold to come down to its dark level, and the sequence samples that level two clocks after it starts. This holds with dc_en low as well.
+
+With dc_en low the source is off and the sense switches are open, so the block adds only its off capacitance at in (dc_off_capacitance below), and every other row of this datasheet is measured that way.
+
+| Row | What it holds | Bench |
+|---|---|---|
+| dc_cancel | out's average against its dark level (dc_en low, no light) with 200 uA cancelled | ambient |
+| dc_highpass | the high-pass corner, worst over 1, 3, 10, 30, 100 and 200 uA | ambient |
+| dc_loop_margin | the loop's phase margin at 1 uA and 200 uA, cut between dcc_hold and dcc_gate | ambient |
+| dc_noise | input noise, 1 kHz to 35 MHz, with 200 uA cancelled | ambient |
+| dc_off_capacitance | the capacitance that the block adds at in with dc_en low, the larger of 10 and 35 MHz | ambient |
+| dc_settling | the source within 1 uA of the photocurrent after a step from 0 to 200 uA and back, the worse direction | ambient_step |
+| dc_selftest_pass | pass with 200 uA of ambient in the nominal run and 50 uA in each of 2 mismatch samples | top_dc |
+| dc_selftest_match | the match, with the reference taken while the loop is held | top_dc |
+| dc_droop | the change of the source's current over the held self-test and its reference | top_dc |
+| dc_function | the self-test and a 10 uA PRBS7 pattern at 100 Mb/s over 200 uA of ambient | top_dc |
+| dc_startup, dc_startup_pass | the reference current and pass after a 100 ns ramp with dc_en and test_en high from power-up | startup |
+
+Their figures are in the results table above, from the CI run of cf0284c with the front end extracted whole. The noise row misses at ff_hot, and signoff/pending holds it with its three attempts. At ff_hot the degeneration resistor alone gives 13.3 nA, the bench photodiode's 100 Ohm 10.3 nA, stage B 7.9 nA and the source 7.1 nA, which leaves about 15 nA for the integrator against the 19 nA that it gives. Its mirrors' noise falls only as the square root of the hold capacitor, so the row needs about 1.6 times the capacitor.
+
+Input noise from 1 kHz to 35 MHz in the same run, front end extracted whole. Without the mode it is the trim bench's figure at each corner's trimmed code, and with the mode it is the ambient bench's at code 8 with 200 uA cancelled.
+
+| Corner | dc_en low (nA) | dc_en high, 200 uA (nA) |
+|---|---|---|
+| tt | 13.29 | 23.62 |
+| ss_cold | 12.20 | 18.50 |
+| ff_hot | 14.68 | 27.81 |
+| ff_hot_high | 14.64 | 22.99 |
+| tt_cold_high | 12.01 | 20.07 |
+
+The ambient bench lists the largest noise contributors in its log, by device and net. In the dark with dc_en high, the integrator's finite gain leaves out a few millivolts below its dark level (about 4 mV at tt and 6 mV at ff_hot on the schematic at 1 uA), which the self-test's sampled dark level absorbs.
+
+![Ambient steps at tt](plots/ambient.png)
+
 ## Receiver characteristics
 
 These go beyond the specification's rows. `make characterise` runs the receiver bench at each corner, at the code that the CI run's trim bench chose for it, with the front end extracted whole. The table below is from `make characterise` after the CI run of ad86e65. Supply gain is the output's response to the supply, in dB. Linear range is the photocurrent at which the DC transimpedance (out over the photocurrent) has fallen 1 dB. The overload is 500 uA for 200 ns with 1 ns edges, and recovery is the time from its end until out is back within 10 mV (1 uA of photocurrent) of its dark level.
@@ -216,9 +272,9 @@ The eye row is the model's 127-bit PRBS7 eye at 100 Mb/s and 2 uA peak, with the
 
 ## Layout
 
-The front end is one hard block, tia_afe, 369.7 um wide and 293.7 um high (108596 um2). layout/tia_afe.tcl places the five drawn blocks as cells and draws the straps between them by coordinates, and every figure of this datasheet that says "front end extracted whole" comes from the flat extraction of that layout, with the wiring capacitance of the blocks and of the straps. Each block is drawn by its own Magic script from the kit's device generators, sharing the drawing helpers of layout/draw.tcl.
+The front end is one hard block, tia_afe, 369.7 um wide and 566.9 um high (209590 um2). layout/tia_afe.tcl places the six drawn blocks as cells and draws the straps between them by coordinates, and every figure of this datasheet that says "front end extracted whole" comes from the flat extraction of that layout, with the wiring capacitance of the blocks and of the straps. Each block is drawn by its own Magic script from the kit's device generators, sharing the drawing helpers of layout/draw.tcl.
 
-The floorplan follows the signal. The core holds the left edge, with in and gate, and the test mirror sits under it so that its switch joins in with about 14 um of metal3 under a vss plate, on which no clocked line runs. A column to the right of the core carries the filtered bias lines, out, and the vdd and vss trunks on metal5 to the top edge. The sampler and the comparator sit at the bottom right on out, with their control inputs and comp on the bottom edge toward the sequencer, and the bias block sits above them with its pbias level with the core's. No control line crosses in, gate, a or b. The only lines that leave the core across b's rails or the bank are the static trim lines cf0 to cf3, which add 0.25 to 0.29 fF each to a and 0.50 to 0.57 fF each to b.
+The floorplan follows the signal. The core holds the left edge, with in and gate. The ambient-light block sits under it, next to in, with its hold capacitor at the block's bottom and no clocked line near it, and the test mirror sits at the bottom left, so that its switch's strap runs up the left edge to in under a vss plate, on which no clocked line runs. The ambient-light block's hold capacitor takes most of its 51600 um2, and it left about 136 by 285 um of the right column empty, between the comparator and the bias block. A column to the right of the core carries the filtered bias lines, out, and the vdd and vss trunks on metal5 to the top edge. The sampler and the comparator sit at the bottom right on out, with their control inputs and comp on the bottom edge toward the sequencer, and the bias block sits above them with its pbias level with the core's. No control line crosses in, gate, a or b. The only lines that leave the core across b's rails or the bank are the static trim lines cf0 to cf3, which add 0.25 to 0.29 fF each to a and 0.50 to 0.57 fF each to b.
 
 | Pin | Edge | Metal | Pin | Edge | Metal |
 |---|---|---|---|---|---|
@@ -226,9 +282,10 @@ The floorplan follows the signal. The core holds the left edge, with in and gate
 | gate | left | metal2 | thr_com, thr_lo, thr_hi | bottom | metal3 |
 | iref | left | metal4 | sample, inject, sel_lo, sel_hi, strobe | bottom | metal3 |
 | vdd, vss | top | metal5 | comp | bottom | metal3 |
-| cf0 to cf3 | top | metal5 | | | |
+| cf0 to cf3 | top | metal5 | dc_en, test_en | bottom | metal3 |
+| in_dcc, dcc_hold, dcc_gate | left | metal2 | | | |
 
-in and gate are separate pins of tia_afe and must be joined by the level above (tia_ip does). They stay apart so that the loop can be cut between them on the flat extraction. The LEF abstract build/layout/tia_afe.lef is a view of the block, written by `make layout` with its GDS: it holds the 19 pins and covers the rest of the metal as obstruction.
+in and gate are separate pins of tia_afe and must be joined by the level above (tia_ip does), and so must in_dcc with in and dcc_hold with dcc_gate. They stay apart so that the loops can be cut and the ambient source metered on the flat extraction. The LEF abstract build/layout/tia_afe.lef is a view of the block, written by `make layout` with its GDS: it holds the 24 pins and covers the rest of the metal as obstruction.
 
 The core (stages A and B, the buffer, Rf and the Cf bank) is drawn by layout/tia_core.tcl. The input, stage B's input device and Rf sit at the left edge with the bank's top plates next to them, and stage A and the buffer to the right. The bank's units are placed common-centroid with dummies.
 
