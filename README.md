@@ -90,7 +90,7 @@ The whole front end, from `signoff run signoff/tia.toml` inside `.ci/run` on a c
 
 ### The front end as one block
 
-tia_afe is 369.7 um wide and 566.9 um high (209590 um2). The core holds the left edge with in and gate. Under it sit the ambient-light block (tia_dcc), whose hold capacitor takes most of its 51600 um2, and at the bottom left the test mirror. A column of supply trunks and the filtered bias lines runs up the core's right side. The sampler and the comparator sit at the bottom right, on out, and the bias block sits beside the core's bias pins, with its pbias level with the core's. That leaves about 136 by 285 um of the right column empty between the comparator and the bias block, so the ambient-light block roughly doubled the front end's area; a floorplan that brings the bias block down beside the ambient-light block would recover most of it. Every port is a label on metal at the block's edge, and build/layout/tia_afe.lef is its LEF abstract.
+tia_afe is 369.7 um wide and 566.9 um high (209587 um2). The core holds the left edge with in and gate. Under it sit the ambient-light block (tia_dcc), whose hold capacitor takes most of its 51600 um2, and at the bottom left the test mirror. A column of supply trunks and the filtered bias lines runs up the core's right side. The sampler and the comparator sit at the bottom right, on out, and the bias block sits beside the core's bias pins, with its pbias level with the core's. That leaves about 136 by 285 um of the right column empty between the comparator and the bias block, so the ambient-light block roughly doubled the front end's area; a floorplan that brings the bias block down beside the ambient-light block would recover most of it. Every port is a label on metal at the block's edge, and build/layout/tia_afe.lef is its LEF abstract.
 
 | Pin | Edge | Metal | Pin | Edge | Metal |
 |---|---|---|---|---|---|

@@ -272,7 +272,7 @@ The eye row is the model's 127-bit PRBS7 eye at 100 Mb/s and 2 uA peak, with the
 
 ## Layout
 
-The front end is one hard block, tia_afe, 369.7 um wide and 566.9 um high (209590 um2). layout/tia_afe.tcl places the six drawn blocks as cells and draws the straps between them by coordinates, and every figure of this datasheet that says "front end extracted whole" comes from the flat extraction of that layout, with the wiring capacitance of the blocks and of the straps. Each block is drawn by its own Magic script from the kit's device generators, sharing the drawing helpers of layout/draw.tcl.
+The front end is one hard block, tia_afe, 369.7 um wide and 566.9 um high (209587 um2). layout/tia_afe.tcl places the six drawn blocks as cells and draws the straps between them by coordinates, and every figure of this datasheet that says "front end extracted whole" comes from the flat extraction of that layout, with the wiring capacitance of the blocks and of the straps. Each block is drawn by its own Magic script from the kit's device generators, sharing the drawing helpers of layout/draw.tcl.
 
 The floorplan follows the signal. The core holds the left edge, with in and gate. The ambient-light block sits under it, next to in, with its hold capacitor at the block's bottom and no clocked line near it, and the test mirror sits at the bottom left, so that its switch's strap runs up the left edge to in under a vss plate, on which no clocked line runs. The ambient-light block's hold capacitor takes most of its 51600 um2, and it left about 136 by 285 um of the right column empty, between the comparator and the bias block. A column to the right of the core carries the filtered bias lines, out, and the vdd and vss trunks on metal5 to the top edge. The sampler and the comparator sit at the bottom right on out, with their control inputs and comp on the bottom edge toward the sequencer, and the bias block sits above them with its pbias level with the core's. No control line crosses in, gate, a or b. The only lines that leave the core across b's rails or the bank are the static trim lines cf0 to cf3, which add 0.25 to 0.29 fF each to a and 0.50 to 0.57 fF each to b.
 
