@@ -295,6 +295,7 @@ The core (stages A and B, the buffer, Rf and the Cf bank) is drawn by layout/tia
 | Test mirror | layout/st_inject.tcl | the input branch's fingers at the centre of the three output units' (common centroid, 1:3) with dummies at both ends, and the cascodes likewise |
 | Sampler | layout/st_sampler.tcl | C1 and C2 as four 5 um units each on a checkerboard inside a ring of dummy units (common centroid); the reset switches and the far-plate paths drawn as mirror images |
 | Comparator | layout/st_comparator.tcl | the preamplifier pair as one row of fingers in the order p m m p p m m p with dummy ends, its two loads as one row of resistor units in the same order; the StrongARM pair, the cross-coupled devices and the latch mirrored about one axis |
+| Ambient-light block | layout/tia_dcc.tcl | the sensing pair as one row in the order D A B B A D between its two gate capacitors; the sense and keeper resistors as one row of equal units in Rf's poly, with a vss unit between the in side and the out side and dummy ends; each NMOS mirror pair about one centre, and the PMOS mirror interdigitated ABBA ABBA; the hold capacitor as one array of 64 units under the rest |
 
 Pins sit on the edges that face their neighbours: the bias block's pbias, nbias and ncas face the core's, the mirror's in faces the core's input, and the sampler's and comparator's control inputs and comp are on their bottom edges, toward the sequencer.
 
