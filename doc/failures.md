@@ -305,3 +305,15 @@ Fix: the units' right-ring contacts are left out, and every unit's ring reaches 
 The behavioural model's high-pass corner at 200 uA was 37.3 kHz against the transistors' 33.4 kHz.
 Cause: the integrator's output lags by about 30 mrad at 10 kHz, from the poles of its mirrors, which the model left out.
 Fix: the model gives the integrator one pole, from its phase measured on the block at 10 kHz.
+
+## The off block added 0.206 pF at in once drawn
+
+The ambient bench measured 0.206 pF added at in with dc_en low on the extracted front end at tt, against 0.034 pF on the schematic and the 0.2 pF budget, and the trimmed bandwidth at tt fell from 42.5 to 40.7 MHz.
+Cause: the in side's sense and keeper nets ran beside the out side's (ri3 beside ro1, keep beside senseout, sensein beside senseout), about 15 fF in all, and the TIA multiplies a coupling from in to out by about 15.
+Fix: a vss unit between the in side and the out side of the resistor row, vss tracks and wires between their tracks and jumpers, and the source at the top of its row so that in's stripes run a shorter way beside srcdeg. The coupling is 0.28 fF, the bench reads 0.097 pF at worst, and the trimmed bandwidth at tt is 41.3 MHz (CI run of cf0284c); the rest of its fall from 42.5 MHz was not traced, and the worst corner, ss_cold, moved from 40.19 to 40.27 MHz.
+
+## The hold-switch fault stopped its bench instead of failing a row
+
+In the first CI run with the planted hold-switch fault, the ambient bench exited with "response stays above the -3 dB level down to 10.0 Hz", so signoff found no figure and the fault counted as missed.
+Cause: a loop that cancels nothing has no high-pass corner and no unity crossing, and the bench failed as a whole when either was missing.
+Fix: the bench prints each figure that it can measure and names the ones that it cannot, which then fail their rows. Under the fault dc_cancel reads 627 mV at tt.
