@@ -199,7 +199,7 @@ Longer runs are make targets of their own, and their results are recorded where 
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl), here the CI run of cf0284c on this 8-core machine, which took 101.9 CPU minutes and 996 s of wall time. That is over the 90-minute budget, and signoff/pending lists it: the ambient-light block's rows add about 19 CPU minutes, and its devices make every other simulation of the front end about a fifth slower (stability, edges and top went from 51 to 62 minutes). A fault that a layout check catches runs no simulation, so its row names that check in place of a count of runs. The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
+`.ci/run` builds everything from source, runs `make test` and prints its CPU time (user and system time of everything it ran) and wall time on its last lines, before the test count. It is held to 90 CPU minutes, so that a machine of two cores finishes well inside CI's 120 minutes. Every bench prints the CPU time of each of its runs, and `make results` writes this table from the last run (doc/cputime.tcl), here the CI run of cf0284c on this 8-core machine, which took 101.9 CPU minutes and 996 s of wall time (a later run of the same benches, df38e13, took 121.8 minutes and 1196 s). That is over the 90-minute budget, and signoff/pending lists it: the ambient-light block's rows add about 19 CPU minutes, and its devices make every other simulation of the front end about a fifth slower (stability, edges and top went from 51 to 62 minutes). A fault that a layout check catches runs no simulation, so its row names that check in place of a count of runs. The layout checks print no CPU time of their own, so their wall seconds are listed, and the rest of the total is on the last lines.
 
 <!-- cpu of ci: begin (written by doc/cputime.tcl) -->
 | Configuration | Bench, fault or check | Runs | CPU (min) |
