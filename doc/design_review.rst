@@ -303,6 +303,12 @@ moves a row of the specification.
      - The table follows the RTL, and the logic bench checks pass against it
        in every cycle.
      - logic_bench.
+   * - M4
+     - test_en high from power-up leaves the sequencer, which has no
+       power-on reset, in any state; a bad part can pass.
+     - major
+     - Datasheet: test_en low while the supply comes up.
+     - No bench; the start-up run starts the flip-flops at 0.
 
 Findings while drawing the rest of the front end
 ------------------------------------------------

@@ -40,11 +40,11 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 | vdd, vss | supply | 1.8 V | 1.7 to 1.9 V |
 | in | input | photodiode cathode (pad) | photocurrent 0 to the linear range below; the IP sets the DC level (0.56 to 0.67 V) |
 | out | output | to the limiting amplifier | load about 150 fF; dark level as above, rising with light |
-| clk | input | bench clock | 0 and vdd levels, 20 MHz or slower, because the injected step settles in 8 cycles |
+| clk | input | bench clock | 0 and vdd levels, 20 MHz or slower, because the fast response to the injected step settles in the 8 cycles of inject and settle; a slower clock reads a slightly larger step, because the response also has a slow part (see Self-test) |
 | iref | input | reference current sunk by the IP | 10 uA; the test step is three times iref, so an error of iref moves the step by the same share |
 | thr_com | input | common level of the thresholds | 0.4 V, the only level simulated |
 | thr_lo, thr_hi | input | threshold levels | thr_com + 210 mV and thr_com + 390 mV |
-| test_en | input | high runs the self-test, low holds the sequencer in reset (asynchronous) | 0 and vdd levels |
+| test_en | input | high runs the self-test, low holds the sequencer in reset (asynchronous) | 0 and vdd levels; low while the supply comes up |
 | cf[3:0] | input | static Cf trim code | 0 and vdd levels, every code 0 to 15 |
 | dc_en | input | static, high cancels the DC photocurrent (ambient light and the signal's average) | 0 and vdd levels; up to 200 uA of DC photocurrent |
 | pass | output | self-test result | valid once the sequence is done and while test_en stays high |
@@ -185,7 +185,9 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 
 The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of ad86e65, front end extracted whole). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
-The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after it has settled. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
+The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after its fast response has settled, which the 8 cycles of inject and settle (400 ns at 20 MHz) allow for. The front end's response also has a small slow part that lasts several microseconds, which this read leaves out. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
+
+The match row (selftest_match, and dc_selftest_match with dc_en high) compares the step over 30 uA with the midband transimpedance, read as the top bench reads it: the change of out for a 2 uA photocurrent step, read 449 ns after the step in the top bench and 489 ns after it in the top_dc bench, as the test step is read 395 ns after inject rises. A static reference (the change of out's DC level for a steady photocurrent), or one read microseconds after its step, is higher by the response's slow part and can put the match outside 3%.
 
 The comparator's preamplifier is enabled by inject, so it draws current only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe. Between self-tests the comparator's inputs float, and after power-up its latch holds either state. In a run of the start-up deck at tt (front end extracted whole, commit d1e57b4) inp and inm sat at 1.58 and 0.89 V 150 us after a 100 ns supply ramp and at 1.40 and 0.76 V after a 100 us ramp, and comp came up low after the first and high after the second. Both are set again by the sample step and the first strobe, so neither reaches pass.
 
@@ -209,7 +211,7 @@ A receiver in a room sees ambient light, and the average of its own signal, as a
 
 The loop gives the transimpedance a high-pass corner near 30 kHz at 200 uA and lower at small currents (25 to 30.5 kHz worst over the currents at each corner, ambient bench, CI run of cf0284c, front end extracted whole). A 100 Mb/s PRBS7 pattern has no content below about 400 kHz, so the data does not see it. Only DC and slow ambient changes are cancelled: after a step of 200 uA the loop slews for about 50 us, because the source's gate travels about 1 V, and settles within 1 uA in 57 to 85 us (ambient_step bench, same run, extracted).
 
-While test_en is high the integrator is held. Its sense switches open and its output is cut from the hold capacitor, so the source keeps its current and the self-test's 30 uA step is not cancelled. A tester that checks the match in this mode must take the photodiode-path reference while test_en is still high, after the sequence is done, because with the loop running again the reference would be cancelled. While dc_en is low, or while the bias is starting, the source's gate and the hold capacitor are held at vdd, so the loop never starts from full-on and never winds up on light. If test_en is high from power-up, the first clock edge must come at least 10 us after the supply is up, because out takes about 5 us at ss_cold to come down to its dark level, and the sequence samples that level two clocks after it starts. This holds with dc_en low as well.
+While test_en is high the integrator is held. Its sense switches open and its output is cut from the hold capacitor, so the source keeps its current and the self-test's 30 uA step is not cancelled. A tester that checks the match in this mode must take the reference named in the self-test section while test_en is still high, after the sequence is done, because with the loop running again the reference would be cancelled. While dc_en is low, or while the bias is starting, the source's gate and the hold capacitor are held at vdd, so the loop never starts from full-on and never winds up on light. test_en must be low while the supply comes up and may rise no sooner than 10 us after the supply is up. The sequencer has no power-on reset: its flip-flops are cleared only while test_en is low, so with test_en high from power-up it starts in an arbitrary state, pass is undefined and a bad part can pass. The 10 us are needed because out is still settling toward its dark level for several microseconds after the supply is up, and the sequence samples that level two clocks after it starts. This holds with dc_en low as well.
 
 With dc_en low the source is off and the sense switches are open, so the block adds only its off capacitance at in (dc_off_capacitance below), and every other row of this datasheet is measured that way.
 
@@ -225,7 +227,8 @@ With dc_en low the source is off and the sense switches are open, so the block a
 | dc_selftest_match | the match, with the reference taken while the loop is held | top_dc |
 | dc_droop | the change of the source's current over the held self-test and its reference | top_dc |
 | dc_function | the self-test and a 10 uA PRBS7 pattern at 100 Mb/s over 200 uA of ambient | top_dc |
-| dc_startup, dc_startup_pass | the reference current and pass after a 100 ns ramp with dc_en and test_en high from power-up | startup |
+| dc_startup | the reference current after a 100 ns ramp with dc_en and test_en high from power-up | startup |
+| dc_startup_pass | pass after the same ramp, with the clock starting 10 us after it; the run starts the sequencer's flip-flops at 0, as Verilator does, which a chip does not guarantee | startup |
 
 Their figures are in the results table above, from the CI run of cf0284c with the front end extracted whole. The noise row misses at ff_hot, and signoff/pending holds it with its three attempts. At ff_hot the degeneration resistor alone gives 13.3 nA, the bench photodiode's 100 Ohm 10.3 nA, stage B 7.9 nA and the source 7.1 nA, which leaves about 15 nA for the integrator against the 19 nA that it gives. Its mirrors' noise falls only as the square root of the hold capacitor, so the row needs about 1.6 times the capacitor.
 
