@@ -102,9 +102,9 @@ foreach ramp {fast slow} {
 # ramp runs this way. The clock starts 10 us after the ramp, because out is
 # still settling toward its dark level for several microseconds after
 # power-up, and the sequence samples it two clocks after its first edge. The
-# sequencer has no power-on reset: this run passes because Verilator starts its
-# flip-flops at 0, which a chip does not guarantee, so the datasheet asks for
-# test_en low while the supply comes up.
+# sequencer has no power-on reset; here Verilator starts its flip-flops at 0,
+# which a chip does not guarantee, so the datasheet asks for test_en low while
+# the supply comes up.
 set ip_file [file join $folder tia_ip.spice]
 set channel [open $ip_file w]
 puts $channel [string map [list {$ROOT} $root] [bench::text [file join $root spice tia_ip.spice]]]

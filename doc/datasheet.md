@@ -40,7 +40,7 @@ Supply 1.7 to 1.9 V and temperature -20 to 85 C. The least and greatest values a
 | vdd, vss | supply | 1.8 V | 1.7 to 1.9 V |
 | in | input | photodiode cathode (pad) | photocurrent 0 to the linear range below; the IP sets the DC level (0.56 to 0.67 V) |
 | out | output | to the limiting amplifier | load about 150 fF; dark level as above, rising with light |
-| clk | input | bench clock | 0 and vdd levels, 20 MHz or slower, because the fast response to the injected step settles in the 8 cycles of inject and settle; a slower clock reads a slightly larger step, because the response also has a slow part (see Self-test) |
+| clk | input | bench clock | 0 and vdd levels, 20 MHz or slower, because the fast response to the injected step settles in the 8 cycles of inject and settle; a slower clock reads a slightly larger step (see Self-test) |
 | iref | input | reference current sunk by the IP | 10 uA; the test step is three times iref, so an error of iref moves the step by the same share |
 | thr_com | input | common level of the thresholds | 0.4 V, the only level simulated |
 | thr_lo, thr_hi | input | threshold levels | thr_com + 210 mV and thr_com + 390 mV |
@@ -185,9 +185,9 @@ With test_en high, the sequencer runs 18 cycles of clk after a two-cycle reset r
 
 The mirror sinks 30 uA (three times iref) from the input, which raises the output by about 300 mV (296 mV at tt in the top bench of the CI run of ad86e65, front end extracted whole). pass is set at the edge that ends the high strobe's cycle, when the step is above 210 mV and below 390 mV, so it is valid from the end cycle on. The step is 30 uA times the transimpedance, so a front end whose transimpedance is off by more than 30% fails the self-test.
 
-The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after its fast response has settled, which the 8 cycles of inject and settle (400 ns at 20 MHz) allow for. The front end's response also has a small slow part that lasts several microseconds, which this read leaves out. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
+The self-test covers the midband transimpedance of the whole path: the photodiode input, stage B, the buffer and Rf. It does not check the bandwidth, the Cf bank or the relief loop, because the step is judged after its fast response has settled, which the 8 cycles of inject and settle (400 ns at 20 MHz) allow for. The front end's response also has a small slow part that lasts several microseconds, and a read at 20 MHz leaves most of it out. pass is cleared as soon as test_en falls, so a tester must read pass before it drops test_en.
 
-The match row (selftest_match, and dc_selftest_match with dc_en high) compares the step over 30 uA with the midband transimpedance, read as the top bench reads it: the change of out for a 2 uA photocurrent step, read 449 ns after the step in the top bench and 489 ns after it in the top_dc bench, as the test step is read 395 ns after inject rises. A static reference (the change of out's DC level for a steady photocurrent), or one read microseconds after its step, is higher by the response's slow part and can put the match outside 3%.
+The match row (selftest_match, and dc_selftest_match with dc_en high) compares the step over 30 uA with the midband transimpedance: the change of out for a 2 uA photocurrent step, read 449 ns after the step in the top bench and 489 ns after it in top_dc, close to the 395 ns after inject rises at which the step itself is read. A static reference (the change of out's DC level for a steady photocurrent), or one read microseconds after its step, is higher by the response's slow part and can put the match outside 3%.
 
 The comparator's preamplifier is enabled by inject, so it draws current only while the step is on. The end cycle keeps both sampling capacitors driven while the comparator resets after the last strobe. Between self-tests the comparator's inputs float, and after power-up its latch holds either state. In a run of the start-up deck at tt (front end extracted whole, commit d1e57b4) inp and inm sat at 1.58 and 0.89 V 150 us after a 100 ns supply ramp and at 1.40 and 0.76 V after a 100 us ramp, and comp came up low after the first and high after the second. Both are set again by the sample step and the first strobe, so neither reaches pass.
 
